@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# ============================================================================
+# gmid.py  gm/ID tables of the kit's devices from ngspice
+# ============================================================================
+"""Build and read gm/ID tables for SKY130 devices.
+
+    python3 sizing/gmid.py build [--corner tt] [--temp 27]   writes build/gmid/*.csv
+    python3 sizing/gmid.py show DEVICE L GM_ID [--corner tt]  prints a sizing line
+"""
+import argparse
+import csv
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+DEVICES = {
+    "nfet_01v8":     "n",
+    "nfet_01v8_lvt": "n",
+    "pfet_01v8":     "p",
+    "pfet_01v8_lvt": "p",
+}
+LENGTHS = [0.15, 0.5, 1.0, 2.0, 4.0, 8.0]
+WIDTH = 4.0
+VDS = 0.6
+COLUMNS = ["vgs", "id", "gm", "gds", "vth", "vdsat", "cgg"]
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Sweep deck
+# ----------------------------------------------------------------------------
+def lengths_for(device):
+    shortest = 0.35 if device == "pfet_01v8_lvt" else 0.15
+    return [length for length in LENGTHS if length >= shortest]
+
+
+def deck_text(device, lengths, corner, temp, out_paths):
+    polarity = DEVICES[device]
+    name = f"sky130_fd_pr__{device}"
+    rail = "0" if polarity == "n" else "vdd"
+    drain_v = VDS if polarity == "n" else 1.8 - VDS
+    junction = f"ad={WIDTH * 0.29:.4f} as={WIDTH * 0.29:.4f} pd={2 * (WIDTH + 0.29):.4f} ps={2 * (WIDTH + 0.29):.4f}"
+    lines = [f"* gm/ID sweep of {device}", f'.lib "{LIB}" {corner}', f".temp {temp}",
+             "vdd vdd 0 1.8", f"vd d 0 {drain_v}", "vg g 0 0"]
+    for index, length in enumerate(lengths):
+        lines.append(f"XM{index} d g {rail} {rail} {name} W={WIDTH} L={length} nf=1 {junction}")
+    lines += [".control", "set num_threads=1"]
+    for index, _ in enumerate(lengths):
+        probe = f"@m.xm{index}.m{name}"
+        lines.append(f"save v(g) {probe}[id] {probe}[gm] {probe}[gds] {probe}[vth] {probe}[vdsat] {probe}[cgg]")
+    lines.append("dc vg 0 1.8 0.01")
+    for index, path in enumerate(out_paths):
+        probe = f"@m.xm{index}.m{name}"
+        lines.append(f"wrdata {path} v(g) {probe}[id] {probe}[gm] {probe}[gds] {probe}[vth] {probe}[vdsat] {probe}[cgg]")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_sweep(device, corner, temp):
+    lengths = lengths_for(device)
+    with tempfile.TemporaryDirectory() as work:
+        paths = [os.path.join(work, f"sweep{index}.txt") for index, _ in enumerate(lengths)]
+        deck = os.path.join(work, "sweep.sp")
+        with open(deck, "w") as handle:
+            handle.write(deck_text(device, lengths, corner, temp, paths))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True, timeout=600)
+        tables = {}
+        for length, path in zip(lengths, paths):
+            if result.returncode != 0 or not os.path.exists(path):
+                raise TableError(f"ngspice failed for {device}: {result.stdout[-400:]} {result.stderr[-400:]}")
+            with open(path) as handle:
+                tables[length] = parse_wrdata(handle.read(), DEVICES[device])
+        return tables
+
+
+def parse_wrdata(text, polarity):
+    """wrdata writes x,y pairs per vector; keep the gate sweep once."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 14:
+            raise TableError(f"line {number}: expected 14 fields, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise TableError(f"line {number}: {error}") from None
+        vg = values[0]
+        id_, gm, gds, vth, vdsat, cgg = values[3], values[5], values[7], values[9], values[11], values[13]
+        vgs = vg if polarity == "n" else 1.8 - vg
+        rows.append({"vgs": vgs, "id": abs(id_), "gm": abs(gm), "gds": abs(gds),
+                     "vth": abs(vth), "vdsat": abs(vdsat), "cgg": abs(cgg)})
+    if not rows:
+        raise TableError("no rows in sweep output")
+    rows.sort(key=lambda row: row["vgs"])
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Table files
+# ----------------------------------------------------------------------------
+def table_path(device, length, corner, temp):
+    return os.path.join(ROOT, "build", "gmid", f"{device}_L{length:g}_{corner}_{temp:g}C.csv")
+
+
+def write_table(rows, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by sizing/gmid.py, W = {WIDTH} um, |VDS| = {VDS} V\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        raise TableError(f"missing table {path}: run 'python3 sizing/gmid.py build'")
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != COLUMNS:
+        raise TableError(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
+    rows = []
+    for row in reader:
+        try:
+            rows.append({key: float(row[key]) for key in COLUMNS})
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{path}: bad row {row}: {error}") from None
+    if not rows:
+        raise TableError(f"{path}: empty table")
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Lookup
+# ----------------------------------------------------------------------------
+def derived(row, width=WIDTH):
+    if row["id"] <= 0 or row["gds"] <= 0:
+        raise TableError("non-positive current or output conductance")
+    return {
+        "gm_id": row["gm"] / row["id"],
+        "id_w": row["id"] / width,
+        "gm_gds": row["gm"] / row["gds"],
+        "vgs": row["vgs"],
+        "vth": row["vth"],
+        "vdsat": row["vdsat"],
+        "ft": row["gm"] / (2 * math.pi * row["cgg"]) if row["cgg"] > 0 else float("nan"),
+    }
+
+
+def at_gm_id(rows, target, width=WIDTH):
+    """Interpolate the table at a gm/ID value (gm/ID falls as VGS rises)."""
+    points = [derived(row, width) for row in rows if row["id"] > 1e-15 and row["gds"] > 0]
+    points = [point for point in points if math.isfinite(point["gm_id"])]
+    if not points:
+        raise TableError("no usable points in the table")
+
+    # below the gm/ID peak the table is leakage, not weak inversion
+    peak = max(range(len(points)), key=lambda index: points[index]["gm_id"])
+    points = points[peak:]
+    for low, high in zip(points, points[1:]):
+        a, b = low["gm_id"], high["gm_id"]
+        if (a - target) * (b - target) <= 0 and a != b:
+            share = (target - a) / (b - a)
+            return {key: low[key] + share * (high[key] - low[key]) for key in low}
+    raise TableError(f"gm/ID {target} outside the table ({min(p['gm_id'] for p in points):.2f} "
+                     f"to {max(p['gm_id'] for p in points):.2f})")
+
+
+def width_for(rows, target_gm_id, current):
+    point = at_gm_id(rows, target_gm_id)
+    return current / point["id_w"], point
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+def build(corner, temp):
+    for device in DEVICES:
+        for length, rows in run_sweep(device, corner, temp).items():
+            path = table_path(device, length, corner, temp)
+            write_table(rows, path)
+            print(f"wrote {os.path.relpath(path, ROOT)} ({len(rows)} points)")
+
+
+def show(device, length, gm_id, current, corner, temp):
+    rows = read_table(table_path(device, length, corner, temp))
+    width, point = width_for(rows, gm_id, current)
+    print(f"{device} L={length} gm/ID={gm_id}: ID/W={point['id_w']:.3e} A/um, W={width:.3f} um for {current:.3e} A, "
+          f"VGS={point['vgs']:.3f} V, Vdsat={point['vdsat']:.3f} V, gm/gds={point['gm_gds']:.1f}, fT={point['ft']:.3e} Hz")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gm/ID tables of SKY130 devices")
+    sub = parser.add_subparsers(dest="command", required=True)
+    build_parser = sub.add_parser("build")
+    build_parser.add_argument("--corner", default="tt")
+    build_parser.add_argument("--temp", type=float, default=27)
+    show_parser = sub.add_parser("show")
+    show_parser.add_argument("device", choices=sorted(DEVICES))
+    show_parser.add_argument("length", type=float)
+    show_parser.add_argument("gm_id", type=float)
+    show_parser.add_argument("--current", type=float, default=1e-6)
+    show_parser.add_argument("--corner", default="tt")
+    show_parser.add_argument("--temp", type=float, default=27)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            build(args.corner, args.temp)
+        else:
+            show(args.device, args.length, args.gm_id, args.current, args.corner, args.temp)
+    except TableError as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
