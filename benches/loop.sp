@@ -1,0 +1,253 @@
+Slavant front-end and servo loop stability
+* ============================================================================
+* loop.sp  Loop gain and phase margin by Tian's method
+* ============================================================================
+.include analog/bias.spice
+.include analog/front_end.spice
+.include analog/conditioning.spice
+.include analog/servo.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Ibias  vdd   ibias 1u
+Xbias  ibias pb nb iref vdd 0 bias
+
+* ----------------------------------------------------------------------------
+* Main front end: photodiode (DC current, 1 pF, 1 GOhm), conditioning load
+* and the top level's FE wire, loop broken between FE and FB. The V_R
+* generator's input, also on FE, is not yet modelled.
+* ----------------------------------------------------------------------------
+Iph    in    0 10n
+Cpd    in    0 1p
+Rpd    in    0 1G
+Xdut   in fe fb pb vdd 0 front_end
+Xcond  fe co vdg pb nb vdd 0 conditioning
+Cco    co    0 20f
+Cwfe   fe    0 10f
+Vpm    fb    fe  dc 0 ac 0
+Ipm    0     fe  dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Replica front end at quarter scale, photocurrent from IREF
+* ----------------------------------------------------------------------------
+Xrep   iref fer fbr pb vdd 0 front_end scale=0.25
+Xcrep  fer cor vdg pb nb vdd 0 conditioning scale=0.25
+Ccor   cor   0 5f
+Vpr    fbr   fer dc 0 ac 0
+Ipr    0     fer dc 0 ac 0
+
+* VDG stands in for the replica servo, set by a DC search (see headroom.sp)
+Vvdg   vdgs  0 0.9
+Rvdg   vdgs  vdg 10k
+
+* ----------------------------------------------------------------------------
+* Servo in unity feedback: 1 pF and the PMOS load gates of the main and
+* replica adaptive stages; INP from a 10 kOhm source
+* ----------------------------------------------------------------------------
+Vcm    cm    0 0.9
+Rcm    cm    inp 10k
+Xsrv   inp inn sout pb vdd 0 servo
+XCs    sout  0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMg    vdd sout vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.42 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
+Vps    inn   sout dc 0 ac 0
+Ips    0     sout dc 0 ac 0
+
+* Tian's method, for each loop: run A injects Vp (ac 1), run B injects Ip
+* (ac 1). Every other probe stays at ac 0, since the loops share PB, NB and
+* VDG and a live source in one disturbs the others. With T_v = -v(a)/v(b) from run A and i = current from a to b in
+* run B, the loop gain is T = (T_v (1 - i) - i) / (T_v i + 1 + i), which is
+* positive real at low frequency for negative feedback.
+
+.control
+set num_threads=1
+save v(fe) v(fb) i(vpm) v(fer) v(fbr) i(vpr) v(sout) v(inn) i(vps) v(xcrep.x) v(vdd)
+
+* replica servo stand-in: bisection on VDG for X = 75 mV, in the servo's range
+op
+let top = v(vdd) - 0.3
+set top = $&top
+setplot const
+destroy all
+let lo = 0.1
+let hi = $top
+let step = 0
+while step < 24
+  let mid = (lo + hi)/2
+  alter vvdg dc = $&mid
+  op
+  let xr = v(xcrep.x)
+  set xs = $&xr
+  set pv = $curplot
+  setplot const
+  if $xs > 0.075
+    let lo = mid
+  else
+    let hi = mid
+  end
+  destroy $pv
+  let step = step + 1
+end
+alter vvdg dc = $&mid
+
+let pm_least = 1000
+let pm_10n = -1
+let pm_10u = -1
+let gain_10n = -1
+let gain_10u = -1
+let gain_max = 0
+
+* ---- main front end, ten currents a decade ----
+let k = 0
+while k <= 30
+  let ival = 1e-8*10^(k/10)
+  alter iph dc = $&ival
+  alter vpm acmag = 1
+  alter ipm acmag = 0
+  ac dec 40 10 10g
+  set pa = $curplot
+  alter vpm acmag = 0
+  alter ipm acmag = 1
+  ac dec 40 10 10g
+  set pb = $curplot
+  let ip = -i(vpm)
+  let tv = -{$pa}.v(fe)/{$pa}.v(fb)
+  let t = (tv*(1 - ip) - ip)/(tv*ip + 1 + ip)
+  let tmag = mag(t)
+  let tph = cph(t)*180/pi
+  let ugf1 = -1
+  let ugf2 = -1
+  meas ac ugf1 when tmag=1 fall=1
+  meas ac ugf2 when tmag=1 fall=last
+  if (ugf1 <= 0) | (ugf2 <= 0)
+    echo "loop: no unity-gain crossing at $&ival A"
+    quit 1
+  end
+  let ph1 = 1000
+  let ph2 = 1000
+  meas ac ph1 find tph at=ugf1
+  meas ac ph2 find tph at=ugf2
+  if (ph1 > 999) | (ph2 > 999)
+    echo "loop: phase not found at $&ival A"
+    quit 1
+  end
+  let pm = 180 + min(ph1, ph2)
+  let g0 = tmag[0]
+  set pmv = $&pm
+  set g0v = $&g0
+  setplot const
+  destroy $pa $pb
+  if k = 0
+    let pm_10n = $pmv
+    let gain_10n = $g0v
+  end
+  if k = 30
+    let pm_10u = $pmv
+    let gain_10u = $g0v
+  end
+  if $pmv < pm_least
+    let pm_least = $pmv
+  end
+  let k = k + 1
+end
+alter iph dc = 10n
+alter ipm acmag = 0
+
+* ---- replica at 250 nA ----
+alter vpr acmag = 1
+alter ipr acmag = 0
+ac dec 40 10 10g
+set pa = $curplot
+alter vpr acmag = 0
+alter ipr acmag = 1
+ac dec 40 10 10g
+set pb = $curplot
+let ip = -i(vpr)
+let tv = -{$pa}.v(fer)/{$pa}.v(fbr)
+let t = (tv*(1 - ip) - ip)/(tv*ip + 1 + ip)
+let tmag = mag(t)
+let tph = cph(t)*180/pi
+let ugf1 = -1
+let ugf2 = -1
+meas ac ugf1 when tmag=1 fall=1
+meas ac ugf2 when tmag=1 fall=last
+if (ugf1 <= 0) | (ugf2 <= 0)
+  echo "loop: no unity-gain crossing in the replica"
+  quit 1
+end
+let ph1 = 1000
+let ph2 = 1000
+meas ac ph1 find tph at=ugf1
+meas ac ph2 find tph at=ugf2
+if (ph1 > 999) | (ph2 > 999)
+  echo "loop: replica phase not found"
+  quit 1
+end
+let pm = 180 + min(ph1, ph2)
+let g0 = tmag[0]
+set pmv = $&pm
+set g0v = $&g0
+setplot const
+destroy $pa $pb
+alter ipr acmag = 0
+let pm_replica = $pmv
+let gain_replica = $g0v
+
+* ---- servo in unity feedback, across its input range ----
+let servo_least = 1000
+foreach vc 0.7 0.9 1.1
+  alter vcm dc = $vc
+  alter vps acmag = 1
+  alter ips acmag = 0
+  ac dec 40 10 10g
+  set pa = $curplot
+  alter vps acmag = 0
+  alter ips acmag = 1
+  ac dec 40 10 10g
+  set pb = $curplot
+  let ip = -i(vps)
+  let tv = -{$pa}.v(sout)/{$pa}.v(inn)
+  let t = (tv*(1 - ip) - ip)/(tv*ip + 1 + ip)
+  let tmag = mag(t)
+  let tph = cph(t)*180/pi
+  let ugf1 = -1
+  let ugf2 = -1
+  meas ac ugf1 when tmag=1 fall=1
+  meas ac ugf2 when tmag=1 fall=last
+  if (ugf1 <= 0) | (ugf2 <= 0)
+    echo "loop: no unity-gain crossing in the servo at $vc V"
+    quit 1
+  end
+  let ph1 = 1000
+  let ph2 = 1000
+  meas ac ph1 find tph at=ugf1
+  meas ac ph2 find tph at=ugf2
+  if (ph1 > 999) | (ph2 > 999)
+    echo "loop: servo phase not found at $vc V"
+    quit 1
+  end
+  let pm = 180 + min(ph1, ph2)
+  set pmv = $&pm
+  setplot const
+  destroy $pa $pb
+  if $pmv < servo_least
+    let servo_least = $pmv
+  end
+end
+
+if (pm_10n < 0) | (pm_10u < 0) | (gain_10n < 0) | (gain_10u < 0) | (servo_least > 999) | (pm_least > 999)
+  echo "loop: a loop was not measured"
+  quit 1
+end
+let pm_min = min(min(pm_least, pm_replica), servo_least)
+echo "pm_10n_deg = $&pm_10n"
+echo "pm_10u_deg = $&pm_10u"
+echo "pm_replica_deg = $&pm_replica"
+echo "servo_pm_deg = $&servo_least"
+echo "pm_min_deg = $&pm_min"
+echo "gain_10n = $&gain_10n"
+echo "gain_10u = $&gain_10u"
+echo "gain_replica = $&gain_replica"
+.endc
+.end
