@@ -1,0 +1,47 @@
+* ============================================================================
+* reference.spice  Quarter-scale replica chain and its two servos
+* ============================================================================
+.subckt reference IREF REF VDG PL PB NB VDD VSS
+
+* replica chain at 1 uA equivalent, low-pass bypassed
+Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
+Xcond FE CO VDG PB NB VDD VSS conditioning scale=0.25
+Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=0.25
+Xgain CO VR OUTR PL VDD VSS adaptive_gain scale=0.25
+
+* quarter of the main DAC at code 16
+Xdac1 VSS OUTR PB VDD VSS dac_unit
+Xdac2 VSS OUTR PB VDD VSS dac_unit
+Xdac3 VSS OUTR PB VDD VSS dac_unit
+Xdac4 VSS OUTR PB VDD VSS dac_unit
+
+* VDG target: 0.75 uA from PB into a copy of the conditioning load, then
+* a copy of its follower. CO matches CT when the replica input carries
+* its 0.75 uA design current, whatever the resistor and PMOS corners.
+XPT  XT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=4 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRT  XT VSS VSS sky130_fd_pr__res_high_po_0p35 l={(92.48-0.96)/0.995}
+XPF  VSS XT CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
++ ad=0.522 as=0.522 pd=4.76 ps=4.76
+XPFS CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
++ ad=1.16 as=1.16 pd=10.32 ps=10.32
+
+* servos: VDG rises when the replica carries too much current, PL rises
+* when the replica output sits above REF
+Xsvdg CO   CT  VDG PB VDD VSS servo
+Xsvpl OUTR REF PL  PB VDD VSS servo
+XCdg  VDG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCpl  PL  VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Miller capacitor across the replica stage: the PL node becomes dominant,
+* since the stage's own gain of about 40 put the loop's crossing above the
+* output pole with the shunt capacitor alone
+XCm   PL  OUTR sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* wire loads, estimated
+Cw_fe   FE   VSS 3f
+Cw_co   CO   VSS 3f
+Cw_vr   VR   VSS 2f
+Cw_outr OUTR VSS 3f
+Cw_xt   XT   VSS 2f
+Cw_ct   CT   VSS 2f
+.ends reference
