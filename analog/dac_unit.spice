@@ -1,0 +1,33 @@
+* ============================================================================
+* dac_unit.spice  Switched PMOS unit current source of the trim DAC
+* ============================================================================
+* The source is nine W=4 L=4 devices in series, the PB diode's own size and
+* model bin, so the unit tracks its 1 uA at every corner (104 nA simulated).
+* scale is kept for the common port list only: a smaller DAC uses fewer units.
+.subckt dac_unit EN_N OUT PB VDD VSS scale=1
+
+* unit source, series stack of nine
+XMS0 S1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 S2 PB S1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 S3 PB S2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 S4 PB S3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 S5 PB S4 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS5 S6 PB S5 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS6 S7 PB S6 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS7 S8 PB S7 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS8 X PB S8 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch, on while EN_N is low; standard Vt for low leakage when off
+XMW OUT EN_N X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads, estimated
+Cw_s1 S1 VSS 1f
+Cw_s2 S2 VSS 1f
+Cw_s3 S3 VSS 1f
+Cw_s4 S4 VSS 1f
+Cw_s5 S5 VSS 1f
+Cw_s6 S6 VSS 1f
+Cw_s7 S7 VSS 1f
+Cw_s8 S8 VSS 1f
+Cw_x X VSS 2f
+.ends dac_unit
