@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile  Slavant build, unit tests and sign-off
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl gmid test unit signoff typical logic trim-dac-netlist clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Build from source
+# ----------------------------------------------------------------------------
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+gmid:
+	$(PYTHON) sizing/gmid.py build --corner tt --temp 27
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# whole circuit at typical: power-up, trim and 5 % contrast at 1 uA
+typical: all
+	$(SIGNOFF) sim signoff/slavant.toml system --corner tt
+	$(SIGNOFF) sim signoff/slavant.toml trim --corner tt
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+clean:
+	rm -rf build
+
+trim-dac-netlist:
+	$(PYTHON) scripts/trim_dac_netlist.py
+	git diff --exit-code analog/trim_dac.spice
