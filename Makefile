@@ -34,8 +34,8 @@ signoff: all
 
 # whole circuit at typical: power-up, trim and 5 % contrast at 1 uA
 typical: all
-	$(SIGNOFF) sim signoff/slavant.toml system --corner tt
-	$(SIGNOFF) sim signoff/slavant.toml trim --corner tt
+	$(SIGNOFF) sim signoff/slavant.toml system --corner tt --samples 0
+	$(SIGNOFF) sim signoff/slavant.toml trim --corner tt --samples 0
 
 logic:
 	$(PYTHON) scripts/logic_bench.py

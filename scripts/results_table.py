@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+# ============================================================================
+# results_table.py  README results table from a sign-off run's values
+# ============================================================================
+"""Type out the README's results table from a run's spec/values.csv.
+
+    python3 scripts/results_table.py build/signoff/slavant RUN_NAME
+
+Each locked or project row gets its limit, the worst value at each corner (over the mismatch
+samples where the row has any) and the netlist it was measured on. A row with no value in the
+run is printed as 'not run'.
+"""
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f">= {row['min']:g}"
+    return f"<= {row['max']:g}"
+
+
+def worst(row, values):
+    """The value furthest outside, or nearest the edge of, the row's limits."""
+    def badness(value):
+        scores = []
+        if "min" in row:
+            scores.append(row["min"] - value)
+        if "max" in row:
+            scores.append(value - row["max"])
+        return max(scores)
+    return max(values, key=badness)
+
+
+def read_values(path):
+    if not os.path.exists(path):
+        raise TableError(f"missing {path}")
+    table = {}
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
+        for entry in reader:
+            corner = entry["where"].split("_sample")[0]
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise TableError(f"{path}: bad value {entry['value']!r}") from None
+            table.setdefault((entry["row"], corner), []).append((value, entry["netlist"]))
+    return table
+
+
+def render(rows, values, run_name):
+    lines = ["| row | limit | unit | tt | ss_cold | ff_hot | netlist | run |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cells, netlists = [], set()
+        for corner in CORNERS:
+            found = values.get((row["name"], corner))
+            if not found:
+                cells.append("not run")
+                continue
+            cells.append(f"{worst(row, [value for value, _ in found]):.4g}")
+            netlists.update(netlist for _, netlist in found)
+        if all(cell == "not run" for cell in cells):
+            continue
+        mark = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{mark} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {', '.join(sorted(netlists))} | {run_name} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: results_table.py RUN_FOLDER RUN_NAME", file=sys.stderr)
+        return 2
+    try:
+        rows = rows_of([os.path.join(ROOT, "signoff", "slavant.limits.toml"), os.path.join(ROOT, "signoff", "slavant.toml")])
+        values = read_values(os.path.join(argv[1], "spec", "values.csv"))
+        print(render(rows, values, argv[2]))
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,44 @@
+# ============================================================================
+# test_results_table.py  Worst values per corner for the README table
+# ============================================================================
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import results_table  # noqa: E402
+
+WINDOW = {"name": "trim_level", "min": 0.85, "max": 0.95, "unit": "V"}
+CEILING = {"name": "noise_10n", "max": 0.3, "unit": "%"}
+
+
+def test_worst_picks_the_value_nearest_or_past_the_edge_in_either_order():
+    assert results_table.worst(WINDOW, [0.90, 0.86, 0.93]) == 0.86
+    assert results_table.worst(WINDOW, [0.93, 0.90, 0.86]) == 0.86
+    assert results_table.worst(WINDOW, [0.96, 0.86]) == 0.96
+    assert results_table.worst(CEILING, [0.2, 1.4, 0.9]) == 1.4
+    assert results_table.worst(CEILING, [1.4, 0.2]) == 1.4
+
+
+def test_render_groups_samples_by_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "trim_level,tt,0.88,V,schematic\n"
+                    "trim_level,tt_sample_1,0.86,V,schematic\n"
+                    "trim_level,ff_hot,0.91,V,schematic\n")
+    table = results_table.render([WINDOW, CEILING], results_table.read_values(str(path)), "run A")
+    assert "| trim_level | 0.85 to 0.95 | V | 0.86 | not run | 0.91 | schematic | run A |" in table
+    assert "noise_10n" not in table
+
+
+def test_garbled_and_missing_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\ntrim_level,tt,0.88\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+    path.write_text("row,where,value,unit,netlist\ntrim_level,tt,high,V,schematic\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "absent.csv"))

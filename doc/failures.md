@@ -27,3 +27,79 @@ Fix: every probe returns to ac 0 after its own loop; the replica reads 86 degree
 The formula divided by the probe current, which is zero when the loaded side is a gate.
 Fix: rewritten without the division, and checked against an analytic two-pole loop (59.3 degrees
 from both).
+
+## 5. Kit model bins that stop ngspice
+
+The conditioning bleeder (nfet_01v8, L=4, fingers of 0.5 to 2 um) gave "Fatal: Pclm not positive"
+at scale 0.25; pfet_01v8_lvt at L=2 with 0.5 or 0.8 um fingers and nfet_01v8_lvt at L=4 with
+0.8 um or wider than 1.1 um fingers gave "u0/Vsat/Delta not positive".
+Fix: 3 um bleeder fingers, 0.6 and 0.9 um PMOS fingers and 0.7 um NMOS fingers, with each
+device's bin run at both scales and all three corners.
+
+## 6. Replica and main stage apart by 35 mV
+
+Scaling the replica by width alone left main and replica 20 mV apart at the conditioning output
+and 35 mV apart at VR (narrow-width effects and the poly resistors' end resistance), which put the
+untrimmed OUT at 0.12 V.
+Fix: every scaled device keeps its finger width and scales nf, and the resistor lengths take out
+the kit's 0.96 kOhm of end resistance.
+
+## 7. PL servo oscillated
+
+The replica adaptive stage's gain of about 40 put the PL loop's crossing above the replica output
+pole. Fix: a 0.5 pF MIM Miller capacitor from PL to the replica output.
+
+## 8. Conditioning stage fails at ss_cold and ff_hot
+
+The degeneration drop hangs from VDD while FE is referenced to VSS, so the triode device must take
+up the supply and threshold spread, about 0.3 V either way. At ss_cold the VDG servo reaches 0 V
+and loses regulation; at ff_hot the device leaves triode and the chain gain collapses (amplitude
+1.4 to 4.6 mV).
+Not fixed: it needs a change of the stage's reference. The rows stay in signoff/pending.
+
+## 9. Double clock edges in the trim logic
+
+The adc_bridge band between 0.7 and 0.9 V read as unknown, and Icarus counted 0 to x and x to 1 as
+two rising edges, so DONE came after 7 cycles.
+Fix: one 0.8 V threshold.
+
+## 10. Comparator offset and kickback
+
+A fast tail (W=2 L=0.15) and small latch devices gave an offset sigma of 11 mV; the input pair's
+channel forming at each decision kicked 8.9 mV onto OUT; unequal loads on the two inputs (2 pF and
+0.2 pF) gave a systematic offset of -12.7 mV.
+Fix: a slow tail (W=1 L=1) and L=1 latch devices (sigma 2.2 mV); dummy channels on each input
+driven from CLK and the inverted pair drain (0.6 mV settled); the benches give REF 1 pF.
+
+## 11. Comparator and DAC leakage at ff_hot
+
+L=0.15 pfet_01v8 pull-ups leaked 83 nA with the clock stopped, and pfet_01v8_lvt DAC switches let
+1.67 uA through at code 0.
+Fix: L=0.5 pull-ups and an hvt inverter pull-up (0.3 nA); pfet_01v8 L=0.5 switches (36 pA).
+
+## 12. DAC unit current spread over corners
+
+A W=0.42 um unit source and the W=4 um bias diode sit in different model bins, so the unit gave
+99 to 153 nA across corners.
+Fix: nine W=4 L=4 devices in series: 102 to 106 nA.
+
+## 13. d_cosim does not restart after a circuit reset
+
+A trim bench that ran a second transient after `alterparam` and `reset` got no events from Icarus
+in the second run, so DONE never rose.
+Fix: each trim case is one transient of its own (trim, retrim).
+
+## 14. Control-section state lost across operating points
+
+The DC trim search in the levels and contrast benches kept its code in vectors, which each new op
+plot hides, so the code and the supply were lost after the first op.
+Fix: the search keeps its state in control-section variables.
+
+## 15. Noise far above its limit
+
+At tt the input-referred noise is 1.48 % of the DC current at 10 nA and 1.34 % at 10 uA (limit
+0.3 %). The largest contributions are the adaptive stage's short PMOS load, both in the main
+stage and in the replica, whose noise the PL servo copies onto the main load's gate, then the bias
+diodes. Isolating the main PL from the servo left 1.30 % (the servo had cancelled noise common to
+the replica and the main stage); bias diodes of 25 times the area left 1.54 %.
+Not fixed yet; see signoff/pending.
