@@ -31,7 +31,8 @@ Xcrep  fer cor vdg pb nb vdd 0 conditioning scale=0.25
 Ccor   cor   0 5f
 
 * VDG stands in for the replica servo: a DC search in .control sets it so
-* that the replica conditioning node X sits at its 75 mV target, within the
+* that the replica conditioning node X sits at its 69 mV target (3 uA in the
+* 23.12 kOhm load), within the
 * servo's output range (0.1 V to VDD - 0.3 V); where X can't reach it, VDG
 * stays at the end of that range, as the servo's output would.
 Vvdg   vdgs  0 0.9
@@ -59,7 +60,7 @@ while step < 24
   set xs = $&xr
   set pv = $curplot
   setplot const
-  if $xs > 0.075
+  if $xs > 0.069
     let lo = mid
   else
     let hi = mid
