@@ -134,18 +134,29 @@ def system_figures(folder, supply):
             "mean_v": mean, "cycles": cycles}
 
 
+def trim_case(path, release, stop, supply):
+    """Level at the end, and the cycle count where the trim ended inside the window.
+
+    A run whose OUT ends outside the window, or whose DONE never rose, has no cycle count:
+    the level is still printed, so a mismatch sample shows where it ended.
+    """
+    time, waves = read_wrdata(path, ["out", "done", "clk"])
+    figures = {"level_v": level_after(time, waves["out"], stop - 5e-6, stop)}
+    try:
+        figures["cycles"] = trim_cycles(time, waves["out"], waves["done"], waves["clk"], release, stop, supply)
+    except WaveError as error:
+        print(f"waves: no cycle count: {error}", file=sys.stderr)
+    return figures
+
+
 def trim_figures(folder, supply):
     """Trim from the operating point at 1 uA, reset released at 5 us."""
-    time, waves = read_wrdata(os.path.join(folder, "trim.txt"), ["out", "done", "clk"])
-    return {"cycles": trim_cycles(time, waves["out"], waves["done"], waves["clk"], 5e-6, 40e-6, supply),
-            "level_v": level_after(time, waves["out"], 35e-6, 40e-6)}
+    return trim_case(os.path.join(folder, "trim.txt"), 5e-6, 40e-6, supply)
 
 
 def retrim_figures(folder, supply):
     """Re-trim from the 10 nA state, reset released at 140 us."""
-    time, waves = read_wrdata(os.path.join(folder, "retrim.txt"), ["out", "done", "clk"])
-    return {"cycles": trim_cycles(time, waves["out"], waves["done"], waves["clk"], 140e-6, 175e-6, supply),
-            "level_v": level_after(time, waves["out"], 170e-6, 175e-6)}
+    return trim_case(os.path.join(folder, "retrim.txt"), 140e-6, 175e-6, supply)
 
 
 def contrast_figures(folder, supply):

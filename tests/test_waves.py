@@ -133,9 +133,16 @@ def test_trim_and_retrim_cli(tmp_path, capsys):
     assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
     assert waves.main(["waves.py", "retrim", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.strip().splitlines()
-    assert lines == ["cycles = 8", "level_v = 0.91", "cycles = 4", "level_v = 0.91"]
+    assert lines == ["level_v = 0.91", "cycles = 8", "level_v = 0.91", "cycles = 4"]
+
+    # no DONE, and OUT still low at 35 to 40 us: the level stands, the cycle count is left out
     write_wrdata(tmp_path / "trim.txt", time, out, numpy.zeros_like(time), clock)
-    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 1
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip().splitlines() == ["level_v = 0.7"]
+
+    # a missing waveform fails
+    (tmp_path / "retrim.txt").unlink()
+    assert waves.main(["waves.py", "retrim", str(tmp_path)]) == 1
 
 
 def test_contrast_cli_per_current(tmp_path, capsys):
