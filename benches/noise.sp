@@ -35,6 +35,8 @@ Ccmp  cmp 0 5f
 Xdut vdd vss in out ref ibias clkc rstb cmp d0 d1 d2 d3 d4 slavant_analog
 Cout out 0 2p
 
+* Each device's share of the integrated input noise is written to noise_10n.txt and
+* noise_10u.txt; scripts/noise_share.py prints the VR path's and the replica's shares.
 * ngspice current sources are noiseless: the photocurrent's shot noise, 2 q I over
 * the band, is added below and printed apart. The comparator's clock is stopped after
 * the trim, so .noise of the idle circuit stands for the running one.
@@ -61,6 +63,7 @@ echo "density_10n_100hz = $&d100"
 echo "density_10n_1khz = $&d1k"
 echo "density_ratio_10n = $&ratio"
 setplot noise2
+print all > noise_10n.txt
 let circuit = inoise_total
 let shot = sqrt(2*charge*10n*band)
 let total = sqrt(circuit^2 + shot^2)
@@ -75,6 +78,7 @@ echo "shot_10n_pct = $&shot_pct"
 alter iph dc = 10u
 noise v(out) iph dec 20 10 10k 1
 setplot noise4
+print all > noise_10u.txt
 let circuit = inoise_total
 let shot = sqrt(2*charge*10u*band)
 let total = sqrt(circuit^2 + shot^2)
