@@ -1,19 +1,50 @@
 * ============================================================================
-* reference.spice  Quarter-scale replica chain and its two servos
+* reference.spice  Replica chain at the trim point and its two servos
 * ============================================================================
 .subckt reference IREF REF VDG PL PB NB VDD VSS
 
-* replica chain at 1 uA equivalent, low-pass bypassed
+* replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
+* runs at quarter scale. The flicker noise of the other replica stages reaches
+* the main chain through the two servos, so they run at full scale or above:
+* at quarter scale their noise was twice the main stages' own.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
-Xcond FE CO VDG PB NB VDD VSS conditioning scale=0.25
-Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=0.25
-Xgain CO VR OUTR PL VDD VSS adaptive_gain scale=0.25
+Xcond FE CO VDG PB NB VDD VSS conditioning scale=2
+Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
+Xgain CO VR OUTR PL VDD VSS adaptive_gain scale=2
 
-* quarter of the main DAC at code 16
-Xdac1 VSS OUTR PB VDD VSS dac_unit
-Xdac2 VSS OUTR PB VDD VSS dac_unit
-Xdac3 VSS OUTR PB VDD VSS dac_unit
-Xdac4 VSS OUTR PB VDD VSS dac_unit
+* twice the main DAC at code 16
+Xdac1  VSS OUTR PB VDD VSS dac_unit
+Xdac2  VSS OUTR PB VDD VSS dac_unit
+Xdac3  VSS OUTR PB VDD VSS dac_unit
+Xdac4  VSS OUTR PB VDD VSS dac_unit
+Xdac5  VSS OUTR PB VDD VSS dac_unit
+Xdac6  VSS OUTR PB VDD VSS dac_unit
+Xdac7  VSS OUTR PB VDD VSS dac_unit
+Xdac8  VSS OUTR PB VDD VSS dac_unit
+Xdac9  VSS OUTR PB VDD VSS dac_unit
+Xdac10 VSS OUTR PB VDD VSS dac_unit
+Xdac11 VSS OUTR PB VDD VSS dac_unit
+Xdac12 VSS OUTR PB VDD VSS dac_unit
+Xdac13 VSS OUTR PB VDD VSS dac_unit
+Xdac14 VSS OUTR PB VDD VSS dac_unit
+Xdac15 VSS OUTR PB VDD VSS dac_unit
+Xdac16 VSS OUTR PB VDD VSS dac_unit
+Xdac17 VSS OUTR PB VDD VSS dac_unit
+Xdac18 VSS OUTR PB VDD VSS dac_unit
+Xdac19 VSS OUTR PB VDD VSS dac_unit
+Xdac20 VSS OUTR PB VDD VSS dac_unit
+Xdac21 VSS OUTR PB VDD VSS dac_unit
+Xdac22 VSS OUTR PB VDD VSS dac_unit
+Xdac23 VSS OUTR PB VDD VSS dac_unit
+Xdac24 VSS OUTR PB VDD VSS dac_unit
+Xdac25 VSS OUTR PB VDD VSS dac_unit
+Xdac26 VSS OUTR PB VDD VSS dac_unit
+Xdac27 VSS OUTR PB VDD VSS dac_unit
+Xdac28 VSS OUTR PB VDD VSS dac_unit
+Xdac29 VSS OUTR PB VDD VSS dac_unit
+Xdac30 VSS OUTR PB VDD VSS dac_unit
+Xdac31 VSS OUTR PB VDD VSS dac_unit
+Xdac32 VSS OUTR PB VDD VSS dac_unit
 
 * VDG target: 0.75 uA from PB into a copy of the conditioning load, then
 * a copy of its follower. CO matches CT when the replica input carries
@@ -34,8 +65,9 @@ XCdg  VDG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCpl  PL  VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * Miller capacitor across the replica stage: the PL node becomes dominant,
 * since the stage's own gain of about 40 put the loop's crossing above the
-* output pole with the shunt capacitor alone
-XCm   PL  OUTR sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* output pole with the shunt capacitor alone. 28 um square gives the PL loop
+* about 60 degrees with the long load devices on PL.
+XCm   PL  OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * wire loads, estimated
 Cw_fe   FE   VSS 3f

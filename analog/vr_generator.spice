@@ -9,15 +9,17 @@ XN1 A FE S1 VSS sky130_fd_pr__nfet_01v8_lvt W={2.8*scale} L=2 nf={4*scale}
 + ad={0.812*scale} as={0.812*scale} pd={7.92*scale} ps={7.92*scale}
 XRS S1 VSS VSS sky130_fd_pr__res_high_po_0p35 l={(70/scale-0.96)/0.995}
 * 70 kOhm source resistor
-XP1 A A VDD VDD sky130_fd_pr__pfet_01v8_lvt W={4*scale} L=1 nf={4*scale}
-+ ad={1.16*scale} as={1.16*scale} pd={10.32*scale} ps={10.32*scale}
+XP1 A A VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={4*scale}
++ ad={4.64*scale} as={4.64*scale} pd={34.32*scale} ps={34.32*scale}
+* L=4 for low flicker noise, W/L as at L=1
 
 * second inversion, mirror times two into an NMOS diode
-XP2 B A VDD VDD sky130_fd_pr__pfet_01v8_lvt W={8*scale} L=1 nf={8*scale}
-+ ad={2.32*scale} as={2.32*scale} pd={20.64*scale} ps={20.64*scale}
-XN2 B B VSS VSS sky130_fd_pr__nfet_01v8 W={3.6*scale} L=8 nf={4*scale}
-+ ad={1.044*scale} as={1.044*scale} pd={9.52*scale} ps={9.52*scale}
-* same type as the VR-gated device
+XP2 B A VDD VDD sky130_fd_pr__pfet_01v8_lvt W={32*scale} L=4 nf={8*scale}
++ ad={9.28*scale} as={9.28*scale} pd={68.64*scale} ps={68.64*scale}
+XN2 B B VSS VSS sky130_fd_pr__nfet_01v8 W={6.8*scale} L=16 nf={8*scale}
++ ad={1.972*scale} as={1.972*scale} pd={18.24*scale} ps={18.24*scale}
+* same type as the VR-gated device; L=16 for low flicker noise, W set so that
+* VR stays within 3 mV of the L=8 diode's from 10 nA to 10 uA
 XPS B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W={6*scale} L=4 nf={4*scale}
 + ad={1.74*scale} as={1.74*scale} pd={14.32*scale} ps={14.32*scale}
 * segment source, 1.5 uA, holds VR at low light
