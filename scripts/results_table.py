@@ -7,8 +7,9 @@
     python3 scripts/results_table.py build/signoff/slavant RUN_NAME
 
 Each locked or project row gets its limit, the worst value at each corner (over the mismatch
-samples where the row has any) and the netlist it was measured on. A row with no value in the
-run is printed as 'not run'.
+samples where the row has any, or the worse bound of mean +/- 3 sigma for a 3sigma row) and the
+netlist it was measured on. A corner with no value in the run, one that the row does not use,
+is printed as '-'; a row with no value at all is left out.
 """
 import csv
 import os
@@ -60,7 +61,7 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
         for entry in reader:
-            corner = entry["where"].split("_sample")[0]
+            corner = entry["where"].split(",")[0].split(" sample")[0].split("_sample")[0]
             try:
                 value = float(entry["value"])
             except ValueError:
@@ -77,11 +78,11 @@ def render(rows, values, run_name):
         for corner in CORNERS:
             found = values.get((row["name"], corner))
             if not found:
-                cells.append("not run")
+                cells.append("-")
                 continue
             cells.append(f"{worst(row, [value for value, _ in found]):.4g}")
             netlists.update(netlist for _, netlist in found)
-        if all(cell == "not run" for cell in cells):
+        if all(cell == "-" for cell in cells):
             continue
         mark = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{mark} | {limit_text(row)} | {row.get('unit', '')} | "

@@ -25,10 +25,11 @@ def test_render_groups_samples_by_corner(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n"
                     "trim_level,tt,0.88,V,schematic\n"
-                    "trim_level,tt_sample_1,0.86,V,schematic\n"
+                    "trim_level,tt sample 1,0.86,V,schematic\n"
+                    "trim_level,\"tt, 3sigma of 30 samples\",0.87,V,schematic\n"
                     "trim_level,ff_hot,0.91,V,schematic\n")
     table = results_table.render([WINDOW, CEILING], results_table.read_values(str(path)), "run A")
-    assert "| trim_level | 0.85 to 0.95 | V | 0.86 | not run | 0.91 | schematic | run A |" in table
+    assert "| trim_level | 0.85 to 0.95 | V | 0.86 | - | 0.91 | schematic | run A |" in table
     assert "noise_10n" not in table
 
 
