@@ -27,8 +27,10 @@ The table below lists the twelve findings of the first review.
      - At 1 uA the VDD-referenced conditioning input moves OUT by about 0.9 V between 1.62 and
        1.8 V, far beyond the DAC's range.
      - high
-     - A quarter-scale replica of the chain at the trim point sets PL by a servo, so the
-       replica output sits at REF.
+     - A replica of the chain at the trim point sets PL by a servo, so the replica output
+       sits at REF. Its front end runs at quarter scale on IBIAS's 250 nA; its later stages
+       run at full or double scale, because their noise reaches the main chain through the
+       servos.
      - levels (untrimmed_v, low_v, high_v), dac_covers rows with 10 samples
      - met at tt; open at ss_cold and ff_hot
    * - R2
@@ -44,7 +46,7 @@ The table below lists the twelve findings of the first review.
      - The conditioning input keeps V_SG - abs(V_tp) of at least -50 mV at 10 uA, 1.62 V, ss,
        0 C; FE(1 uA) at most 0.8 V there; Mfb body tied to its source; M1 in weak inversion.
      - headroom (cond_margin_mv)
-     - open: -69 mV at ss_cold
+     - met: +13 mV at ss_cold, with VDG from a search that stands in for the servo
    * - R4
      - A native feedback device puts FE near M1's saturation voltage at 10 nA.
      - high
@@ -132,8 +134,9 @@ The two cases below were read from the plan and the specification.
      - The replica has no DAC current, so the servo centres the main stage at code 0 and the
        trim can only raise OUT.
      - high
-     - Four always-on DAC unit cells feed the replica output, a quarter of the code-16
-       current, so the servo centres the main stage at mid-code.
+     - Always-on DAC unit cells feed the replica output in proportion to its scale (32 cells
+       for the replica adaptive stage at twice the main width, twice the main code-16
+       current), so the servo centres the main stage at mid-code.
      - levels (untrimmed_v near 0.9 V at code 16, low_v and high_v on either side)
      - met at tt
 
@@ -148,5 +151,7 @@ The schematic runs found two cases that the plan did not cover.
   servo reaches 0 V and loses regulation, and at ff_hot the device saturates and the chain gain
   collapses. A fix needs a change of the stage's reference and another review.
 - Noise that enters the replica chain reaches the main chain through PL, VDG and the bias rails
-  at full bandwidth, and the main adaptive stage's short-channel load adds its own flicker noise.
-  The noise bench lists the largest contributors.
+  at full bandwidth, and a short-channel adaptive load adds its own flicker noise. The load is
+  now long (L=8) with a 520 kOhm shunt resistor setting R_out, the bias diodes are stacks of
+  L=4 segments, and the replica's later stages run at full or double scale. The noise bench
+  prints the replica's and the VR path's shares.

@@ -14,13 +14,13 @@ SystemVerilog in `rtl/`, simulated with the circuit through ngspice's d_cosim an
 ## 1. Block diagram
 
 The main chain is the front end, the conditioning stage and the adaptive gain stage. A replica of
-the chain at quarter scale, biased at the trim point, sets two gate voltages through two servos.
+the chain, biased at the trim point, sets two gate voltages through two servos.
 
     IN --> front_end --FE--> conditioning --CO--> adaptive_gain --+--> OUT
               |                  ^ VDG               ^ VR   ^ PL  |
               +------FE------> vr_generator ---------+      |     +-- trim_dac <-- D[4:0]
                                (low-pass, bypassed in reset)|
-    IBIAS --> bias --> reference (replica at 1 uA, quarter scale) --> servos --> VDG, PL
+    IBIAS --> bias --> reference (replica at the 1 uA point) --> servos --> VDG, PL
     REF --> comparator(OUT, REF) --CMP--> trim_logic (search in d_cosim) --> D[4:0], DONE
 
 | block | file | what it is |
@@ -31,7 +31,7 @@ the chain at quarter scale, biased at the trim point, sets two gate voltages thr
 | adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device |
 | V_R generator | analog/vr_generator.spice | two inverter-based transfer stages with a segment source, weak-inversion low-pass on 25 pF |
 | servo | analog/servo.spice | symmetrical OTA, about 2 uA |
-| reference | analog/reference.spice | quarter-scale replica chain, four always-on DAC units, VDG and PL servos |
+| reference | analog/reference.spice | replica chain at the trim point, 32 always-on DAC units, VDG and PL servos |
 | adaptive core | analog/adaptive_core.spice | the main adaptive stage and V_R generator (the block to be drawn) |
 | trim DAC | analog/trim_dac.spice | 31 switched PMOS unit cells of analog/dac_unit.spice, typed out by scripts/trim_dac_netlist.py |
 | comparator | analog/comparator.spice | StrongARM latch with a NAND SR latch |
@@ -60,11 +60,57 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 ## 3. Results
 
 The table below was typed out by `scripts/results_table.py` from one whole `signoff run
-signoff/slavant.toml` (named in the run column). Every figure is from the schematic: no block is
-drawn yet. Each value is the worst over that corner's runs, mismatch samples included where the
-row has them. A row not met at some corner stands in `signoff/pending` with its reason.
+signoff/slavant.toml` of the circuit at commit 9f4193d ("run 9f4193d"), on this machine with its
+eight cores in 12 minutes. Every figure is from the schematic: no block is drawn yet. Each value
+is the worst over that corner's runs, mismatch samples included where the row has them (10 for
+the trim and level rows, 30 for the comparator, whose figure is the worse bound of mean +/- 3
+sigma). A dash marks a corner that the row does not use. The model and flow rows have no bench
+yet and are left out. A row not met at some corner stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
+|---|---|---|---|---|---|---|---|
+| function_typical | 8 to 16 | mV | 10.23 | - | - | schematic | run 9f4193d |
+| function | 8 to 16 | mV | 10.23 | 3.752 | 2.803 | schematic | run 9f4193d |
+| amplitude_10n | 8 to 16 | mV | 8.819 | 2.161 | 1.175 | schematic | run 9f4193d |
+| amplitude_100n | 8 to 16 | mV | 9.989 | 5.133 | 1.834 | schematic | run 9f4193d |
+| amplitude_1u | 8 to 16 | mV | 10.07 | 3.605 | 2.689 | schematic | run 9f4193d |
+| amplitude_10u | 8 to 16 | mV | 8.791 | 1.745 | 3.275 | schematic | run 9f4193d |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 8.819 | 2.161 | 1.175 | schematic | run 9f4193d |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.989 | 5.133 | 1.834 | schematic | run 9f4193d |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 10.07 | 3.605 | 2.689 | schematic | run 9f4193d |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.791 | 1.745 | 3.275 | schematic | run 9f4193d |
+| trim_level | 0.85 to 0.95 | V | 0.8807 | 0.8549 | 0.8587 | schematic | run 9f4193d |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.823 | - | - | schematic | run 9f4193d |
+| trim_cycles | <= 20 | cycles | 11 | 13 | 12 | schematic | run 9f4193d |
+| dac_covers_low | <= 0.85 | V | 0.4329 | 0.4266 | 0.4274 | schematic | run 9f4193d |
+| dac_covers_high | >= 0.95 | V | 1.301 | 1.363 | 1.247 | schematic | run 9f4193d |
+| unclipped_10n_mismatch | <= 500 | mV | 202 | - | - | schematic | run 9f4193d |
+| unclipped_10u_mismatch | <= 500 | mV | 75.61 | - | - | schematic | run 9f4193d |
+| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run 9f4193d |
+| unclipped_10n | <= 500 | mV | 149.1 | 484 | 293.3 | schematic | run 9f4193d |
+| unclipped_100n | <= 500 | mV | 15.15 | 261.7 | 135.9 | schematic | run 9f4193d |
+| unclipped_10u | <= 500 | mV | 44.29 | 291 | 100.3 | schematic | run 9f4193d |
+| noise_10n | <= 0.3 | % | 0.2853 | 0.3563 | 2.27 | schematic | run 9f4193d |
+| noise_10u | <= 0.3 | % | 0.2532 | 1.11 | 0.8294 | schematic | run 9f4193d |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.2853 | 0.3563 | 2.27 | schematic | run 9f4193d |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.2532 | 1.11 | 0.8294 | schematic | run 9f4193d |
+| thd_10n | <= 3 | % | 1.214 | 2.18 | 1.036 | schematic | run 9f4193d |
+| thd_100n | <= 3 | % | 1.273 | 1.52 | 1.068 | schematic | run 9f4193d |
+| thd_1u | <= 3 | % | 1.318 | 1.587 | 1.124 | schematic | run 9f4193d |
+| thd_10u | <= 3 | % | 1.419 | 1.764 | 1.258 | schematic | run 9f4193d |
+| bandwidth_10n | >= 10 | kHz | 72.97 | 90.41 | 65.82 | schematic | run 9f4193d |
+| phase_margin_10n | >= 45 | deg | 98.62 | 98.77 | 98.69 | schematic | run 9f4193d |
+| phase_margin_10u | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run 9f4193d |
+| loop_stability | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run 9f4193d |
+| load_headroom | >= 0 | mV | 849.8 | 596.4 | 1124 | schematic | run 9f4193d |
+| power | <= 340 | uW | 285.2 | - | - | schematic | run 9f4193d |
+| logic_bench | <= 0 |  | 0 | - | - | configured | run 9f4193d |
+| logic_reset | <= 0 |  | 0 | - | - | configured | run 9f4193d |
+| retrim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run 9f4193d |
+| retrim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run 9f4193d |
+| vr_pole_10n | 1 to 20 | Hz | 4.567 | 3.553 | 6.679 | schematic | run 9f4193d |
+| vr_pole_1u | 1 to 20 | Hz | 4.93 | 3.797 | 7.264 | schematic | run 9f4193d |
+| vr_pole_10u | 1 to 20 | Hz | 5.122 | 3.917 | 7.623 | schematic | run 9f4193d |
 
 ## 4. Tools and commands
 
@@ -101,18 +147,23 @@ about 43 at 10 nA, where the two poles lie far apart.
 ### 5.2 Gain chain
 
 The conditioning stage's gain falls as FE rises, and the adaptive stage's gain rises with V_R,
-which follows FE's DC level through the V_R generator. Above the V_R low-pass pole (4 to 8 Hz) V_R
+which follows FE's DC level through the V_R generator. The adaptive stage's load is a long PMOS
+in strong inversion for low flicker noise, and a 520 kOhm poly resistor from OUT to VDD sets its
+output resistance near 400 kOhm. Above the V_R low-pass pole (4 to 8 Hz) V_R
 holds still, so the signal sees the full gain; below it the chain cancels part of its own DC
 change. The low-pass is a weak-inversion PMOS that carries no DC, on a 25 pF MIM capacitor, and a
 switch bypasses it while RSTB is low.
 
 ### 5.3 Replica and trim
 
-The replica runs at a quarter of the main widths and currents with IBIAS's 250 nA as its
-photocurrent, which matches the main chain at 1 uA. One servo sets VDG so that the replica
-conditioning stage carries its design current, and the other sets PL so that the replica output
-sits at REF. Four always-on DAC unit cells feed the replica output, a quarter of the main DAC's
-code-16 current, so the main output sits at REF at mid-code and the trim can move it both ways.
+The replica's front end runs at a quarter of the main widths and currents with IBIAS's 250 nA as
+its photocurrent, so its FE matches the main FE at 1 uA. Its conditioning and adaptive stages run
+at twice the main widths and its V_R generator at the main widths, because their noise reaches
+the main chain through the servos. One servo sets VDG so that the replica conditioning stage
+carries its design current, and the other sets PL so that the replica output sits at REF. 32
+always-on DAC unit cells feed the replica output, twice the main DAC's code-16 current for a
+stage of twice the width, so the main output sits at REF at mid-code and the trim can move it
+both ways.
 The search starts from code 16 and takes three clock cycles a bit: the code changes on a rising
 CLK, the comparator decides on the following falling CLK, and the decision is taken on the next
 rising CLK.

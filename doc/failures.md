@@ -97,9 +97,28 @@ Fix: the search keeps its state in control-section variables.
 
 ## 15. Noise far above its limit
 
-At tt the input-referred noise is 1.48 % of the DC current at 10 nA and 1.34 % at 10 uA (limit
-0.3 %). The largest contributions are the adaptive stage's short PMOS load, both in the main
-stage and in the replica, whose noise the PL servo copies onto the main load's gate, then the bias
-diodes. Isolating the main PL from the servo left 1.30 % (the servo had cancelled noise common to
-the replica and the main stage); bias diodes of 25 times the area left 1.54 %.
-Not fixed yet; see signoff/pending.
+At tt the input-referred noise was 1.48 % of the DC current at 10 nA and 1.34 % at 10 uA (limit
+0.3 %). The largest contributions were the adaptive stage's short PMOS load (W=6 L=0.35), both in
+the main stage and in the replica, whose noise the PL servo copied onto the main load's gate,
+then the bias diodes. Attempts, each run at tt with the noise bench:
+
+| attempt | change | noise at 10 nA / 10 uA |
+|---|---|---|
+| 1 | main PL isolated from the servo by a large RC (bench experiment) | 1.30 % / not run |
+| 2 | bias diodes of 25 times the area at L=20 (bench experiment) | 1.54 % / not run |
+| 3 | load W=32 L=4 with a 520 kOhm resistor from OUT to VDD | 0.75 % / 0.61 % |
+| 4 | bias diodes as five L=4 segments, larger VR devices, replica conditioning and adaptive stage at full scale | 0.42 % / 0.36 % |
+| 5 | load L=8, degeneration L=16, replica conditioning and adaptive stage at twice the main width, eight-segment bias stacks | 0.285 % / 0.253 % |
+
+Attempt 1 failed because the servo had cancelled noise common to the replica and the main stage.
+Attempt 2 failed because a single L=20 diode shifted NB and PB against the L=4 mirrors it drives
+(VDG moved from 0.45 to 0.53 V). Fix: attempt 5; supply power rose from 158 to 285 uW.
+
+## 16. Side effects met while lowering the noise
+
+An L=16 VR diode at the old W/L lowered VR by 10 mV (fix: W from 7.2 to 6.8 um). M1 of the
+adaptive stage at L=2 raised R_out and broke the VR tracking, so the excursion at 10 nA rose from
+152 to 354 mV (fix: M1 stays at L=1). The long load's own R_out is over 20 MOhm (fix: the
+520 kOhm resistor holds R_out near 400 kOhm). The PL servo loop, broken at the servo's input,
+had 40 degrees with the long load (fix: Miller capacitor 28 um square, 64 degrees at 1.2 MHz;
+the VDG loop has 89 degrees). This loop-break run is not a committed bench.
