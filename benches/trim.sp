@@ -7,7 +7,9 @@ Slavant trim: whole circuit at 1 uA from the operating point
 .include analog/reference.spice
 .include analog/trim_dac.spice
 
-* The operating point at 1 uA with reset low; released at 5 us.
+* The operating point at 1 uA with reset low; released at 100 us, the least reset
+* that the pin table allows once supplies, references and light are steady. The
+* operating point has the trim code unknown, so the chain needs that time to settle.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and photodiode
@@ -28,7 +30,7 @@ Rpd     in 0 1g
 * ----------------------------------------------------------------------------
 Vclk   clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk   clk_src clk 100
-Vrst   rst_src 0 PWL(0 0 5u 0 5.005u {vdd})
+Vrst   rst_src 0 PWL(0 0 100u 0 100.005u {vdd})
 Rrst   rst_src rst_n 1k
 
 Xdut vdd vss in out ref ibias clk rst_n done slavant
@@ -38,7 +40,7 @@ Cdone done 0 10f
 .control
 set num_threads=1
 save v(out) v(done) v(clk)
-tran 20n 40u 0 100n
+tran 20n 135u 0 100n
 wrdata trim.txt v(out) v(done) v(clk)
 .endc
 .end

@@ -150,8 +150,8 @@ def trim_case(path, release, stop, supply):
 
 
 def trim_figures(folder, supply):
-    """Trim from the operating point at 1 uA, reset released at 5 us."""
-    return trim_case(os.path.join(folder, "trim.txt"), 5e-6, 40e-6, supply)
+    """Trim from the operating point at 1 uA, reset released at 100 us."""
+    return trim_case(os.path.join(folder, "trim.txt"), 100e-6, 135e-6, supply)
 
 
 def retrim_figures(folder, supply):

@@ -124,7 +124,7 @@ def test_cli_missing_file_fails(tmp_path):
 
 
 def test_trim_and_retrim_cli(tmp_path, capsys):
-    for name, release, entry, stop in (("trim", 5e-6, 12.2e-6, 40e-6), ("retrim", 140e-6, 143.4e-6, 175e-6)):
+    for name, release, entry, stop in (("trim", 100e-6, 107.2e-6, 135e-6), ("retrim", 140e-6, 143.4e-6, 175e-6)):
         time = numpy.arange(0, stop, 20e-9)
         clock = numpy.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.8, 0.0)
         out = numpy.where(time < entry, 0.7, 0.91)
@@ -135,7 +135,7 @@ def test_trim_and_retrim_cli(tmp_path, capsys):
     lines = capsys.readouterr().out.strip().splitlines()
     assert lines == ["level_v = 0.91", "cycles = 8", "level_v = 0.91", "cycles = 4"]
 
-    # no DONE, and OUT still low at 35 to 40 us: the level stands, the cycle count is left out
+    # no DONE, and OUT still low at 130 to 135 us: the level stands, the cycle count is left out
     write_wrdata(tmp_path / "trim.txt", time, out, numpy.zeros_like(time), clock)
     assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip().splitlines() == ["level_v = 0.7"]

@@ -122,3 +122,11 @@ adaptive stage at L=2 raised R_out and broke the VR tracking, so the excursion a
 520 kOhm resistor holds R_out near 400 kOhm). The PL servo loop, broken at the servo's input,
 had 40 degrees with the long load (fix: Miller capacitor 28 um square, 64 degrees at 1.2 MHz;
 the VDG loop has 89 degrees). This loop-break run is not a committed bench.
+
+## 17. Trim decided on an output still settling from the operating point
+
+With 10 mismatch samples at tt, 2 ended below 0.85 V (lowest 0.823 V). The trim bench released
+reset 5 us after an operating point in which the trim code is unknown, and OUT was still moving
+by about 1 mV/us when the first decisions were taken, so a sample near REF took a wrong first
+bit. Fix: the trim bench holds reset low for 100 us, the least reset that the pin table allows;
+all 10 samples then end between 0.861 and 0.899 V.
