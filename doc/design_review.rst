@@ -32,7 +32,7 @@ The table below lists the twelve findings of the first review.
        run at full or double scale, because their noise reaches the main chain through the
        servos.
      - levels (untrimmed_v, low_v, high_v), dac_covers rows with 10 samples
-     - met at tt; open at ss_cold and ff_hot
+     - met at every corner with 10 samples
    * - R2
      - The conditioning gain follows VDD - V_deg - FE, about 3 dB per 100 mV of supply.
      - high
@@ -59,21 +59,22 @@ The table below lists the twelve findings of the first review.
      - high
      - k between 0.6 and 0.8, f_p 1 to 20 Hz, at least 20 pF, 20 uV after FE; density at
        10 Hz within three times the 1 kHz value.
-     - noise (densities at 10, 30, 100 Hz and 1 kHz)
-     - open: noise rows missed, see section 3
+     - noise (densities at 10, 30, 100 Hz and 1 kHz, VR path's and replica's shares)
+     - rows met at tt (0.285 and 0.253 %), VR path about 1 % of the noise power; open at
+       ss_cold and ff_hot, and the 10 Hz density is about 9 times the 1 kHz value
    * - R6
      - A device in a current path cannot give the 53 to 530 MOhm of the VR low-pass.
      - medium
      - A weak-inversion PMOS pass device that carries no DC, on a 25 pF MIM capacitor.
      - vr_pole (f_p at 10 nA, 1 uA, 10 uA)
-     - met: 4 to 7.7 Hz at every corner
+     - met: 3.6 to 7.6 Hz at every corner
    * - R7
      - A slow VR pole needs tens of milliseconds to settle at power-up.
      - high
      - RSTB bypasses the low-pass while reset is low; the system bench releases reset at
        100 us.
      - system (power-up from 0 V), retrim
-     - met at tt
+     - met at every corner (system at tt for the function row)
    * - R8
      - The loop gain was taken as A kappa, and the loop could not be broken.
      - high
@@ -87,7 +88,7 @@ The table below lists the twelve findings of the first review.
      - Cycles count to the last entry into the window with DONE required; the kit's dlclkp
        gates the comparator clock.
      - trim, trim_loop (case starting inside the window)
-     - met at tt
+     - met at every corner and with 10 samples
    * - R10
      - The CI time was undercounted.
      - low
@@ -105,7 +106,7 @@ The table below lists the twelve findings of the first review.
      - low
      - The bandwidth bench measures the last falling crossing of the 1 kHz gain less 3 dB.
      - bandwidth
-     - met at tt
+     - met at every corner (66 to 90 kHz)
 
 2. Second review
 ================
@@ -129,7 +130,7 @@ The two cases below were read from the plan and the specification.
      - RST_N must stay low for at least 100 us after VDD, IBIAS, REF and the light are steady
        (pin table). The VR low-pass is bypassed while reset is low.
      - retrim (retrim_level, retrim_cycles rows of the project)
-     - met at tt
+     - met at every corner
    * - N2
      - The replica has no DAC current, so the servo centres the main stage at code 0 and the
        trim can only raise OUT.
@@ -138,7 +139,7 @@ The two cases below were read from the plan and the specification.
        for the replica adaptive stage at twice the main width, twice the main code-16
        current), so the servo centres the main stage at mid-code.
      - levels (untrimmed_v near 0.9 V at code 16, low_v and high_v on either side)
-     - met at tt
+     - met at every corner with 10 samples (dac_covers rows)
 
 3. Open architecture cases
 ==========================

@@ -59,58 +59,59 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 
 ## 3. Results
 
-The table below was typed out by `scripts/results_table.py` from one whole `signoff run
-signoff/slavant.toml` of the circuit at commit 9f4193d ("run 9f4193d"), on this machine with its
-eight cores in 12 minutes. Every figure is from the schematic: no block is drawn yet. Each value
-is the worst over that corner's runs, mismatch samples included where the row has them (10 for
-the trim and level rows, 30 for the comparator, whose figure is the worse bound of mean +/- 3
-sigma). A dash marks a corner that the row does not use. The model and flow rows have no bench
-yet and are left out. A row not met at some corner stands in `signoff/pending` with its reason.
+The table below was typed out by `scripts/results_table.py` from the whole `signoff run
+signoff/slavant.toml` that `.ci/run` made on a fresh clone of commit af86fdc ("run af86fdc"), on this
+machine with eight cores in 26 minutes. Every figure is from the schematic: no block is drawn
+yet. Each value is the worst over that corner's runs, mismatch samples included where the row
+has them (10 for the trim and level rows, 30 for the comparator, whose figure is the worse bound
+of mean +/- 3 sigma). A dash marks a corner that the row does not use. The model and flow rows
+have no bench yet and are left out. A row not met at some corner stands in `signoff/pending`
+with its reason.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
-| function_typical | 8 to 16 | mV | 10.23 | - | - | schematic | run 9f4193d |
-| function | 8 to 16 | mV | 10.23 | 3.752 | 2.803 | schematic | run 9f4193d |
-| amplitude_10n | 8 to 16 | mV | 8.819 | 2.161 | 1.175 | schematic | run 9f4193d |
-| amplitude_100n | 8 to 16 | mV | 9.989 | 5.133 | 1.834 | schematic | run 9f4193d |
-| amplitude_1u | 8 to 16 | mV | 10.07 | 3.605 | 2.689 | schematic | run 9f4193d |
-| amplitude_10u | 8 to 16 | mV | 8.791 | 1.745 | 3.275 | schematic | run 9f4193d |
-| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 8.819 | 2.161 | 1.175 | schematic | run 9f4193d |
-| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.989 | 5.133 | 1.834 | schematic | run 9f4193d |
-| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 10.07 | 3.605 | 2.689 | schematic | run 9f4193d |
-| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.791 | 1.745 | 3.275 | schematic | run 9f4193d |
-| trim_level | 0.85 to 0.95 | V | 0.8807 | 0.8549 | 0.8587 | schematic | run 9f4193d |
-| trim_level_mismatch | 0.85 to 0.95 | V | 0.823 | - | - | schematic | run 9f4193d |
-| trim_cycles | <= 20 | cycles | 11 | 13 | 12 | schematic | run 9f4193d |
-| dac_covers_low | <= 0.85 | V | 0.4329 | 0.4266 | 0.4274 | schematic | run 9f4193d |
-| dac_covers_high | >= 0.95 | V | 1.301 | 1.363 | 1.247 | schematic | run 9f4193d |
-| unclipped_10n_mismatch | <= 500 | mV | 202 | - | - | schematic | run 9f4193d |
-| unclipped_10u_mismatch | <= 500 | mV | 75.61 | - | - | schematic | run 9f4193d |
-| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run 9f4193d |
-| unclipped_10n | <= 500 | mV | 149.1 | 484 | 293.3 | schematic | run 9f4193d |
-| unclipped_100n | <= 500 | mV | 15.15 | 261.7 | 135.9 | schematic | run 9f4193d |
-| unclipped_10u | <= 500 | mV | 44.29 | 291 | 100.3 | schematic | run 9f4193d |
-| noise_10n | <= 0.3 | % | 0.2853 | 0.3563 | 2.27 | schematic | run 9f4193d |
-| noise_10u | <= 0.3 | % | 0.2532 | 1.11 | 0.8294 | schematic | run 9f4193d |
-| noise_10n_stretch (stretch) | <= 0.15 | % | 0.2853 | 0.3563 | 2.27 | schematic | run 9f4193d |
-| noise_10u_stretch (stretch) | <= 0.15 | % | 0.2532 | 1.11 | 0.8294 | schematic | run 9f4193d |
-| thd_10n | <= 3 | % | 1.214 | 2.18 | 1.036 | schematic | run 9f4193d |
-| thd_100n | <= 3 | % | 1.273 | 1.52 | 1.068 | schematic | run 9f4193d |
-| thd_1u | <= 3 | % | 1.318 | 1.587 | 1.124 | schematic | run 9f4193d |
-| thd_10u | <= 3 | % | 1.419 | 1.764 | 1.258 | schematic | run 9f4193d |
-| bandwidth_10n | >= 10 | kHz | 72.97 | 90.41 | 65.82 | schematic | run 9f4193d |
-| phase_margin_10n | >= 45 | deg | 98.62 | 98.77 | 98.69 | schematic | run 9f4193d |
-| phase_margin_10u | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run 9f4193d |
-| loop_stability | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run 9f4193d |
-| load_headroom | >= 0 | mV | 849.8 | 596.4 | 1124 | schematic | run 9f4193d |
-| power | <= 340 | uW | 285.2 | - | - | schematic | run 9f4193d |
-| logic_bench | <= 0 |  | 0 | - | - | configured | run 9f4193d |
-| logic_reset | <= 0 |  | 0 | - | - | configured | run 9f4193d |
-| retrim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run 9f4193d |
-| retrim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run 9f4193d |
-| vr_pole_10n | 1 to 20 | Hz | 4.567 | 3.553 | 6.679 | schematic | run 9f4193d |
-| vr_pole_1u | 1 to 20 | Hz | 4.93 | 3.797 | 7.264 | schematic | run 9f4193d |
-| vr_pole_10u | 1 to 20 | Hz | 5.122 | 3.917 | 7.623 | schematic | run 9f4193d |
+| function_typical | 8 to 16 | mV | 10.23 | - | - | schematic | run af86fdc |
+| function | 8 to 16 | mV | 10.23 | 3.752 | 2.803 | schematic | run af86fdc |
+| amplitude_10n | 8 to 16 | mV | 8.819 | 2.161 | 1.175 | schematic | run af86fdc |
+| amplitude_100n | 8 to 16 | mV | 9.989 | 5.133 | 1.834 | schematic | run af86fdc |
+| amplitude_1u | 8 to 16 | mV | 10.07 | 3.605 | 2.689 | schematic | run af86fdc |
+| amplitude_10u | 8 to 16 | mV | 8.791 | 1.745 | 3.275 | schematic | run af86fdc |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 8.819 | 2.161 | 1.175 | schematic | run af86fdc |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.989 | 5.133 | 1.834 | schematic | run af86fdc |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 10.07 | 3.605 | 2.689 | schematic | run af86fdc |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.791 | 1.745 | 3.275 | schematic | run af86fdc |
+| trim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run af86fdc |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.861 | - | - | schematic | run af86fdc |
+| trim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run af86fdc |
+| dac_covers_low | <= 0.85 | V | 0.4329 | 0.4266 | 0.4274 | schematic | run af86fdc |
+| dac_covers_high | >= 0.95 | V | 1.301 | 1.363 | 1.247 | schematic | run af86fdc |
+| unclipped_10n_mismatch | <= 500 | mV | 202 | - | - | schematic | run af86fdc |
+| unclipped_10u_mismatch | <= 500 | mV | 75.61 | - | - | schematic | run af86fdc |
+| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run af86fdc |
+| unclipped_10n | <= 500 | mV | 149.1 | 484 | 293.3 | schematic | run af86fdc |
+| unclipped_100n | <= 500 | mV | 15.15 | 261.7 | 135.9 | schematic | run af86fdc |
+| unclipped_10u | <= 500 | mV | 44.29 | 291 | 100.3 | schematic | run af86fdc |
+| noise_10n | <= 0.3 | % | 0.2853 | 0.3563 | 2.27 | schematic | run af86fdc |
+| noise_10u | <= 0.3 | % | 0.2532 | 1.11 | 0.8294 | schematic | run af86fdc |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.2853 | 0.3563 | 2.27 | schematic | run af86fdc |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.2532 | 1.11 | 0.8294 | schematic | run af86fdc |
+| thd_10n | <= 3 | % | 1.214 | 2.18 | 1.036 | schematic | run af86fdc |
+| thd_100n | <= 3 | % | 1.273 | 1.52 | 1.068 | schematic | run af86fdc |
+| thd_1u | <= 3 | % | 1.318 | 1.587 | 1.124 | schematic | run af86fdc |
+| thd_10u | <= 3 | % | 1.419 | 1.764 | 1.258 | schematic | run af86fdc |
+| bandwidth_10n | >= 10 | kHz | 72.97 | 90.41 | 65.82 | schematic | run af86fdc |
+| phase_margin_10n | >= 45 | deg | 98.62 | 98.77 | 98.69 | schematic | run af86fdc |
+| phase_margin_10u | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run af86fdc |
+| loop_stability | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run af86fdc |
+| load_headroom | >= 0 | mV | 849.8 | 596.4 | 1124 | schematic | run af86fdc |
+| power | <= 340 | uW | 285.2 | - | - | schematic | run af86fdc |
+| logic_bench | <= 0 |  | 0 | - | - | configured | run af86fdc |
+| logic_reset | <= 0 |  | 0 | - | - | configured | run af86fdc |
+| retrim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run af86fdc |
+| retrim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run af86fdc |
+| vr_pole_10n | 1 to 20 | Hz | 4.567 | 3.553 | 6.679 | schematic | run af86fdc |
+| vr_pole_1u | 1 to 20 | Hz | 4.93 | 3.797 | 7.264 | schematic | run af86fdc |
+| vr_pole_10u | 1 to 20 | Hz | 5.122 | 3.917 | 7.623 | schematic | run af86fdc |
 
 ## 4. Tools and commands
 

@@ -130,3 +130,10 @@ reset 5 us after an operating point in which the trim code is unknown, and OUT w
 by about 1 mV/us when the first decisions were taken, so a sample near REF took a wrong first
 bit. Fix: the trim bench holds reset low for 100 us, the least reset that the pin table allows;
 all 10 samples then end between 0.861 and 0.899 V.
+
+A run with the clock started only 5 cycles before the release, to save simulation time, brought
+back the same two low samples (0.823 V). The settling therefore depends on the comparator being
+clocked during reset (its clock enable is high until DONE), and the suspected path is the
+comparator's kickback onto REF through the bench's 10 kOhm source, which the PL servo also reads.
+The bench keeps the clock running from the start, as on the chip; the cause is listed in
+signoff/pending.
