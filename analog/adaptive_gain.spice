@@ -2,7 +2,7 @@
 * adaptive_gain.spice  NMOS common source with VR-gated triode degeneration
 * ============================================================================
 * Scaled devices keep their finger width and scale nf.
-.subckt adaptive_gain CO VR OUT PL VDD VSS scale=1
+.subckt adaptive_gain CO VR OUT PL VF VDD VSS scale=1
 
 * input, gm/ID about 15 at 16 uA
 XM1 OUT CO S VSS sky130_fd_pr__nfet_01v8_lvt W={12*scale} L=1 nf={8*scale}
@@ -13,7 +13,7 @@ XMR S VR VSS VSS sky130_fd_pr__nfet_01v8 W={14.4*scale} L=16 nf={16*scale}
 + ad={4.176*scale} as={4.176*scale} pd={38.08*scale} ps={38.08*scale}
 * triode, about 14 kOhm at VR 0.9 V; W/L 3.6/4 drawn at 16 times the area for
 * low flicker noise, L as the VR generator's diode
-XMF S VDD VSS VSS sky130_fd_pr__nfet_01v8 W={1.68*scale} L=8 nf={4*scale}
+XMF S VF VSS VSS sky130_fd_pr__nfet_01v8 W={1.68*scale} L=8 nf={4*scale}
 + ad={0.4872*scale} as={0.4872*scale} pd={5.68*scale} ps={5.68*scale}
 * fixed share, about 30 kOhm
 

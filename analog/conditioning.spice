@@ -3,13 +3,13 @@
 * ============================================================================
 * Every scaled device keeps its finger width and scales nf, so the
 * quarter-scale replica is built from the same fingers as the main stage.
-.subckt conditioning FE CO VDG PB NB VDD VSS scale=1
+.subckt conditioning FE CO VC VDG PB NB VDD VSS scale=1
 
 * common source, gain falls as FE rises
 XMI X FE S VDD sky130_fd_pr__pfet_01v8_lvt W={2.4*scale} L=2 nf={4*scale}
 + ad={0.696*scale} as={0.696*scale} pd={7.12*scale} ps={7.12*scale}
 * gm/ID 6 at 3 uA, near square law
-XMD S VDG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2.4*scale} L=2 nf={4*scale}
+XMD S VDG VC VDD sky130_fd_pr__pfet_01v8_lvt W={2.4*scale} L=2 nf={4*scale}
 + ad={0.696*scale} as={0.696*scale} pd={7.12*scale} ps={7.12*scale}
 * triode degeneration, gate from the replica servo
 XMB S NB VSS VSS sky130_fd_pr__nfet_01v8 W={24*scale} L=4 nf={8*scale}

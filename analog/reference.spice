@@ -1,16 +1,20 @@
 * ============================================================================
 * reference.spice  Replica chain at the trim point and its two servos
 * ============================================================================
-.subckt reference IREF REF VDG PL PB NB VDD VSS
+.subckt reference IREF REF VC VDG PL VF PB NB RSTB VDD VSS
 
 * replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
 * runs at quarter scale. The flicker noise of the other replica stages reaches
 * the main chain through the two servos, so they run at full scale or above:
 * at quarter scale their noise was twice the main stages' own.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
-Xcond FE CO VDG PB NB VDD VSS conditioning scale=2
+Xcond FE CO VC VDG PB NB VDD VSS conditioning scale=2
 Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
-Xgain CO VR OUTR PL VDD VSS adaptive_gain scale=2
+Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
+
+* rail and fixed gate, tied to VDD as in the first cut
+Rvc VC VDD sky130_fd_pr__res_generic_m1 W=2 L=1
+Rvf VF VDD sky130_fd_pr__res_generic_m1 W=2 L=1
 
 * twice the main DAC at code 16
 Xdac1  VSS OUTR PB VDD VSS dac_unit

@@ -14,7 +14,7 @@ Ibias  vdd   ibias 1u
 Xbias  ibias pb nb iref vdd 0 bias
 Vref   refs  0 0.9
 Rref   refs  ref 1k
-Xref   iref ref vdg pl pb nb vdd 0 reference
+Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
 
 * ----------------------------------------------------------------------------
 * Main front end sets FE: photodiode as a current with 1 pF and 1 GOhm
@@ -29,8 +29,8 @@ Xfe    in fe fe pb vdd 0 front_end
 * ----------------------------------------------------------------------------
 Vrstb  rstbs 0 {vdd}
 Rrstb  rstbs rstb 1k
-Xcond  fe co vdg pb nb vdd 0 conditioning
-Xcore  co fe out vr pl rstb pb nb vdd 0 adaptive_core
+Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
 Xd1  0 out pb vdd 0 dac_unit
 Xd2  0 out pb vdd 0 dac_unit
 Xd3  0 out pb vdd 0 dac_unit

@@ -13,15 +13,15 @@ Ibias  vdd   ibias 1u
 Xbias  ibias pb nb iref vdd 0 bias
 Vref   refs  0 pwl(0 0 20u 0.9)
 Rref   refs  ref 1k
-Xref   iref ref vdg pl pb nb vdd 0 reference
+Xref   iref ref vc vdg pl vf pb nb vdd vdd 0 reference
 
 * ----------------------------------------------------------------------------
 * Loads on VDG and PL: the main conditioning stage and adaptive stage
 * ----------------------------------------------------------------------------
 Vfe    fes   0 0.68
 Rfe    fes   fe 10k
-Xcond  fe co vdg pb nb vdd 0 conditioning
-Xgain  co vrm out pl vdd 0 adaptive_gain
+Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xgain  co vrm out pl vf vdd 0 adaptive_gain
 Vvr    vrm   0 0.9
 Cout   out   0 2p
 

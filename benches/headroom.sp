@@ -20,14 +20,14 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fe pb vdd 0 front_end
-Xcond  fe co vdg pb nb vdd 0 conditioning
+Xcond  fe co vdd vdg pb nb vdd 0 conditioning
 Cco    co    0 20f
 
 * ----------------------------------------------------------------------------
 * Replica front end and conditioning at quarter scale, photocurrent from IREF
 * ----------------------------------------------------------------------------
 Xrep   iref fer fer pb vdd 0 front_end scale=0.25
-Xcrep  fer cor vdg pb nb vdd 0 conditioning scale=0.25
+Xcrep  fer cor vdd vdg pb nb vdd 0 conditioning scale=0.25
 Ccor   cor   0 5f
 
 * VDG stands in for the replica servo: a DC search in .control sets it so

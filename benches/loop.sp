@@ -23,7 +23,7 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fb pb vdd 0 front_end
-Xcond  fe co vdg pb nb vdd 0 conditioning
+Xcond  fe co vdd vdg pb nb vdd 0 conditioning
 Cco    co    0 20f
 Cwfe   fe    0 10f
 Vpm    fb    fe  dc 0 ac 0
@@ -33,7 +33,7 @@ Ipm    0     fe  dc 0 ac 0
 * Replica front end at quarter scale, photocurrent from IREF
 * ----------------------------------------------------------------------------
 Xrep   iref fer fbr pb vdd 0 front_end scale=0.25
-Xcrep  fer cor vdg pb nb vdd 0 conditioning scale=0.25
+Xcrep  fer cor vdd vdg pb nb vdd 0 conditioning scale=0.25
 Ccor   cor   0 5f
 Vpr    fbr   fer dc 0 ac 0
 Ipr    0     fer dc 0 ac 0
