@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test unit signoff typical logic trim-dac-netlist clean
+.PHONY: all rtl gmid test unit signoff typical crossings logic trim-dac-netlist clean
 
 all: rtl
 
@@ -36,6 +36,10 @@ signoff: all
 typical: all
 	$(SIGNOFF) sim signoff/slavant.toml system --corner tt --samples 0
 	$(SIGNOFF) sim signoff/slavant.toml trim --corner tt --samples 0
+
+# each block's shortest bench at the eight crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 logic:
 	$(PYTHON) scripts/logic_bench.py

@@ -20,7 +20,7 @@ Rref    ref_src ref 10k
 Cref    ref 0 1p
 
 * ----------------------------------------------------------------------------
-* Photodiode: 1 uA, 5 % contrast at 1 kHz from 200 us
+* Photodiode: 1 uA, 5 % contrast at 1 kHz from 200 us, three periods
 * ----------------------------------------------------------------------------
 * The light comes up with the supply, so an unpowered IN is never pulled below ground.
 Iramp  in 0 PWL(0 0 10u 1u)
@@ -31,10 +31,10 @@ Rpd    in 0 1g
 * ----------------------------------------------------------------------------
 * Clock and reset through source resistance; reset released at 100 us
 * ----------------------------------------------------------------------------
-* 140 clock cycles from 20 us cover the trim, which ends within 17 cycles of the
-* release; the clock is then held low so that the 5 ms modulation run stays short.
-* The comparator's clock is already gated off by then.
-Vclk   clk_src 0 PULSE(0 {vdd} 20.5u 5n 5n 495n 1u 140)
+* 40 clock cycles from 95 us cover the trim, which ends within 17 cycles of the
+* release; the clock is then held low so that the modulation run stays short. The
+* five cycles in reset reset the logic, which holds no reset from time zero in d_cosim.
+Vclk   clk_src 0 PULSE(0 {vdd} 95.5u 5n 5n 495n 1u 40)
 Rclk   clk_src clk 100
 Vrst   rst_src 0 PWL(0 0 100u 0 100.005u {vdd})
 Rrst   rst_src rst_n 1k
@@ -49,7 +49,7 @@ Cdone done 0 10f
 .control
 set num_threads=1
 save v(out) v(done) v(clk) i(vsupply)
-tran 1u 5.2m 0 2u uic
+tran 1u 3.2m 0 2u uic
 wrdata system.txt v(out) v(done) v(clk)
 .endc
 .end

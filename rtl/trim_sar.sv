@@ -39,7 +39,9 @@ module trim_sar (
         end
     end
 
-    assign CLK_EN = ~DONE;
+    // The comparator clock stays off in reset, so whether CLK runs during reset
+    // or starts at release, the comparator's first kickback on REF comes at release.
+    assign CLK_EN = RST_N & ~DONE;
     assign RSTB   = RST_N;
 
 endmodule

@@ -5,8 +5,7 @@
 """Figures from waveforms that the benches write with ngspice's wrdata.
 
     python3 scripts/waves.py system [FOLDER]   amp_mv, thd_pct, level_v, cycles (system.txt)
-    python3 scripts/waves.py trim [FOLDER]     cycles, level_v (trim.txt)
-    python3 scripts/waves.py retrim [FOLDER]   cycles, level_v (retrim.txt)
+    python3 scripts/waves.py trim [FOLDER]     level_v, cycles, code_shift and each trim's own (trim.txt)
     python3 scripts/waves.py contrast [FOLDER] amp_*, thd_*, swing_* (contrast_10n.txt ... contrast_10u.txt)
 
 FOLDER defaults to $SIGNOFF_DIR. Every figure is printed as 'name = value'; a run that
@@ -125,7 +124,7 @@ def level_after(time, out, start, stop):
 # Benches
 # ----------------------------------------------------------------------------
 def system_figures(folder, supply):
-    """Power-up run: reset released at 100 us, modulation from 200 us, five periods."""
+    """Power-up run: reset released at 100 us, modulation from 200 us, the last two periods measured."""
     time, waves = read_wrdata(os.path.join(folder, "system.txt"), ["out", "done", "clk"])
     cycles = trim_cycles(time, waves["out"], waves["done"], waves["clk"], 100e-6, 190e-6, supply)
     level = level_after(time, waves["out"], 180e-6, 195e-6)
@@ -134,29 +133,59 @@ def system_figures(folder, supply):
             "mean_v": mean, "cycles": cycles}
 
 
-def trim_case(path, release, stop, supply):
-    """Level at the end, and the cycle count where the trim ended inside the window.
+TRIM_WAVES = ["out", "done", "clk", "d0", "d1", "d2", "d3", "d4"]
 
-    A run whose OUT ends outside the window, or whose DONE never rose, has no cycle count:
-    the level is still printed, so a mismatch sample shows where it ended.
+# first trim: light stepped from 10 nA, clock through the last 20 us of reset;
+# second trim: clock started at release
+RUNNING = (101e-6, 124e-6)
+RELEASE = (225e-6, 250e-6)
+
+
+def code_at(time, waves, moment, supply):
+    """The trim code that the D pins hold at a moment, bit 0 first."""
+    index = int(numpy.searchsorted(time, moment))
+    index = min(index, len(time) - 1)
+    return sum((1 << bit) for bit in range(5) if waves[f"d{bit}"][index] > supply / 2)
+
+
+def trim_case(time, waves, release, stop, supply):
+    """Level at the end, code, and the cycle count where the trim ended inside the window.
+
+    A trim whose OUT ends outside the window, or whose DONE never rose, has no cycle count:
+    the level is still given, so a mismatch sample shows where it ended.
     """
-    time, waves = read_wrdata(path, ["out", "done", "clk"])
-    figures = {"level_v": level_after(time, waves["out"], stop - 5e-6, stop)}
+    figures = {"level_v": level_after(time, waves["out"], stop - 5e-6, stop),
+               "code": code_at(time, waves, stop, supply)}
     try:
         figures["cycles"] = trim_cycles(time, waves["out"], waves["done"], waves["clk"], release, stop, supply)
     except WaveError as error:
-        print(f"waves: no cycle count: {error}", file=sys.stderr)
+        print(f"waves: no cycle count after the release at {release * 1e6:.0f} us: {error}", file=sys.stderr)
     return figures
 
 
+def farther(first, second, centre=REFERENCE_V):
+    """The level farther from the centre; the first on a tie."""
+    return second if abs(second - centre) > abs(first - centre) else first
+
+
 def trim_figures(folder, supply):
-    """Trim from the operating point at 1 uA, reset released at 100 us."""
-    return trim_case(os.path.join(folder, "trim.txt"), 100e-6, 135e-6, supply)
-
-
-def retrim_figures(folder, supply):
-    """Re-trim from the 10 nA state, reset released at 140 us."""
-    return trim_case(os.path.join(folder, "retrim.txt"), 140e-6, 175e-6, supply)
+    """Two trims of one chip: each trim's level, cycles and code, the worse of the two, and the code shift."""
+    time, waves = read_wrdata(os.path.join(folder, "trim.txt"), TRIM_WAVES)
+    running = trim_case(time, waves, *RUNNING, supply)
+    release = trim_case(time, waves, *RELEASE, supply)
+    figures = {"level_v": farther(running["level_v"], release["level_v"])}
+    if "cycles" in running and "cycles" in release:
+        figures["cycles"] = max(running["cycles"], release["cycles"])
+    figures["retrim_level_v"] = running["level_v"]
+    if "cycles" in running:
+        figures["retrim_cycles"] = running["cycles"]
+    figures["release_level_v"] = release["level_v"]
+    if "cycles" in release:
+        figures["release_cycles"] = release["cycles"]
+    figures["code_running"] = running["code"]
+    figures["code_release"] = release["code"]
+    figures["code_shift"] = abs(running["code"] - release["code"])
+    return figures
 
 
 def contrast_figures(folder, supply):
@@ -173,8 +202,7 @@ def contrast_figures(folder, supply):
     return figures
 
 
-BENCHES = {"system": system_figures, "trim": trim_figures, "retrim": retrim_figures,
-           "contrast": contrast_figures}
+BENCHES = {"system": system_figures, "trim": trim_figures, "contrast": contrast_figures}
 
 
 def main(argv):

@@ -123,26 +123,63 @@ def test_cli_missing_file_fails(tmp_path):
     assert waves.main(["waves.py", "nobench"]) == 2
 
 
-def test_trim_and_retrim_cli(tmp_path, capsys):
-    for name, release, entry, stop in (("trim", 100e-6, 107.2e-6, 135e-6), ("retrim", 140e-6, 143.4e-6, 175e-6)):
-        time = numpy.arange(0, stop, 20e-9)
-        clock = numpy.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.8, 0.0)
-        out = numpy.where(time < entry, 0.7, 0.91)
-        done = numpy.where(time > entry + 1e-6, 1.8, 0.0)
-        write_wrdata(tmp_path / f"{name}.txt", time, out, done, clock)
-    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
-    assert waves.main(["waves.py", "retrim", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.strip().splitlines()
-    assert lines == ["level_v = 0.91", "cycles = 8", "level_v = 0.91", "cycles = 4"]
+def two_trims(first_level=0.91, second_level=0.88, first_code=20, second_code=21, second_done=True):
+    """Two trims as trim.sp runs them: releases at 101 and 225 us, OUT entering the window
+    3.2 and 6.4 us after each release."""
+    time = numpy.arange(0, 250e-6, 20e-9)
+    burst = ((time > 81e-6) & (time < 125e-6)) | (time > 225e-6)
+    clock = numpy.where(burst & (((time - 0.5e-6) % 1e-6) < 0.5e-6), 1.8, 0.0)
+    out = numpy.full_like(time, 0.7)
+    out[(time >= 104.2e-6) & (time < 125e-6)] = first_level
+    out[time >= 231.4e-6] = second_level
+    done = numpy.where(((time > 118e-6) & (time < 125e-6)) | ((time > 242e-6) & second_done), 1.8, 0.0)
+    code = numpy.where(time < 125e-6, first_code, second_code)
+    bits = [numpy.where((code >> bit) & 1, 1.8, 0.0) for bit in range(5)]
+    return time, out, done, clock, bits
 
-    # no DONE, and OUT still low at 130 to 135 us: the level stands, the cycle count is left out
-    write_wrdata(tmp_path / "trim.txt", time, out, numpy.zeros_like(time), clock)
-    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip().splitlines() == ["level_v = 0.7"]
 
-    # a missing waveform fails
-    (tmp_path / "retrim.txt").unlink()
-    assert waves.main(["waves.py", "retrim", str(tmp_path)]) == 1
+def test_trim_cli_two_trims(tmp_path, capsys):
+    time, out, done, clock, bits = two_trims()
+    write_wrdata(tmp_path / "trim.txt", time, out, done, clock, *bits)
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["level_v"]) == pytest.approx(0.88)
+    assert int(printed["cycles"]) == 7
+    assert float(printed["retrim_level_v"]) == pytest.approx(0.91)
+    assert int(printed["retrim_cycles"]) == 4
+    assert int(printed["release_cycles"]) == 7
+    assert int(printed["code_running"]) == 20
+    assert int(printed["code_release"]) == 21
+    assert int(printed["code_shift"]) == 1
+
+
+def test_trim_worse_level_and_shift_either_way(tmp_path, capsys):
+    time, out, done, clock, bits = two_trims(first_level=0.87, second_level=0.92, first_code=5, second_code=2)
+    write_wrdata(tmp_path / "trim.txt", time, out, done, clock, *bits)
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["level_v"]) == pytest.approx(0.87)
+    assert int(printed["code_shift"]) == 3
+    assert waves.farther(0.87, 0.92) == 0.87
+    assert waves.farther(0.92, 0.87) == 0.87
+    assert waves.farther(0.95, 0.86) == 0.95
+
+
+def test_trim_without_done_has_no_cycles(tmp_path, capsys):
+    # the second trim never raises DONE: levels stand, the worse cycle count is left out
+    time, out, done, clock, bits = two_trims(second_done=False)
+    write_wrdata(tmp_path / "trim.txt", time, out, done, clock, *bits)
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert "cycles" not in printed and "release_cycles" not in printed
+    assert int(printed["retrim_cycles"]) == 4
+
+
+def test_trim_missing_or_short_waveform_fails(tmp_path):
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 1
+    time, out, done, clock, bits = two_trims()
+    write_wrdata(tmp_path / "trim.txt", time, out, done, clock)
+    assert waves.main(["waves.py", "trim", str(tmp_path)]) == 1
 
 
 def test_contrast_cli_per_current(tmp_path, capsys):
