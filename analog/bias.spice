@@ -3,7 +3,7 @@
 * ============================================================================
 .subckt bias IBIAS PB NB IREF VDD VSS
 
-* The three eight-segment stacks are typed out by scripts/bias_stacks.py; the
+* The series-segment stacks are typed out by scripts/bias_stacks.py; the
 * rest of the file is hand-written.
 
 * NMOS reference, 1 uA unit: eight L=4 segments in series act as one W/L=2/4
@@ -41,8 +41,40 @@ XMP1h PPs7  PB VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=30.6 L=4 nf=1 ad=8.874 
 * W/L 4/4 as eight segments, each in its own well tied to its source; W=30.6
 * puts PB within 1 mV of a single W=4 L=4 diode
 
-* replica photocurrent, quarter of the unit
-XMN2 IREF NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* replica photocurrent, a quarter of the unit: 32 of the reference's segments
+* in series (one narrow W=0.5 device read -9 % at tt, -26 % at ss_cold)
+XMN2_1 IREF  NB IRs1  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_2 IRs1  NB IRs2  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_3 IRs2  NB IRs3  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_4 IRs3  NB IRs4  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_5 IRs4  NB IRs5  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_6 IRs5  NB IRs6  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_7 IRs6  NB IRs7  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_8 IRs7  NB IRs8  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_9 IRs8  NB IRs9  VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_10 IRs9  NB IRs10 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_11 IRs10 NB IRs11 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_12 IRs11 NB IRs12 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_13 IRs12 NB IRs13 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_14 IRs13 NB IRs14 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_15 IRs14 NB IRs15 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_16 IRs15 NB IRs16 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_17 IRs16 NB IRs17 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_18 IRs17 NB IRs18 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_19 IRs18 NB IRs19 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_20 IRs19 NB IRs20 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_21 IRs20 NB IRs21 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_22 IRs21 NB IRs22 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_23 IRs22 NB IRs23 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_24 IRs23 NB IRs24 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_25 IRs24 NB IRs25 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_26 IRs25 NB IRs26 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_27 IRs26 NB IRs27 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_28 IRs27 NB IRs28 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_29 IRs28 NB IRs29 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_30 IRs29 NB IRs30 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_31 IRs30 NB IRs31 VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
+XMN2_32 IRs31 NB VSS   VSS   sky130_fd_pr__nfet_01v8 W=15.3 L=4 nf=1 ad=4.437 as=4.437 pd=31.18 ps=31.18
 
 * wire loads, estimated
 Cw_nb NB VSS 5f

@@ -1,23 +1,30 @@
 * ============================================================================
 * conditioning.spice  PMOS degenerated common source and source follower
 * ============================================================================
-* Every scaled device keeps its finger width and scales nf, so the
-* quarter-scale replica is built from the same fingers as the main stage.
+* Every scaled device keeps its finger width and scales nf. The stage hangs
+* from the rail VC, which the reference block sets so that the stage carries
+* d0/R = 1 uA at the trim point (d0 = 0.14 V over R = 140 kOhm); VDG sets the
+* triode part of R against poly. Gain = R_L/R * x/(1 + x), x = gm*R, so it is a
+* ratio of two res_high_po resistors and of d0 over n U_T.
 .subckt conditioning FE CO VC VDG PB NB VDD VSS scale=1
 
-* common source, gain falls as FE rises
-XMI X FE S VDD sky130_fd_pr__pfet_01v8_lvt W={2.4*scale} L=2 nf={4*scale}
-+ ad={0.696*scale} as={0.696*scale} pd={7.12*scale} ps={7.12*scale}
-* gm/ID 6 at 3 uA, near square law
-XMD S VDG VC VDD sky130_fd_pr__pfet_01v8_lvt W={2.4*scale} L=2 nf={4*scale}
-+ ad={0.696*scale} as={0.696*scale} pd={7.12*scale} ps={7.12*scale}
-* triode degeneration, gate from the replica servo
-XMB S NB VSS VSS sky130_fd_pr__nfet_01v8 W={24*scale} L=4 nf={8*scale}
-+ ad={6.96*scale} as={6.96*scale} pd={52.64*scale} ps={52.64*scale}
-* 12 uA bleeder, keeps the source low impedance
-XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(23.12/scale-0.96)/0.995}
-* 23 kOhm load, X near 75 mV at 1 uA; 0.96 kOhm of end resistance is
-* taken out so the quarter-scale copy is exactly four times larger
+* common source, weak inversion: about 1 uA at the trim point, gm/ID about 20
+XMI X FE S S sky130_fd_pr__pfet_01v8_lvt W={44*scale} L=1 nf={8*scale}
++ ad={12.76*scale} as={12.76*scale} pd={92.64*scale} ps={92.64*scale}
+* 5.5 um fingers, inside the 5 to 7 um bin; body to source in its own well,
+* so V_SG carries no body effect and VC stays 0.19 V below VDD at ss, 0 C
+
+* degeneration, 140 kOhm: triode PMOS (28 kOhm, gate VDG) then poly (112 kOhm)
+XMD D VDG VC VC sky130_fd_pr__pfet_01v8_lvt W={8*scale} L=2 nf={8*scale}
++ ad={2.32*scale} as={2.32*scale} pd={20.64*scale} ps={20.64*scale}
+* eight 1 um fingers in their own well at VC; V_SD 28 mV at 1 uA, under 0.2 of
+* V_dsat, so its resistance stays flat when the current doubles at 10 nA
+XRP D S VSS sky130_fd_pr__res_high_po_0p35 l={(112/scale-0.96)/0.995}
+* poly share of the degeneration, linear at any drop; the triode share is
+* held at the same poly's resistance by the reference's VDG loop
+
+* load, 65 kOhm: X at 65 mV for 1 uA, gain 0.31 at 1 uA
+XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(65/scale-0.96)/0.995}
 
 * follower, lifts X by one V_SG
 XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={7.2*scale} L=2 nf={8*scale}
@@ -29,5 +36,6 @@ XMFS CO PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
 
 * wire loads, estimated
 Cw_x X VSS 3f
-Cw_s S VSS 2f
+Cw_s S VSS 3f
+Cw_d D VSS 2f
 .ends conditioning

@@ -4,16 +4,15 @@
 .subckt reference IREF REF VC VDG PL VF PB NB RSTB VDD VSS
 
 * replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
-* runs at quarter scale. The flicker noise of the other replica stages reaches
-* the main chain through the two servos, so they run at full scale or above:
-* at quarter scale their noise was twice the main stages' own.
+* runs at quarter scale. The replica conditioning stage runs at full scale on
+* its own rail VCR and gate VDGR; both reach the main stage only through the
+* 1 Hz low-passes below, so its noise no longer needs a larger scale.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
-Xcond FE CO VC VDG PB NB VDD VSS conditioning scale=2
+Xcond FE CO VCR VDGR PB NB VDD VSS conditioning scale=1
 Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
 Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
 
-* rail and fixed gate, tied to VDD as in the first cut
-Rvc VC VDD sky130_fd_pr__res_generic_m1 W=2 L=1
+* fixed gate, tied to VDD as in the first cut
 Rvf VF VDD sky130_fd_pr__res_generic_m1 W=2 L=1
 
 * twice the main DAC at code 16
@@ -50,22 +49,103 @@ Xdac30 VSS OUTR PB VDD VSS dac_unit
 Xdac31 VSS OUTR PB VDD VSS dac_unit
 Xdac32 VSS OUTR PB VDD VSS dac_unit
 
-* VDG target: 0.75 uA from PB into a copy of the conditioning load, then
-* a copy of its follower. CO matches CT when the replica input carries
-* its 0.75 uA design current, whatever the resistor and PMOS corners.
-XPT  XT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=4 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRT  XT VSS VSS sky130_fd_pr__res_high_po_0p35 l={(92.48-0.96)/0.995}
-XPF  VSS XT CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
+* ---- rail VC: the replica stage's current ----
+* target: REF through a res_high_po divider to 65 mV, the replica load's
+* voltage at 1 uA, so that the stage's current is 65 mV over a poly load and
+* its drop d0 = 65 mV x 140/65 = 0.14 V, fixed in volts at every corner. The
+* divider draws 0.5 uA from REF, and with XCt it filters the comparator's
+* kickback on REF.
+XRD1 REF T VSS sky130_fd_pr__res_high_po_0p35 l={(1670-0.96)/0.995}
+XRD2 T VSS VSS sky130_fd_pr__res_high_po_0p35 l={(130-0.96)/0.995}
+XCt  T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* a quarter copy of the conditioning follower, 1 uA from PB, lifts the target
+* as the replica's follower lifts its load, cancelling that V_SG
+XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
 + ad=0.522 as=0.522 pd=4.76 ps=4.76
 XPFS CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 + ad=1.16 as=1.16 pd=10.32 ps=10.32
+* servo: GR rises when the replica's CO sits below CT (too little current)
+Xsvc CT CO GR PB VDD VSS servo
+XCgr GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* 1 pF compensates the servo, the dominant pole of the rail loop
 
-* servos: VDG rises when the replica carries too much current, PL rises
-* when the replica output sits above REF
-Xsvdg CO   CT  VDG PB VDD VSS servo
+* replica rail follower: drain to VSS, source VCR, 13 uA from PB. The replica
+* rail carries its stage (1 uA) and the VDG loop's two 1 uA branches, 2 uA
+* more than the main rail, so it gets two PB units more and both followers
+* carry the same 10 uA.
+XMVR VSS GR VCR VCR sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=32
++ ad=41.76 as=41.76 pd=306.56 ps=306.56
+* gm/ID about 17 at 10 uA, 1/gm about 6 kOhm, under a tenth of the 140 kOhm
+* degeneration; body to source; 4.5 um fingers, L=2 and 288 um2 for flicker
+* noise (W=72 L=1 put 2.8 uV rms on VC, 10 Hz to 10 kHz)
+XMVRS VCR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=104 L=8 nf=13
++ ad=30.16 as=30.16 pd=215.54 ps=215.54
+* thirteen PB units as 8 um fingers at L=8 (W/L of the 4/4 unit), four
+* times its area for flicker noise
+
+* main rail follower, matched to the replica's, 11 uA from PB
+XMVM VSS GM VC VC sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=32
++ ad=41.76 as=41.76 pd=306.56 ps=306.56
+XMVMS VC PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=88 L=8 nf=11
++ ad=25.52 as=25.52 pd=182.38 ps=182.38
+* eleven PB units as 8 um fingers at L=8; its gate is PB filtered, since the bias stacks'
+* noise on PB, passed to VC as (gm of this source)/(gm of the follower),
+* was most of the rail's noise
+XPRe MP MP PB PB sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRf MP MP PBF PBF sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCpb PBF VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* 5 pF to VDD, so the source's V_SG holds when VDD ripples
+XSWp PB RSTB PBF PBF sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bypass while RSTB is low; PMOS, since PB sits 0.5 to 0.7 V below VDD
+
+* low-pass from GR to GM, outside the loop: a MOS-bipolar pseudo-resistor
+* (two diode-connected PMOS back to back, each well on its outer end, about
+* 1 TOhm at zero bias) on 24 pF, a pole of about 3 to 10 mHz
+XPRa MR MR GR GR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRb MR MR GM GM sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCgm GM VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* bypass while RSTB is low: NMOS in an isolated p-well tied to the held node,
+* so its junctions carry no leakage onto it once the switch is off
+XSWg GR RSTBN GM GM sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- gate VDG: the triode share's resistance ----
+* replica triode device, the degeneration's finger and count, hung from VCR,
+* and a res_high_po of the load's type and width, each carrying 1 uA from NB;
+* the servo holds the device's drop at the resistor's, 28 kOhm
+XMT  DT VDGR VCR VCR sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=8
++ ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMTS DT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT  VCR YT VSS sky130_fd_pr__res_high_po_0p35 l={(28-0.96)/0.995}
+XMYS YT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* servo: VDGR rises when the device's drain sits above YT (too little R)
+Xsvdg DT YT VDGR PB VDD VSS servo
+XCdgr VDGR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* low-pass from VDGR to VDG, as for the rail
+XPRc MG MG VDGR VDGR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRd MG MG VDG VDG sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCdg VDG VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+XSWd VDGR RSTBN VDG VDG sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RSTB inverted for the two bypass switches
+XIVP RSTBN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIVN RSTBN RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PL servo: PL rises when the replica output sits above REF
 Xsvpl OUTR REF PL  PB VDD VSS servo
-XCdg  VDG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCpl  PL  VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * Miller capacitor across the replica stage: the PL node becomes dominant,
 * since the stage's own gain of about 40 put the loop's crossing above the
@@ -78,6 +158,17 @@ Cw_fe   FE   VSS 3f
 Cw_co   CO   VSS 3f
 Cw_vr   VR   VSS 2f
 Cw_outr OUTR VSS 3f
-Cw_xt   XT   VSS 2f
+Cw_t    T    VSS 2f
 Cw_ct   CT   VSS 2f
+Cw_gr   GR   VSS 3f
+Cw_gm   GM   VSS 3f
+Cw_vcr  VCR  VSS 5f
+Cw_vdgr VDGR VSS 3f
+Cw_dt   DT   VSS 2f
+Cw_yt   YT   VSS 2f
+Cw_mr   MR   VSS 1f
+Cw_mg   MG   VSS 1f
+Cw_mp   MP   VSS 1f
+Cw_pbf  PBF  VSS 2f
+Cw_rstbn RSTBN VSS 2f
 .ends reference

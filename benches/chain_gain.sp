@@ -61,6 +61,8 @@ foreach tag 10n 100n 1u 10u
   end
   let fe_dc = v(fe)
   let out_dc = v(out)
+  let co_dc = v(co)
+  set co_s = $&co_dc
   let vr_dc = v(vr)
   set fe_s = $&fe_dc
   set out_s = $&out_dc
@@ -71,6 +73,7 @@ foreach tag 10n 100n 1u 10u
   let stage = mag(v(out))/mag(v(co))
   echo "fe_{$tag}_v = $fe_s"
   echo "out_{$tag}_v = $out_s"
+  echo "co_{$tag}_v = $co_s"
   echo "vr_{$tag}_v = $vr_s"
   echo "gain_{$tag} = $&gain"
   echo "cond_gain_{$tag} = $&cond"
