@@ -9,12 +9,17 @@
 * at quarter scale their noise was twice the main stages' own.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
 Xcond FE CO VC VDG PB NB VDD VSS conditioning scale=2
-Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
+Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
 Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
 
 * rail and fixed gate, tied to VDD as in the first cut
 Rvc VC VDD sky130_fd_pr__res_generic_m1 W=2 L=1
-Rvf VF VDD sky130_fd_pr__res_generic_m1 W=2 L=1
+* VF: a 1 uA unit from PB into a diode of the degeneration's finger and L,
+* so VF (0.75 V at tt) is set by IBIAS and the NMOS, not by VDD
+XPVF VF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNVF VF VF VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=8 nf=2
++ ad=0.522 as=0.522 pd=4.76 ps=4.76
 
 * twice the main DAC at code 16
 Xdac1  VSS OUTR PB VDD VSS dac_unit
@@ -66,11 +71,13 @@ XPFS CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 Xsvdg CO   CT  VDG PB VDD VSS servo
 Xsvpl OUTR REF PL  PB VDD VSS servo
 XCdg  VDG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCpl  PL  VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* PL's capacitance goes to VDD, so that PL follows a supply ripple and the
+* load's V_SG stays put; the main and replica load gates (about 15 pF, mostly
+* to their sources on VDD) make PL the loop's dominant node.
+XCpl  PL  VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * Miller capacitor across the replica stage: the PL node becomes dominant,
 * since the stage's own gain of about 40 put the loop's crossing above the
-* output pole with the shunt capacitor alone. 28 um square gives the PL loop
-* about 60 degrees with the long load devices on PL.
+* output pole with the shunt capacitor alone.
 XCm   PL  OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * wire loads, estimated

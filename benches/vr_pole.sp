@@ -66,8 +66,10 @@ foreach tag 10n 1u 10u
     quit 1
   end
   let k = 1 - hout_low/hout_mid
+  let avr = hvr[0]
   echo "vr_pole_{$tag}_hz = $&fp"
   echo "k_{$tag} = $&k"
+  echo "vr_gain_{$tag} = $&avr"
 end
 .endc
 .end
