@@ -56,28 +56,28 @@ Cw_b  B  VSS 3f
 .subckt vr_lowpass B VR RSTB PB NB VDD VSS
 
 * PMOS side: diode from B to G, sink from NB
-XPD G G B B sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=16
-+ ad=23.2 as=23.2 pd=169.28 ps=169.28
+XPD G G B B sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=24
++ ad=27.84 as=27.84 pd=205.92 ps=205.92
 XND G NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 59 nA sink; G 0.15 V below B
+* 59 nA sink; G 0.13 V below B
 XPRA VR G PM B sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPRB PM G B B sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* two L=20 in series (the kit's longest bin), about 15 GOhm at rest
+* two L=20 in series (the kit's longest bin), about 24 GOhm at rest
 
 * NMOS side: diode from GN to B, source from PB
-XNDN GN GN B B sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=16
-+ ad=23.2 as=23.2 pd=169.28 ps=169.28
+XNDN GN GN B B sky130_fd_pr__nfet_01v8_lvt W=96 L=0.5 nf=24
++ ad=27.84 as=27.84 pd=205.92 ps=205.92
 XPSN GN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 27 nA source; GN 0.23 V above B
+* 27 nA source; GN 0.22 V above B
 XNRA VR GN NM B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNRB NM GN B B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 3.6 GOhm at rest; with the PMOS pair, 2.9 GOhm and a 2.2 Hz pole
+* about 4.4 GOhm at rest; with the PMOS pair, 3.7 GOhm and a 1.7 Hz pole
 
 XC VR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
 * 24 pF of MIM
