@@ -10,7 +10,7 @@
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
 Xcond FE CO VCR VDGR PB NB VDD VSS conditioning scale=1
 Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
-Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
+Xgain CO VR OUTR PLR VF VDD VSS adaptive_gain scale=2
 
 * VF: a 1 uA unit from PB into a diode of the degeneration's finger and L,
 * so VF (0.75 V at tt) is set by IBIAS and the NMOS, not by VDD
@@ -148,22 +148,35 @@ XIVP RSTBN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XIVN RSTBN RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* PL servo: PL rises when the replica output sits above REF
-Xsvpl OUTR REF PL  PB VDD VSS servo
-* PL's capacitance goes to VDD, so that PL follows a supply ripple and the
-* load's V_SG stays put; the main and replica load gates (about 15 pF, mostly
-* to their sources on VDD) make PL the loop's dominant node.
-XCpl  PL  VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* Miller capacitor across the replica stage: the PL node becomes dominant,
+* PL servo: PLR rises when the replica output sits above REF
+Xsvpl OUTR REF PLR PB VDD VSS servo
+* PLR's capacitance goes to VDD, so that it follows a supply ripple and the
+* load's V_SG stays put; the replica load gate makes PLR the loop's dominant node.
+XCpl  PLR VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Miller capacitor across the replica stage: the PLR node becomes dominant,
 * since the stage's own gain of about 40 put the loop's crossing above the
 * output pole with the shunt capacitor alone.
-XCm   PL  OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCm   PLR OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+
+* low-pass from PLR to PL, outside the loop, as for the rail: inside the loop's
+* band every noise source of the replica chain reached the main output through PL.
+* The capacitor goes to VDD, so PL still follows a supply ripple.
+XPRg ML ML PLR PLR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRh ML ML PL PL sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCpm PL VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* bypass while RSTB is low; PMOS in its own well on the held node, since PL
+* sits about 0.7 V below VDD
+XSWl PLR RSTB PL PL sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated
 Cw_fe   FE   VSS 3f
 Cw_co   CO   VSS 3f
 Cw_vr   VR   VSS 2f
 Cw_outr OUTR VSS 3f
+Cw_plr  PLR  VSS 2f
 Cw_t    T    VSS 2f
 Cw_ct   CT   VSS 2f
 Cw_gr   GR   VSS 3f
