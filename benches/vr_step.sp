@@ -1,0 +1,84 @@
+Slavant light steps: OUT's recovery after three decades up and down
+* ============================================================================
+* vr_step.sp  Light steps of three decades, reset released, code 16
+* ============================================================================
+* The photocurrent steps from 10 nA to 10 uA at 1 ms and back at 201 ms; FE
+* moves about 0.23 V each way. OUT must be back within 350 mV of 0.9 V
+* 200 ms after each step, which needs the VR low-pass to settle as its pole.
+.include analog/bias.spice
+.include analog/reference.spice
+.include analog/adaptive_core.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, bias, REF and the replica servos
+* ----------------------------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Ibias  vdd   ibias 1u
+Xbias  ibias pb nb iref vdd 0 bias
+Vref   refs  0 0.9
+Rref   refs  ref 1k
+Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+
+* ----------------------------------------------------------------------------
+* Main front end sets FE: photodiode as a current with 1 pF and 1 GOhm
+* ----------------------------------------------------------------------------
+Iph    in    0 dc 10n pwl(0 10n 1m 10n 1.01m 10u 201m 10u 201.01m 10n)
+Cpd    in    0 1p
+Rpd    in    0 1G
+Xfe    in fe fe pb vdd 0 front_end
+
+* ----------------------------------------------------------------------------
+* Chain under test, reset released, trim DAC at code 16, 2 pF at OUT
+* ----------------------------------------------------------------------------
+Vrstb  rstbs 0 {vdd}
+Rrstb  rstbs rstb 1k
+Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
+Xd1  0 out pb vdd 0 dac_unit
+Xd2  0 out pb vdd 0 dac_unit
+Xd3  0 out pb vdd 0 dac_unit
+Xd4  0 out pb vdd 0 dac_unit
+Xd5  0 out pb vdd 0 dac_unit
+Xd6  0 out pb vdd 0 dac_unit
+Xd7  0 out pb vdd 0 dac_unit
+Xd8  0 out pb vdd 0 dac_unit
+Xd9  0 out pb vdd 0 dac_unit
+Xd10 0 out pb vdd 0 dac_unit
+Xd11 0 out pb vdd 0 dac_unit
+Xd12 0 out pb vdd 0 dac_unit
+Xd13 0 out pb vdd 0 dac_unit
+Xd14 0 out pb vdd 0 dac_unit
+Xd15 0 out pb vdd 0 dac_unit
+Xd16 0 out pb vdd 0 dac_unit
+Cout   out   0 2p
+
+.control
+set num_threads=1
+save v(out) v(vr) v(fe)
+tran 50u 401m 0 200u
+meas tran out_up find v(out) at=201m
+meas tran out_down find v(out) at=400.9m
+meas tran vr_lo find v(vr) at=0.9m
+meas tran vr_hi find v(vr) at=200.9m
+meas tran vr_end find v(vr) at=400.9m
+if ( out_up = 0 ) or ( out_down = 0 )
+  echo "measurement failed"
+  quit 1
+end
+let up_err = abs(out_up - 0.9)*1000
+let down_err = abs(out_down - 0.9)*1000
+echo "step_up_out_v = $&out_up"
+echo "step_up_err_mv = $&up_err"
+echo "step_down_out_v = $&out_down"
+echo "step_down_err_mv = $&down_err"
+* time constants seen at VR: 63 % of each swing
+let vr63u = vr_lo + 0.632*(vr_hi - vr_lo)
+let vr63d = vr_hi - 0.632*(vr_hi - vr_end)
+meas tran t63u when v(vr)=vr63u cross=1 from=1m to=201m
+meas tran t63d when v(vr)=vr63d cross=1 from=201m to=401m
+let tau_up = (t63u - 1.01m)*1000
+let tau_down = (t63d - 201.01m)*1000
+echo "vr_tau_up_ms = $&tau_up"
+echo "vr_tau_down_ms = $&tau_down"
+.endc
+.end

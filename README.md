@@ -148,12 +148,17 @@ about 43 at 10 nA, where the two poles lie far apart.
 ### 5.2 Gain chain
 
 The conditioning stage's gain falls as FE rises, and the adaptive stage's gain rises with V_R,
-which follows FE's DC level through the V_R generator. The adaptive stage's load is a long PMOS
-in strong inversion for low flicker noise, and a 520 kOhm poly resistor from OUT to VDD sets its
-output resistance near 400 kOhm. Above the V_R low-pass pole (4 to 8 Hz) V_R
-holds still, so the signal sees the full gain; below it the chain cancels part of its own DC
-change. The low-pass is a weak-inversion PMOS that carries no DC, on a 25 pF MIM capacitor, and a
-switch bypasses it while RSTB is low.
+which follows FE's DC level through the V_R generator. The adaptive stage's load is a long
+low-threshold PMOS (L=8) whose gate PL carries its capacitance to VDD, and a 210 kOhm
+res_high_po resistor from OUT to VSS sets the output resistance at 170 to 184 kOhm (tau_OUT 0.36
+to 0.39 us with 2 pF, trim LSB 18.1 to 18.4 mV). The fixed-gate degeneration's gate VF is a
+diode of the degeneration's finger fed with 1 uA from IBIAS, so it does not follow VDD. Above the
+V_R low-pass pole (1.25 to 4.2 Hz over the corners) V_R holds still, so the signal sees the full
+gain; below it the chain cancels part of its own DC change. The low-pass is two pairs of
+weak-inversion pass devices, PMOS and NMOS, on a 24 pF MIM capacitor; each pair's gate follows
+the unfiltered node through a diode biased from IBIAS, so the pair carries no DC and its current
+grows with a step in either direction: V_R settles as its pole and never slews. A switch
+bypasses it while RSTB is low. The replica uses the V_R generator's transfer unit alone.
 
 ### 5.3 Replica and trim
 
