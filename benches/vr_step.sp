@@ -80,5 +80,6 @@ let tau_up = (t63u - 1.01m)*1000
 let tau_down = (t63d - 201.01m)*1000
 echo "vr_tau_up_ms = $&tau_up"
 echo "vr_tau_down_ms = $&tau_down"
+wrdata vr_step.txt v(out) v(vr)
 .endc
 .end
