@@ -1,53 +1,13 @@
 * ============================================================================
 * reference.spice  Replica chain at the trim point and its two servos
 * ============================================================================
-.subckt reference IREF REF VC VDG PL VF PB NB RSTB VDD VSS
-
-* replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
-* runs at quarter scale. The replica conditioning stage runs at full scale on
-* its own rail VCR and gate VDGR; both reach the main stage only through the
-* 1 Hz low-passes below, so its noise no longer needs a larger scale.
-Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
-Xcond FE CO VCR VDGR PB NB VDD VSS conditioning scale=1
-Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
-Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
-
-* fixed gate, tied to VDD as in the first cut
-Rvf VF VDD sky130_fd_pr__res_generic_m1 W=2 L=1
-
-* twice the main DAC at code 16
-Xdac1  VSS OUTR PB VDD VSS dac_unit
-Xdac2  VSS OUTR PB VDD VSS dac_unit
-Xdac3  VSS OUTR PB VDD VSS dac_unit
-Xdac4  VSS OUTR PB VDD VSS dac_unit
-Xdac5  VSS OUTR PB VDD VSS dac_unit
-Xdac6  VSS OUTR PB VDD VSS dac_unit
-Xdac7  VSS OUTR PB VDD VSS dac_unit
-Xdac8  VSS OUTR PB VDD VSS dac_unit
-Xdac9  VSS OUTR PB VDD VSS dac_unit
-Xdac10 VSS OUTR PB VDD VSS dac_unit
-Xdac11 VSS OUTR PB VDD VSS dac_unit
-Xdac12 VSS OUTR PB VDD VSS dac_unit
-Xdac13 VSS OUTR PB VDD VSS dac_unit
-Xdac14 VSS OUTR PB VDD VSS dac_unit
-Xdac15 VSS OUTR PB VDD VSS dac_unit
-Xdac16 VSS OUTR PB VDD VSS dac_unit
-Xdac17 VSS OUTR PB VDD VSS dac_unit
-Xdac18 VSS OUTR PB VDD VSS dac_unit
-Xdac19 VSS OUTR PB VDD VSS dac_unit
-Xdac20 VSS OUTR PB VDD VSS dac_unit
-Xdac21 VSS OUTR PB VDD VSS dac_unit
-Xdac22 VSS OUTR PB VDD VSS dac_unit
-Xdac23 VSS OUTR PB VDD VSS dac_unit
-Xdac24 VSS OUTR PB VDD VSS dac_unit
-Xdac25 VSS OUTR PB VDD VSS dac_unit
-Xdac26 VSS OUTR PB VDD VSS dac_unit
-Xdac27 VSS OUTR PB VDD VSS dac_unit
-Xdac28 VSS OUTR PB VDD VSS dac_unit
-Xdac29 VSS OUTR PB VDD VSS dac_unit
-Xdac30 VSS OUTR PB VDD VSS dac_unit
-Xdac31 VSS OUTR PB VDD VSS dac_unit
-Xdac32 VSS OUTR PB VDD VSS dac_unit
+* vc_rail  The reference block's two bias loops, split out as a subcircuit of
+* this file so that the loop bench can break them at COS and VDGS; the
+* reference ties COS to the replica's CO and VDGS, the VDG servo's output, to
+* VDGR. (The VDG loop closes through two paths, the triode device's drain and
+* the rail's level through the replica stage, so it breaks at the servo.)
+* ============================================================================
+.subckt vc_rail REF COS VDGS VCR VDGR VC VDG PB NB RSTB VDD VSS
 
 * ---- rail VC: the replica stage's current ----
 * target: REF through a res_high_po divider to 65 mV, the replica load's
@@ -65,7 +25,7 @@ XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
 XPFS CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 + ad=1.16 as=1.16 pd=10.32 ps=10.32
 * servo: GR rises when the replica's CO sits below CT (too little current)
-Xsvc CT CO GR PB VDD VSS servo
+Xsvc CT COS GR PB VDD VSS servo
 XCgr GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * 1 pF compensates the servo, the dominant pole of the rail loop
 
@@ -126,7 +86,7 @@ XRT  VCR YT VSS sky130_fd_pr__res_high_po_0p35 l={(28-0.96)/0.995}
 XMYS YT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * servo: VDGR rises when the device's drain sits above YT (too little R)
-Xsvdg DT YT VDGR PB VDD VSS servo
+Xsvdg DT YT VDGS PB VDD VSS servo
 XCdgr VDGR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * low-pass from VDGR to VDG, as for the rail
@@ -144,6 +104,72 @@ XIVP RSTBN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XIVN RSTBN RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* wire loads, estimated
+Cw_t    T    VSS 2f
+Cw_ct   CT   VSS 2f
+Cw_gr   GR   VSS 3f
+Cw_gm   GM   VSS 3f
+Cw_dt   DT   VSS 2f
+Cw_yt   YT   VSS 2f
+Cw_mr   MR   VSS 1f
+Cw_mg   MG   VSS 1f
+Cw_mp   MP   VSS 1f
+Cw_pbf  PBF  VSS 2f
+Cw_rstbn RSTBN VSS 2f
+.ends vc_rail
+
+* ============================================================================
+.subckt reference IREF REF VC VDG PL VF PB NB RSTB VDD VSS
+
+* replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
+* runs at quarter scale. The replica conditioning stage runs at full scale on
+* its own rail VCR and gate VDGR; both reach the main stage only through the
+* 1 Hz low-passes below, so its noise no longer needs a larger scale.
+Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
+Xcond FE CO VCR VDGR PB NB VDD VSS conditioning scale=1
+Xvr   FE VR VSS PB NB VDD VSS vr_generator scale=1
+Xgain CO VR OUTR PL VF VDD VSS adaptive_gain scale=2
+
+* fixed gate, tied to VDD as in the first cut
+Rvf VF VDD sky130_fd_pr__res_generic_m1 W=2 L=1
+
+* twice the main DAC at code 16
+Xdac1  VSS OUTR PB VDD VSS dac_unit
+Xdac2  VSS OUTR PB VDD VSS dac_unit
+Xdac3  VSS OUTR PB VDD VSS dac_unit
+Xdac4  VSS OUTR PB VDD VSS dac_unit
+Xdac5  VSS OUTR PB VDD VSS dac_unit
+Xdac6  VSS OUTR PB VDD VSS dac_unit
+Xdac7  VSS OUTR PB VDD VSS dac_unit
+Xdac8  VSS OUTR PB VDD VSS dac_unit
+Xdac9  VSS OUTR PB VDD VSS dac_unit
+Xdac10 VSS OUTR PB VDD VSS dac_unit
+Xdac11 VSS OUTR PB VDD VSS dac_unit
+Xdac12 VSS OUTR PB VDD VSS dac_unit
+Xdac13 VSS OUTR PB VDD VSS dac_unit
+Xdac14 VSS OUTR PB VDD VSS dac_unit
+Xdac15 VSS OUTR PB VDD VSS dac_unit
+Xdac16 VSS OUTR PB VDD VSS dac_unit
+Xdac17 VSS OUTR PB VDD VSS dac_unit
+Xdac18 VSS OUTR PB VDD VSS dac_unit
+Xdac19 VSS OUTR PB VDD VSS dac_unit
+Xdac20 VSS OUTR PB VDD VSS dac_unit
+Xdac21 VSS OUTR PB VDD VSS dac_unit
+Xdac22 VSS OUTR PB VDD VSS dac_unit
+Xdac23 VSS OUTR PB VDD VSS dac_unit
+Xdac24 VSS OUTR PB VDD VSS dac_unit
+Xdac25 VSS OUTR PB VDD VSS dac_unit
+Xdac26 VSS OUTR PB VDD VSS dac_unit
+Xdac27 VSS OUTR PB VDD VSS dac_unit
+Xdac28 VSS OUTR PB VDD VSS dac_unit
+Xdac29 VSS OUTR PB VDD VSS dac_unit
+Xdac30 VSS OUTR PB VDD VSS dac_unit
+Xdac31 VSS OUTR PB VDD VSS dac_unit
+Xdac32 VSS OUTR PB VDD VSS dac_unit
+
+* the rail VC and gate VDG loops, with the main followers and low-passes
+Xrail REF CO VDGR VCR VDGR VC VDG PB NB RSTB VDD VSS vc_rail
+
 * PL servo: PL rises when the replica output sits above REF
 Xsvpl OUTR REF PL  PB VDD VSS servo
 XCpl  PL  VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -158,17 +184,6 @@ Cw_fe   FE   VSS 3f
 Cw_co   CO   VSS 3f
 Cw_vr   VR   VSS 2f
 Cw_outr OUTR VSS 3f
-Cw_t    T    VSS 2f
-Cw_ct   CT   VSS 2f
-Cw_gr   GR   VSS 3f
-Cw_gm   GM   VSS 3f
 Cw_vcr  VCR  VSS 5f
 Cw_vdgr VDGR VSS 3f
-Cw_dt   DT   VSS 2f
-Cw_yt   YT   VSS 2f
-Cw_mr   MR   VSS 1f
-Cw_mg   MG   VSS 1f
-Cw_mp   MP   VSS 1f
-Cw_pbf  PBF  VSS 2f
-Cw_rstbn RSTBN VSS 2f
 .ends reference

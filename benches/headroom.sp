@@ -5,6 +5,8 @@ Slavant front-end headroom at 10 nA, 1 uA and 10 uA
 .include analog/bias.spice
 .include analog/front_end.spice
 .include analog/conditioning.spice
+.include analog/servo.spice
+.include analog/reference.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -20,61 +22,29 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fe pb vdd 0 front_end
-Xcond  fe co vdd vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pb nb vdd 0 conditioning
 Cco    co    0 20f
 
 * ----------------------------------------------------------------------------
-* Replica front end and conditioning at quarter scale, photocurrent from IREF
+* Reference block itself: replica chain and the loops that set VC and VDG
 * ----------------------------------------------------------------------------
-Xrep   iref fer fer pb vdd 0 front_end scale=0.25
-Xcrep  fer cor vdd vdg pb nb vdd 0 conditioning scale=0.25
-Ccor   cor   0 5f
-
-* VDG stands in for the replica servo: a DC search in .control sets it so
-* that the replica conditioning node X sits at its 69 mV target (3 uA in the
-* 23.12 kOhm load), within the
-* servo's output range (0.1 V to VDD - 0.3 V); where X can't reach it, VDG
-* stays at the end of that range, as the servo's output would.
-Vvdg   vdgs  0 0.9
-Rvdg   vdgs  vdg 10k
+Vref   refs  0 0.9
+Rref   refs  ref 10k
+Vrstb  rstbs 0 {vdd}
+Rrstb  rstbs rstb 1k
+Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
 
 .control
 set num_threads=1
 save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xcond.xmi.msky130_fd_pr__pfet_01v8_lvt[vth]
 
-* replica servo stand-in: bisection on VDG, X rises as VDG falls
-op
-let top = v(vdd) - 0.3
-set top = $&top
-setplot const
-destroy all
-let lo = 0.1
-let hi = $top
-let step = 0
-while step < 24
-  let mid = (lo + hi)/2
-  alter vvdg dc = $&mid
-  op
-  let xr = v(xcrep.x)
-  set xs = $&xr
-  set pv = $curplot
-  setplot const
-  if $xs > 0.069
-    let lo = mid
-  else
-    let hi = mid
-  end
-  destroy $pv
-  let step = step + 1
-end
-alter vvdg dc = $&mid
 op
 let vdg_v = v(vdg)
-let x_rep = 1000*v(xcrep.x)
-let fe_rep = v(fer)
+let fe_rep = v(xref.fe)
+let vc_v = v(vc)
 echo "vdg_v = $&vdg_v"
-echo "x_rep_mv = $&x_rep"
+echo "vc_v = $&vc_v"
 echo "fe_rep_v = $&fe_rep"
 
 * 10 uA: load and conditioning input margins
@@ -89,6 +59,8 @@ echo "load_margin_mv = $&load_margin"
 echo "cond_margin_mv = $&cond_margin"
 echo "fe_10u_v = $&fe_10u"
 echo "in_10u_v = $&in_10u"
+let vdd_vc = 1000*(v(vdd) - v(vc))
+echo "vdd_vc_10u_mv = $&vdd_vc"
 
 * 1 uA
 alter iph dc = 1u

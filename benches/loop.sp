@@ -6,6 +6,7 @@ Slavant front-end and servo loop stability
 .include analog/front_end.spice
 .include analog/conditioning.spice
 .include analog/servo.spice
+.include analog/reference.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -13,6 +14,15 @@ Slavant front-end and servo loop stability
 Vdd    vdd   0 {vdd}
 Ibias  vdd   ibias 1u
 Xbias  ibias pb nb iref vdd 0 bias
+
+* ----------------------------------------------------------------------------
+* Reference block itself: VC and VDG for the main conditioning stage
+* ----------------------------------------------------------------------------
+Vref   refs  0 0.9
+Rref   refs  ref 10k
+Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Vrstb  rstbs 0 {vdd}
+Rrstb  rstbs rstb 1k
 
 * ----------------------------------------------------------------------------
 * Main front end: photodiode (DC current, 1 pF, 1 GOhm), conditioning load
@@ -23,24 +33,33 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fb pb vdd 0 front_end
-Xcond  fe co vdd vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pb nb vdd 0 conditioning
 Cco    co    0 20f
 Cwfe   fe    0 10f
 Vpm    fb    fe  dc 0 ac 0
 Ipm    0     fe  dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Replica front end at quarter scale, photocurrent from IREF
+* The reference's replica front end and its two bias loops, built again from
+* the same subcircuits (front_end at quarter scale, conditioning, vc_rail) so
+* that each loop can be broken: the replica FE between FE and FB, the rail
+* loop between the replica's CO and the servo's sense input COS, the VDG loop
+* between its servo's output VDGS and the gates on VDGR. The
+* replica photocurrent is a 250 nA source here; 60 fF stands for the replica
+* adaptive stage's input on CO.
 * ----------------------------------------------------------------------------
-Xrep   iref fer fbr pb vdd 0 front_end scale=0.25
-Xcrep  fer cor vdd vdg pb nb vdd 0 conditioning scale=0.25
-Ccor   cor   0 5f
+Irep   inr   0 250n
+Xrep   inr fer fbr pb vdd 0 front_end scale=0.25
 Vpr    fbr   fer dc 0 ac 0
 Ipr    0     fer dc 0 ac 0
-
-* VDG stands in for the replica servo, set by a DC search (see headroom.sp)
-Vvdg   vdgs  0 0.9
-Rvdg   vdgs  vdg 10k
+Xcrep  fer cor vcr vdgr pb nb vdd 0 conditioning
+Ccor   cor   0 60f
+Xrail  ref cos vdgs vcr vdgr vcl vdgl pb nb rstl vdd 0 vc_rail
+Vrstl  rstl  0 {vdd}
+Vpc    cos   cor dc 0 ac 0
+Ipc    0     cor dc 0 ac 0
+Vpd    vdgr  vdgs dc 0 ac 0
+Ipd    0     vdgs dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Servo in unity feedback: 1 pF and the PMOS load gates of the main and
@@ -62,34 +81,12 @@ Ips    0     sout dc 0 ac 0
 
 .control
 set num_threads=1
-save v(fe) v(fb) i(vpm) v(fer) v(fbr) i(vpr) v(sout) v(inn) i(vps) v(xcrep.x) v(vdd)
-
-* replica servo stand-in: bisection on VDG for X = 75 mV, in the servo's range
+save v(fe) v(fb) i(vpm) v(fer) v(fbr) i(vpr) v(sout) v(inn) i(vps) v(vdd)
++ v(cor) v(cos) i(vpc) v(vdgs) v(vdgr) i(vpd)
 op
-let top = v(vdd) - 0.3
-set top = $&top
+let vddn = v(vdd)
+set vddv = $&vddn
 setplot const
-destroy all
-let lo = 0.1
-let hi = $top
-let step = 0
-while step < 24
-  let mid = (lo + hi)/2
-  alter vvdg dc = $&mid
-  op
-  let xr = v(xcrep.x)
-  set xs = $&xr
-  set pv = $curplot
-  setplot const
-  if $xs > 0.075
-    let lo = mid
-  else
-    let hi = mid
-  end
-  destroy $pv
-  let step = step + 1
-end
-alter vvdg dc = $&mid
 
 let pm_least = 1000
 let pm_10n = -1
@@ -236,15 +233,87 @@ foreach vc 0.7 0.9 1.1
   end
 end
 
+* ---- rail VC loop and VDG loop, normal mode and reset (RSTB low) ----
+let rail_least = 1000
+let vdg_least = 1000
+foreach mode 1 0
+  if $mode = 0
+    alter vrstl dc = 0
+  end
+  foreach li 1 2
+    if $li = 1
+      set lp = c
+      set na = cor
+      set nb = cos
+    else
+      set lp = d
+      set na = vdgs
+      set nb = vdgr
+    end
+    alter vp{$lp} acmag = 1
+    alter ip{$lp} acmag = 0
+    ac dec 40 0.01 10g
+    set pa = $curplot
+    alter vp{$lp} acmag = 0
+    alter ip{$lp} acmag = 1
+    ac dec 40 0.01 10g
+    set pb = $curplot
+    let ip = -i(vp{$lp})
+    let tv = -{$pa}.v($na)/{$pa}.v($nb)
+    let t = (tv*(1 - ip) - ip)/(tv*ip + 1 + ip)
+    let tmag = mag(t)
+    let tph = cph(t)*180/pi
+    let ugf1 = -1
+    meas ac ugf1 when tmag=1 fall=last
+    if (ugf1 <= 0)
+      echo "loop: no unity-gain crossing in loop $lp, mode $mode"
+      print tmag[0] tmag[100] tmag[200] tmag[300] tmag[400] tmag[460]
+      quit 1
+    end
+    let ph1 = 1000
+    meas ac ph1 find tph at=ugf1
+    if (ph1 > 999)
+      echo "loop: phase not found in loop $lp, mode $mode"
+      quit 1
+    end
+    let pm = 180 + ph1
+    let g0 = tmag[0]
+    let fu = ugf1
+    set pmv = $&pm
+    set g0v = $&g0
+    set fuv = $&fu
+    setplot const
+    destroy $pa $pb
+    alter ip{$lp} acmag = 0
+    echo "loop_{$lp}_mode{$mode}: pm $pmv deg, crossing $fuv Hz, dc gain $g0v"
+    if $li = 1
+      if $pmv < rail_least
+        let rail_least = $pmv
+      end
+    else
+      if $pmv < vdg_least
+        let vdg_least = $pmv
+      end
+    end
+  end
+end
+alter vrstl dc = $vddv
+if (rail_least > 999) | (vdg_least > 999)
+  echo "loop: a bias loop was not measured"
+  quit 1
+end
+
 if (pm_10n < 0) | (pm_10u < 0) | (gain_10n < 0) | (gain_10u < 0) | (servo_least > 999) | (pm_least > 999)
   echo "loop: a loop was not measured"
   quit 1
 end
-let pm_min = min(min(pm_least, pm_replica), servo_least)
+let pm_min = min(min(min(pm_least, pm_replica), servo_least), min(rail_least, vdg_least))
 echo "pm_10n_deg = $&pm_10n"
 echo "pm_10u_deg = $&pm_10u"
 echo "pm_replica_deg = $&pm_replica"
 echo "servo_pm_deg = $&servo_least"
+echo "pm_rail_deg = $&rail_least"
+echo "pm_vdg_deg = $&vdg_least"
 echo "pm_min_deg = $&pm_min"
 echo "gain_10n = $&gain_10n"
 echo "gain_10u = $&gain_10u"

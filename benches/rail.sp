@@ -72,7 +72,7 @@ let rvdg = v(vdg)
 set fe_1u = $&rfe
 set vc_1u = $&rvc
 set vdg_1u = $&rvdg
-let rt_err = 100*((v(xref.vcr) - v(xref.dt))/(v(xref.vcr) - v(xref.yt)) - 1)
+let rt_err = 100*((v(xref.vcr) - v(xref.xrail.dt))/(v(xref.vcr) - v(xref.xrail.yt)) - 1)
 let idd = -1e6*i(vdd)
 echo "iref_na = $&iref_na"
 echo "iref_err_pct = $&iref_err"
@@ -87,8 +87,8 @@ echo "vc_replica_err_mv = $&vcr_err"
 echo "vdg_replica_err_mv = $&vdg_err"
 echo "triode_vs_poly_err_pct = $&rt_err"
 echo "supply_1u_ua = $&idd"
-let gate_lo = v(xref.gm)
-let gate_hi = v(vdd) - v(xref.gm)
+let gate_lo = v(xref.xrail.gm)
+let gate_hi = v(vdd) - v(xref.xrail.gm)
 let gate_m = 1000*min(gate_lo, gate_hi)
 echo "vc_gate_margin_mv = $&gate_m"
 
