@@ -2,12 +2,14 @@
 # Makefile  Slavant build, unit tests and sign-off
 # ============================================================================
 PYTHON  ?= python3
+# a Python with the klayout module, for the layout's picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test unit signoff typical logic trim-dac-netlist clean
+.PHONY: all rtl layout layout-png gmid test unit signoff typical logic trim-dac-netlist clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Build from source
@@ -17,6 +19,22 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn core, and its schematic for LVS: the three files with the estimated
+# wire loads (Cw) left out, since the drawn wires replace them
+layout: build/gds/adaptive_core.gds build/lvs/adaptive_core.spice
+
+build/gds/adaptive_core.gds: layout/adaptive_core.py
+	$(PYTHON) layout/adaptive_core.py $@
+
+build/lvs/adaptive_core.spice: analog/adaptive_core.spice analog/adaptive_gain.spice analog/vr_generator.spice
+	mkdir -p build/lvs
+	sed '/^Cw/d' $^ > $@
+
+layout-png: doc/adaptive_core.png
+
+doc/adaptive_core.png: build/gds/adaptive_core.gds layout/adaptive_core_png.py
+	$(KLAYOUT_PYTHON) layout/adaptive_core_png.py $< $@
 
 gmid:
 	$(PYTHON) sizing/gmid.py build --corner tt --temp 27

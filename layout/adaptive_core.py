@@ -1,0 +1,418 @@
+# ============================================================================
+# adaptive_core.py  Layout of adaptive_core (adaptive gain stage and V_R generator)
+# ============================================================================
+# Draws build/gds/adaptive_core.gds with gdstk, from the sizes in DEVICES below
+# (analog/adaptive_gain.spice and analog/vr_generator.spice).
+#
+# Floorplan: device rows on the left (PMOS rows in one n-well each, NMOS rows
+# with substrate taps, the poly resistors in a row of their own), the MIM
+# capacitor on the right beside the common-centroid degeneration block.
+# Wiring: every device terminal leaves its row on a vertical metal1 strap, up
+# (sources, gates, taps) or down (drains), to a horizontal metal2 track of its
+# net in the channel above or below the row; each net's tracks meet on one
+# vertical metal3 spine at the left edge, where the ports are labelled. The
+# capacitor reaches its spines on metal4 straps.
+#
+# The VR-gated device XMR and the fixed-gate device XMF are one column of
+# single-finger units in the order of CC_PATTERN, mirror-symmetric about its
+# centre (common centroid), with a shorted dummy at each end.
+import pathlib
+import sys
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+# Device sizes: one table, as in the schematic (W total, L, fingers).
+# split: the device is drawn as that many parallel copies of nf/split fingers
+# side by side (LVS merges parallel fingers back into the schematic's nf).
+# ----------------------------------------------------------------------------
+DEVICES = {
+    # name   model            W      L     nf  drain gate  source body  split
+    "XM1": ("nfet_01v8_lvt", 12.0,  1.0,  8, "OUT", "CO", "S",   "VSS", 1),
+    "XMR": ("nfet_01v8",     14.4, 16.0, 16, "S",   "VR", "VSS", "VSS", 1),
+    "XMF": ("nfet_01v8",     1.68,  8.0,  4, "S",   "VF", "VSS", "VSS", 1),
+    "XMP": ("pfet_01v8",     64.0,  8.0, 16, "OUT", "PL", "VDD", "VDD", 2),
+    "XN1": ("nfet_01v8_lvt", 2.8,   2.0,  4, "A",   "FE", "S1",  "VSS", 1),
+    "XP1": ("pfet_01v8_lvt", 16.0,  4.0,  4, "A",   "A",  "VDD", "VDD", 1),
+    "XP2": ("pfet_01v8_lvt", 32.0,  4.0,  8, "B",   "A",  "VDD", "VDD", 1),
+    "XN2": ("nfet_01v8",     6.8,  16.0,  8, "B",   "B",  "VSS", "VSS", 2),
+    "XPS": ("pfet_01v8_lvt", 6.0,   4.0,  4, "B",   "PB", "VDD", "VDD", 1),
+    "XPD": ("pfet_01v8_lvt", 20.0,  0.5,  4, "G",   "G",  "B",   "VDD", 1),
+    "XND": ("nfet_01v8",     1.68, 16.0,  4, "G",   "NB", "VSS", "VSS", 1),
+    "XPR": ("pfet_01v8_lvt", 0.42, 15.0,  1, "VR",  "G",  "B",   "VDD", 1),
+    "XPB": ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
+}
+# poly resistors: schematic length l (um) is the drawn body (polyres marker),
+# width 0.35
+RESISTORS = {
+    # name   model                  l                      ends
+    "XRO": ("res_xhigh_po_0p35", (520 + 0.24) / 7.376, ("OUT", "VDD")),
+    "XRS": ("res_high_po_0p35",  (70 - 0.96) / 0.995,  ("S1", "VSS")),
+}
+# MIM capacitor: W and L in um, top plate first
+CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
+
+# Common-centroid column of XMR and XMF, bottom to top: R is one XMR finger,
+# F one XMF finger, D a dummy (nfet_01v8 as XMR, every terminal on VSS). The
+# second field is the net that the finger's gate is wired to.
+CC_PATTERN = (
+    [("D", "VSS")]
+    + [("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR"),
+       ("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR")]
+    + [("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR"),
+       ("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR")]
+    + [("D", "VSS")]
+)
+
+# Rows, bottom to top: "tap" is a substrate or well tap, "CC" the column above
+ROWS = [
+    ("res", ["XRS", "XRO"]),
+    ("n", ["tap", "XN2", "tap"]),
+    ("n", ["tap", "XND", "XM1", "XN1", "CC", "tap"]),
+    ("p", ["tap", "XMP", "tap"]),
+    ("p", ["tap", "XP1", "XP2", "XPS", "XPD", "XPR", "XPB", "tap"]),
+]
+PORTS = ["CO", "FE", "OUT", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD", "VSS"]
+NETS = PORTS + ["S", "A", "S1", "B", "G"]
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype) and the rules used below, in um
+# ----------------------------------------------------------------------------
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+RPM, URPM, POLYRES, BOUNDARY = (86, 20), (79, 20), (66, 13), (235, 4)
+M3_LABEL, M3_PIN = (70, 5), (70, 16)
+
+SD = 0.29           # source/drain column: licon 0.17 + 2 x 0.06 to the gate
+CUT = 0.17          # licon and mcon
+STRAP = 0.26        # vertical metal1 strap
+TRACK = 0.30        # metal2 track width
+TRACK_PITCH = 0.80
+SPINE = 0.40        # metal3 spine width
+SPINE_PITCH = 1.20
+GAP = 2.0           # between devices in a row
+GRID = 0.005
+
+TOP = gdstk.Cell("adaptive_core")
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    TOP.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                            (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, xc, yc, size):
+    xc, yc = snap(xc), snap(yc)
+    rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def cuts(lo, hi, pitch, size=CUT):
+    """Centres of cuts of `size` at `pitch`, centred in [lo, hi]."""
+    n = max(1, int((hi - lo - size) / pitch + 1e-9) + 1)
+    span = (n - 1) * pitch
+    first = snap((lo + hi) / 2 - span / 2)
+    return [first + i * pitch for i in range(n)]
+
+
+def sd_column(xc, y0, y1):
+    """Licons, li, mcons and a metal1 strap on a diffusion column [y0, y1]."""
+    licons = cuts(y0 + 0.06, y1 - 0.06, 0.34)
+    for yc in licons:
+        square(LICON, xc, yc, CUT)
+    l0, l1 = licons[0] - 0.165, licons[-1] + 0.165
+    rect(LI, xc - 0.085, l0, xc + 0.085, l1)
+    for yc in cuts(max(l0, y0), min(l1, y1), 0.36):
+        square(MCON, xc, yc, CUT)
+    rect(M1, xc - STRAP / 2, y0 - 0.06, xc + STRAP / 2, y1 + 0.06)
+
+
+def poly_contact(xc, yc):
+    """Licon on poly with npc, li pad, mcon and a metal1 pad (0.32 square)."""
+    square(LICON, xc, yc, CUT)
+    square(NPC, xc, yc, CUT + 0.2)
+    square(LI, xc, yc, 0.33)
+    square(MCON, xc, yc, CUT)
+    square(M1, xc, yc, 0.32)
+
+
+def via1(xc, yc):
+    square(VIA1, xc, yc, 0.15)
+    square(M1, xc, yc, 0.32)
+    square(M2, xc, yc, 0.32)
+
+
+# ----------------------------------------------------------------------------
+# Devices. Each returns (x_right, y_top, terminals); a terminal is
+# (x, y, net, "up" or "down"): a metal1 strap of width STRAP leaves (x, y).
+# ----------------------------------------------------------------------------
+def mos(x0, y0, model, wf, length, nf, drain, gate, source):
+    """nf fingers on one diffusion, gates joined by a poly bar above it."""
+    pitch = length + SD
+    x1 = x0 + nf * pitch + SD
+    y1 = y0 + wf
+    rect(DIFF, x0, y0, x1, y1)
+    nmos = model.startswith("n")
+    rect(NSDM if nmos else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if model.endswith("lvt"):
+        rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    bar0, bar1 = y1 + 0.12, y1 + 0.45
+    for i in range(nf):
+        g0 = x0 + SD + i * pitch
+        rect(POLY, g0, y0 - 0.13, g0 + length, bar1)
+    rect(POLY, x0 - 0.75, bar0, x0 + SD + (nf - 1) * pitch + length, bar1)
+    xg = x0 - 0.515
+    poly_contact(xg, (bar0 + bar1) / 2)
+    terms = [(xg, (bar0 + bar1) / 2, gate, "up")]
+    for j in range(nf + 1):
+        xc = x0 + j * pitch + SD / 2
+        sd_column(xc, y0, y1)
+        if j % 2 == 0:
+            terms.append((xc, y0, source, "up"))
+        else:
+            terms.append((xc, y1, drain, "down"))
+    return x1, bar1, terms
+
+
+def tap(x0, y0, kind, net, height=1.9):
+    """A substrate (kind "n" row: p+ tap) or n-well (kind "p" row: n+ tap) tap."""
+    x1 = x0 + 0.5
+    rect(TAP, x0, y0, x1, y0 + height)
+    rect(PSDM if kind == "n" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + height + 0.125)
+    xc = (x0 + x1) / 2
+    sd_column(xc, y0, y0 + height)
+    return x1, y0 + height, [(xc, y0, net, "up")]
+
+
+def resistor(x0, y0, model, length, ends):
+    """Poly resistor along x: body [x0, x0 + body], heads of 2.08 each side."""
+    body = length
+    yc = y0 + 0.175
+    xa, xb = x0 + 2.08, x0 + 2.08 + body
+    rect(POLY, x0, yc - 0.175, xb + 2.08, yc + 0.175)
+    rect(POLYRES, xa, yc - 0.175, xb, yc + 0.175)
+    rect(RPM if "xhigh" not in model else URPM, x0 - 0.2, yc - 0.635, xb + 2.28, yc + 0.635)
+    rect(PSDM, x0 - 0.775, yc - 0.95, xb + 2.855, yc + 0.95)
+    rect(NPC, x0 - 0.095, yc - 0.27, xb + 2.175, yc + 0.27)
+    terms = []
+    for (h0, h1), net in zip(((xa - 2.0, xa), (xb, xb + 2.0)), ends):
+        rect(LICON, h0, yc - 0.095, h1, yc + 0.095)
+        rect(LI, h0 - 0.08, yc - 0.175, h1 + 0.08, yc + 0.175)
+        for xm in cuts(h0, h1, 0.36):
+            square(MCON, xm, yc, CUT)
+        rect(M1, h0 - 0.055, yc - 0.145, h1 + 0.055, yc + 0.145)
+        terms.append(((h0 + h1) / 2, yc, net, "up"))
+    return xb + 2.855, yc + 0.95, terms
+
+
+def common_centroid(x0, y0):
+    """XMR and XMF as one column of single fingers in CC_PATTERN order."""
+    _, wr, lr, nfr, _, _, _, _, _ = DEVICES["XMR"]
+    _, wfx, lfx, nff, _, _, _, _, _ = DEVICES["XMF"]
+    width = {"R": wr / nfr, "F": wfx / nff, "D": wr / nfr}
+    length = {"R": lr, "F": lfx, "D": lr}
+    xl = x0 + 1.0                       # diffusion's left edge, after the tap
+    xr = xl + SD + lr + SD              # right edge, the same for every finger
+    x_vr, x_vf = xl + SD + lr / 2 - 2.0, xl + SD + lr / 2 + 2.0
+    bus_x = {"VR": x_vr, "VF": x_vf}
+    slot = max(width.values()) + 0.95
+    top = y0 + len(CC_PATTERN) * slot
+    # substrate tap column and the VSS bar on the left contacts
+    rect(TAP, x0, y0 - 0.9, x0 + 0.5, top - 0.95)
+    rect(PSDM, x0 - 0.125, y0 - 1.025, x0 + 0.625, top - 0.825)
+    sd_column(x0 + 0.25, y0, top - 0.95)
+    rect(NSDM, xl - 0.125, y0 - 0.125, xr + 0.125, top - 0.825)
+    rect(M1, x0 + 0.25 - STRAP / 2, y0 - 0.06, xl + SD / 2 + STRAP / 2, top)
+    gate_pads = {"VR": [], "VF": []}
+    s_slots = []
+    for i, (kind, net) in enumerate(CC_PATTERN):
+        d0 = y0 + i * slot
+        d1 = d0 + width[kind]
+        rect(DIFF, xl, d0, xr, d1)
+        g0 = xl + SD + (lr - length[kind]) / 2
+        rect(POLY, g0, d0 - 0.13, g0 + length[kind], d1 + 0.45)
+        sd_column(xl + SD / 2, d0, d1)
+        sd_column(xr - SD / 2, d0, d1)
+        if kind == "D":
+            # dummy: gate and right contact strapped to the VSS bar
+            poly_contact(xl + 1.0, d1 + 0.285)
+            rect(M1, xl + SD / 2, d1 + 0.285 - 0.16, xl + 1.0, d1 + 0.285 + 0.16)
+            rect(M1, xl + SD / 2, (d0 + d1) / 2 - 0.115, xr - SD / 2, (d0 + d1) / 2 + 0.115)
+        else:
+            s_slots.append((d0, d1))
+            poly_contact(bus_x[net], d1 + 0.285)
+            square(VIA1, bus_x[net], d1 + 0.285, 0.15)
+            square(M2, bus_x[net], d1 + 0.285, 0.32)
+            gate_pads[net].append(d1 + 0.285)
+    # S bar on the right contacts of the active fingers, then metal2 past the dummy
+    s0, s1 = s_slots[0][0], s_slots[-1][1]
+    xs = xr - SD / 2
+    rect(M1, xs - STRAP / 2, s0 - 0.03, xs + STRAP / 2, s1 + 0.45)
+    via1(xs, s1 + 0.3)
+    rect(M2, xs - 0.16, s1 + 0.3, xs + 0.16, top)
+    via1(xs, top)
+    # a second substrate tap column on the right, within 15 um of every finger
+    xt = xr + 0.5
+    rect(TAP, xt, y0 - 0.9, xt + 0.5, top - 0.95)
+    rect(PSDM, xt - 0.125, y0 - 1.025, xt + 0.625, top - 0.825)
+    sd_column(xt + 0.25, y0, top - 0.95)
+    rect(M1, xt + 0.25 - STRAP / 2, top - 1.0, xt + 0.25 + STRAP / 2, top)
+    terms = [(xs, top, "S", "up"), (x0 + 0.25, top, "VSS", "up"), (xt + 0.25, top, "VSS", "up")]
+    for net, pads in gate_pads.items():
+        rect(M2, bus_x[net] - 0.16, min(pads) - 0.16, bus_x[net] + 0.16, top)
+        via1(bus_x[net], top)
+        terms.append((bus_x[net], top, net, "up"))
+    return xt + 0.625, top, terms
+
+
+def capacitor(x0, y0):
+    """MIM capacitor: capm on a metal3 bottom plate, metal4 top plate over
+    via3; the bottom plate's own via3 row lies under a metal4 strip below it."""
+    name, w, l, top_net, bottom_net = CAPACITOR
+    rect(CAPM, x0, y0, x0 + w, y0 + l)
+    rect(M3, x0 - 0.2, y0 - 2.0, x0 + w + 0.2, y0 + l + 0.2)
+    rect(M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    for yc in cuts(y0 + 0.5, y0 + l - 0.5, 2.0, 0.2):
+        for xc in cuts(x0 + 0.5, x0 + w - 0.5, 2.0, 0.2):
+            square(VIA3, xc, yc, 0.2)
+    for xc in cuts(x0 + 0.5, x0 + w - 0.5, 0.8, 0.2):
+        square(VIA3, xc, y0 - 1.2, 0.2)
+    rect(M4, x0 - 0.2, y0 - 1.6, x0 + w + 0.2, y0 - 0.8)
+    return {top_net: (x0 + 0.195, y0 + l / 2), bottom_net: (x0 + w / 2, y0 - 1.2)}
+
+
+# ----------------------------------------------------------------------------
+# Rows, channels and spines
+# ----------------------------------------------------------------------------
+def split_devices(name):
+    model, w, length, nf, d, g, s, _, split = DEVICES[name]
+    return [(model, w / nf, length, nf // split, d, g, s)] * split
+
+
+def build():
+    spine_x = {net: 1.0 + i * SPINE_PITCH for i, net in enumerate(NETS)}
+    x_start = spine_x[NETS[-1]] + 3.0
+    tracks = []          # (net, y, x_min, x_max)
+    y = 0.0
+    right = x_start
+    for kind, items in ROWS:
+        # bottom channel: nets of the drains of this row, placed after the row
+        x = x_start
+        base = y + 10.0          # provisional; channels are sized below
+        placed = []
+        for item in items:
+            placed.append((item, x))
+            if item == "tap":
+                x += 0.5 + GAP
+            elif item == "CC":
+                x += 1.0 + 2 * SD + DEVICES["XMR"][2] + 1.125 + GAP
+            elif item in RESISTORS:
+                x += RESISTORS[item][1] + 2 * 2.08 + 2 * 0.775 + GAP + 2.0
+            else:
+                for model, wf, length, nf, *_ in split_devices(item):
+                    x += nf * (length + SD) + SD + 0.75 + GAP
+        # nets of the down terminals decide the bottom channel's height
+        down_nets = sorted({DEVICES[i][4] for i in items if i in DEVICES and i not in ("XMR", "XMF")},
+                           key=NETS.index)
+        base = y + (len(down_nets) * TRACK_PITCH + 2.2 if down_nets else 0.0)
+        if kind != "res":
+            base = max(base, y + 1.6)
+        terms = []
+        row_top = base
+        row_right = x_start
+        for item, x in placed:
+            if item == "tap":
+                x1, t, tt = tap(x, base - 0.9, kind, "VSS" if kind == "n" else "VDD")
+            elif item == "CC":
+                x1, t, tt = common_centroid(x, base)
+            elif item in RESISTORS:
+                model, length, ends = RESISTORS[item]
+                x1, t, tt = resistor(x + 0.775, base, model, length, ends)
+            else:
+                t, tt, xx = base, [], x
+                for model, wf, length, nf, d, g, s in split_devices(item):
+                    x1, t1, t2 = mos(xx + 0.75, base, model, wf, length, nf, d, g, s)
+                    tt += t2
+                    t = max(t, t1)
+                    xx = x1 + GAP
+            terms += tt
+            row_top = max(row_top, t)
+            row_right = max(row_right, x1)
+        if kind != "res":
+            # tap strip under the whole row, joined to the tap cells at its ends
+            rect(TAP, x_start, base - 0.9, row_right, base - 0.45)
+            rect(PSDM if kind == "n" else NSDM, x_start - 0.125, base - 1.025, row_right + 0.125, base - 0.325)
+            rect(LI, x_start, base - 0.84, row_right, base - 0.51)
+            for xc in cuts(x_start + 1.0, row_right - 1.0, 0.34):
+                square(LICON, xc, base - 0.675, CUT)
+        if kind == "p":
+            rect(NWELL, x_start - 0.6, base - 1.3, row_right + 0.6,
+                 max(base + DEVICES[i][1] / DEVICES[i][3] for i in items if i in DEVICES) + 0.6)
+        right = max(right, row_right)
+        # channels: one track per net, in NETS order
+        for direction in ("down", "up"):
+            nets = sorted({t[2] for t in terms if t[3] == direction}, key=NETS.index)
+            if direction == "down":
+                ys = {n: base - 2.0 - k * TRACK_PITCH for k, n in enumerate(nets)}
+            else:
+                ys = {n: row_top + 1.0 + k * TRACK_PITCH for k, n in enumerate(nets)}
+            for net in nets:
+                xs = [t[0] for t in terms if t[2] == net and t[3] == direction]
+                tracks.append((net, ys[net], spine_x[net], max(xs)))
+            for xt, yt, net, d in terms:
+                if d != direction:
+                    continue
+                rect(M1, xt - STRAP / 2, yt, xt + STRAP / 2,
+                     ys[net] + (0.16 if d == "up" else -0.16))
+                via1(xt, ys[net])
+            if direction == "up":
+                y = (max(ys.values()) if ys else row_top) + 1.5
+    # capacitor beside the common-centroid column, to the right of the rows
+    cap_x, cap_y = right + 8.0, 2.5
+    plates = capacitor(cap_x, cap_y)
+    straps = {}
+    for net, (px, py) in plates.items():
+        y0 = py if net != CAPACITOR[3] else 2.5 + CAPACITOR[2] / 2
+        straps[net] = y0
+        if net == CAPACITOR[3]:
+            rect(M4, spine_x[net] - 0.3, y0 - 0.5, px + 1.0, y0 + 0.5)
+        else:
+            rect(M4, spine_x[net] - 0.3, py - 0.4, px, py + 0.4)
+        square(VIA3, spine_x[net], y0, 0.2)
+    # tracks and spines
+    for net, yt, x0, x1 in tracks:
+        rect(M2, x0 - 0.25, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
+        square(VIA2, x0, yt, 0.2)
+    for net in NETS:
+        ys = [t[1] for t in tracks if t[0] == net] + ([straps[net]] if net in straps else [])
+        lo, hi = min(ys) - 0.3, max(ys) + 0.3
+        if net in PORTS:
+            hi = max(hi, lo + 4.0)
+        hi = max(hi, lo + 2.0)
+        rect(M3, spine_x[net] - SPINE / 2, lo, spine_x[net] + SPINE / 2, hi)
+        if net in PORTS:
+            rect(M3_PIN, spine_x[net] - SPINE / 2, hi - 1.0, spine_x[net] + SPINE / 2, hi)
+            TOP.add(gdstk.Label(net, (spine_x[net], hi - 0.5), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+    x_min, y_min, x_max, y_max = *TOP.bounding_box()[0], *TOP.bounding_box()[1]
+    rect(BOUNDARY, x_min, y_min, x_max, y_max)
+
+
+def main(out):
+    build()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(TOP)
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = TOP.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/adaptive_core.gds")
