@@ -66,7 +66,8 @@ CC_PATTERN = (
 
 # Rows, bottom to top: "tap" is a substrate or well tap, "CC" the column above
 ROWS = [
-    ("res", ["XRS", "XRO"]),
+    ("res", ["XRS"]),
+    ("res", ["XRO"]),
     ("n", ["tap", "XN2", "tap"]),
     ("n", ["tap", "XND", "XM1", "XN1", "CC", "tap"]),
     ("p", ["tap", "XMP", "tap"]),
@@ -374,7 +375,7 @@ def build():
             if direction == "up":
                 y = (max(ys.values()) if ys else row_top) + 1.5
     # capacitor beside the common-centroid column, to the right of the rows
-    cap_x, cap_y = right + 8.0, 2.5
+    cap_x, cap_y = right + 5.0, 2.5
     plates = capacitor(cap_x, cap_y)
     straps = {}
     for net, (px, py) in plates.items():
