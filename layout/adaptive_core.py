@@ -13,9 +13,9 @@
 # vertical metal3 spine at the left edge, where the ports are labelled. The
 # capacitor reaches its spines on metal4 straps.
 #
-# The VR-gated device XMR and the fixed-gate device XMF are one column of
-# single-finger units in the order of CC_PATTERN, mirror-symmetric about its
-# centre (common centroid), with a shorted dummy at each end.
+# The VR-gated device XMR and the fixed-gate device XMF are columns of
+# single-finger units in the order of CC_COLUMNS, symmetric about the block's
+# centre (common centroid), with a shorted dummy at each end of each column.
 import pathlib
 import sys
 
@@ -23,8 +23,9 @@ import gdstk
 
 # ----------------------------------------------------------------------------
 # Device sizes: one table, as in the schematic (W total, L, fingers).
-# split: the device is drawn as that many parallel copies of nf/split fingers
-# side by side (LVS merges parallel fingers back into the schematic's nf).
+# split: the device is drawn as that many parallel copies of nf/split fingers,
+# named NAME#0, NAME#1, ... in ROWS (LVS merges parallel fingers back into the
+# schematic's nf). XMR and XMF are drawn in CC_COLUMNS, not in ROWS.
 # ----------------------------------------------------------------------------
 DEVICES = {
     # name   model            W      L     nf  drain gate  source body  split
@@ -42,39 +43,38 @@ DEVICES = {
     "XPR": ("pfet_01v8_lvt", 0.42, 15.0,  1, "VR",  "G",  "B",   "VDD", 1),
     "XPB": ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
 }
-# poly resistors: schematic length l (um) is the drawn body (polyres marker),
-# width 0.35
+# Poly resistors, width from the model's name: schematic length l (um) is the
+# drawn body (polyres marker). A resistor of n segments is n bodies of l/n in
+# series (LVS merges them), named NAME#0 ... in ROWS; their joints are NAME_1 ...
 RESISTORS = {
-    # name   model                  l                      ends
-    "XRO": ("res_xhigh_po_0p35", (520 + 0.24) / 7.376, ("OUT", "VDD")),
-    "XRS": ("res_high_po_0p35",  (70 - 0.96) / 0.995,  ("S1", "VSS")),
+    # name   model                  l                      ends          segments
+    "XRO": ("res_xhigh_po_0p35", (520 + 0.24) / 7.376, ("OUT", "VDD"), 1),
+    "XRS": ("res_high_po_0p35",  (70 - 0.96) / 0.995,  ("S1", "VSS"),  1),
 }
 # MIM capacitor: W and L in um, top plate first
 CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
 
-# Common-centroid column of XMR and XMF, bottom to top: R is one XMR finger,
-# F one XMF finger, D a dummy (nfet_01v8 as XMR, every terminal on VSS). The
-# second field is the net that the finger's gate is wired to.
-CC_PATTERN = (
-    [("D", "VSS")]
-    + [("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR"),
-       ("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR")]
-    + [("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR"),
-       ("R", "VR"), ("R", "VR"), ("F", "VF"), ("R", "VR"), ("R", "VR")]
-    + [("D", "VSS")]
-)
+# Common-centroid block of XMR and XMF: columns side by side, each bottom to
+# top. R is one XMR finger, F one XMF finger, D a dummy (XMR's size, every
+# terminal on VSS); the second field is the net of the finger's gate. Each
+# column is a palindrome with the same count of R and F fingers, so both
+# devices' centroids lie at the block's centre.
+_R, _F, _D = ("R", "VR"), ("F", "VF"), ("D", "VSS")
+CC_COLUMNS = [
+    [_D, _R, _R, _F, _R, _R, _R, _R, _F, _R, _R, _D],
+    [_D, _R, _R, _F, _R, _R, _R, _R, _F, _R, _R, _D],
+]
 
-# Rows, bottom to top: "tap" is a substrate or well tap, "CC" the column above
+# Rows, bottom to top: "tap" is a substrate or well tap, CC#i column i above
 ROWS = [
-    ("res", ["XRS"]),
-    ("res", ["XRO"]),
-    ("n", ["tap", "XN2", "tap"]),
-    ("n", ["tap", "XND", "XM1", "XN1", "CC", "tap"]),
-    ("p", ["tap", "XMP", "tap"]),
+    ("res", ["XRS#0"]),
+    ("res", ["XRO#0"]),
+    ("n", ["tap", "XN2#0", "XN2#1", "tap"]),
+    ("n", ["tap", "XND", "XM1", "XN1", "CC#0", "CC#1", "tap"]),
+    ("p", ["tap", "XMP#0", "XMP#1", "tap"]),
     ("p", ["tap", "XP1", "XP2", "XPS", "XPD", "XPR", "XPB", "tap"]),
 ]
 PORTS = ["CO", "FE", "OUT", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD", "VSS"]
-NETS = PORTS + ["S", "A", "S1", "B", "G"]
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the rules used below, in um
@@ -192,28 +192,29 @@ def tap(x0, y0, kind, net, height=1.9):
 
 
 def resistor(x0, y0, model, length, ends):
-    """Poly resistor along x: body [x0, x0 + body], heads of 2.08 each side."""
-    body = length
-    yc = y0 + 0.175
-    xa, xb = x0 + 2.08, x0 + 2.08 + body
-    rect(POLY, x0, yc - 0.175, xb + 2.08, yc + 0.175)
-    rect(POLYRES, xa, yc - 0.175, xb, yc + 0.175)
-    rect(RPM if "xhigh" not in model else URPM, x0 - 0.2, yc - 0.635, xb + 2.28, yc + 0.635)
-    rect(PSDM, x0 - 0.775, yc - 0.95, xb + 2.855, yc + 0.95)
-    rect(NPC, x0 - 0.095, yc - 0.27, xb + 2.175, yc + 0.27)
+    """Poly resistor along x: body [x0 + 2.08, + length], heads of 2.08 each side."""
+    w = float(model.rsplit("_", 1)[1].replace("p", "."))
+    h = w / 2
+    yc = y0 + h
+    xa, xb = x0 + 2.08, x0 + 2.08 + length
+    rect(POLY, x0, yc - h, xb + 2.08, yc + h)
+    rect(POLYRES, xa, yc - h, xb, yc + h)
+    rect(RPM if "xhigh" not in model else URPM, x0 - 0.2, yc - h - 0.46, xb + 2.28, yc + h + 0.46)
+    rect(PSDM, x0 - 0.775, yc - h - 0.775, xb + 2.855, yc + h + 0.775)
+    rect(NPC, x0 - 0.095, yc - h - 0.095, xb + 2.175, yc + h + 0.095)
     terms = []
     for (h0, h1), net in zip(((xa - 2.0, xa), (xb, xb + 2.0)), ends):
         rect(LICON, h0, yc - 0.095, h1, yc + 0.095)
-        rect(LI, h0 - 0.08, yc - 0.175, h1 + 0.08, yc + 0.175)
+        rect(LI, h0 - 0.08, yc - max(h, 0.175), h1 + 0.08, yc + max(h, 0.175))
         for xm in cuts(h0, h1, 0.36):
             square(MCON, xm, yc, CUT)
         rect(M1, h0 - 0.055, yc - 0.145, h1 + 0.055, yc + 0.145)
         terms.append(((h0 + h1) / 2, yc, net, "up"))
-    return xb + 2.855, yc + 0.95, terms
+    return xb + 2.855, yc + h + 0.775, terms
 
 
-def common_centroid(x0, y0):
-    """XMR and XMF as one column of single fingers in CC_PATTERN order."""
+def common_centroid(x0, y0, column):
+    """One column of XMR and XMF single fingers, bottom to top as `column`."""
     _, wr, lr, nfr, _, _, _, _, _ = DEVICES["XMR"]
     _, wfx, lfx, nff, _, _, _, _, _ = DEVICES["XMF"]
     width = {"R": wr / nfr, "F": wfx / nff, "D": wr / nfr}
@@ -223,7 +224,7 @@ def common_centroid(x0, y0):
     x_vr, x_vf = xl + SD + lr / 2 - 2.0, xl + SD + lr / 2 + 2.0
     bus_x = {"VR": x_vr, "VF": x_vf}
     slot = max(width.values()) + 0.95
-    top = y0 + len(CC_PATTERN) * slot
+    top = y0 + len(column) * slot
     # substrate tap column and the VSS bar on the left contacts
     rect(TAP, x0, y0 - 0.9, x0 + 0.5, top - 0.95)
     rect(PSDM, x0 - 0.125, y0 - 1.025, x0 + 0.625, top - 0.825)
@@ -232,7 +233,7 @@ def common_centroid(x0, y0):
     rect(M1, x0 + 0.25 - STRAP / 2, y0 - 0.06, xl + SD / 2 + STRAP / 2, top)
     gate_pads = {"VR": [], "VF": []}
     s_slots = []
-    for i, (kind, net) in enumerate(CC_PATTERN):
+    for i, (kind, net) in enumerate(column):
         d0 = y0 + i * slot
         d1 = d0 + width[kind]
         rect(DIFF, xl, d0, xr, d1)
@@ -291,60 +292,67 @@ def capacitor(x0, y0):
 # ----------------------------------------------------------------------------
 # Rows, channels and spines
 # ----------------------------------------------------------------------------
-def split_devices(name):
+def parts(item):
+    """What a ROWS item draws: a list of (kind, arguments, width)."""
+    name, _, index = item.partition("#")
+    if name == "tap":
+        return [("tap", (), 0.5)]
+    if name == "CC":
+        column = CC_COLUMNS[int(index)]
+        return [("cc", (column,), 1.0 + 2 * SD + DEVICES["XMR"][2] + 1.125)]
+    if name in RESISTORS:
+        model, length, (a, b), n = RESISTORS[name]
+        nets = [a] + [f"{name}_{k}" for k in range(1, n)] + [b]
+        k = int(index or 0)
+        return [("res", (model, length / n, (nets[k], nets[k + 1])), length / n + 2 * 2.08 + 2 * 0.775 + 2.0)]
     model, w, length, nf, d, g, s, _, split = DEVICES[name]
-    return [(model, w / nf, length, nf // split, d, g, s)] * split
+    assert nf % split == 0, f"{name}: {nf} fingers in {split} copies"
+    one = ("mos", (model, w / nf, length, nf // split, d, g, s), nf // split * (length + SD) + SD + 0.75)
+    return [one] * (split if not index else 1)
+
+
+def all_nets():
+    """Ports first, then the inner nets in the order the tables give them."""
+    nets = list(PORTS)
+    for _, items in ROWS:
+        for item in items:
+            for kind, args, _ in parts(item):
+                more = {"mos": args[4:7], "res": args[2] if kind == "res" else (),
+                        "cc": ("S",)}.get(kind, ())
+                nets += [n for n in more if n not in nets]
+    return nets
 
 
 def build():
-    spine_x = {net: 1.0 + i * SPINE_PITCH for i, net in enumerate(NETS)}
-    x_start = spine_x[NETS[-1]] + 3.0
+    nets_all = all_nets()
+    spine_x = {net: 1.0 + i * SPINE_PITCH for i, net in enumerate(nets_all)}
+    x_start = spine_x[nets_all[-1]] + 3.0
     tracks = []          # (net, y, x_min, x_max)
     y = 0.0
     right = x_start
     for kind, items in ROWS:
-        # bottom channel: nets of the drains of this row, placed after the row
-        x = x_start
-        base = y + 10.0          # provisional; channels are sized below
-        placed = []
-        for item in items:
-            placed.append((item, x))
-            if item == "tap":
-                x += 0.5 + GAP
-            elif item == "CC":
-                x += 1.0 + 2 * SD + DEVICES["XMR"][2] + 1.125 + GAP
-            elif item in RESISTORS:
-                x += RESISTORS[item][1] + 2 * 2.08 + 2 * 0.775 + GAP + 2.0
-            else:
-                for model, wf, length, nf, *_ in split_devices(item):
-                    x += nf * (length + SD) + SD + 0.75 + GAP
-        # nets of the down terminals decide the bottom channel's height
-        down_nets = sorted({DEVICES[i][4] for i in items if i in DEVICES and i not in ("XMR", "XMF")},
-                           key=NETS.index)
+        drawn = [p for item in items for p in parts(item)]
+        # the drains of the row go down, to a channel below it
+        down_nets = sorted({args[4] for k, args, _ in drawn if k == "mos"}, key=nets_all.index)
         base = y + (len(down_nets) * TRACK_PITCH + 2.2 if down_nets else 0.0)
         if kind != "res":
             base = max(base, y + 1.6)
         terms = []
         row_top = base
-        row_right = x_start
-        for item, x in placed:
-            if item == "tap":
+        x = x_start
+        for what, args, width in drawn:
+            if what == "tap":
                 x1, t, tt = tap(x, base - 0.9, kind, "VSS" if kind == "n" else "VDD")
-            elif item == "CC":
-                x1, t, tt = common_centroid(x, base)
-            elif item in RESISTORS:
-                model, length, ends = RESISTORS[item]
-                x1, t, tt = resistor(x + 0.775, base, model, length, ends)
+            elif what == "cc":
+                x1, t, tt = common_centroid(x, base, *args)
+            elif what == "res":
+                x1, t, tt = resistor(x + 0.775, base, *args)
             else:
-                t, tt, xx = base, [], x
-                for model, wf, length, nf, d, g, s in split_devices(item):
-                    x1, t1, t2 = mos(xx + 0.75, base, model, wf, length, nf, d, g, s)
-                    tt += t2
-                    t = max(t, t1)
-                    xx = x1 + GAP
+                x1, t, tt = mos(x + 0.75, base, *args)
             terms += tt
             row_top = max(row_top, t)
-            row_right = max(row_right, x1)
+            x = x1 + GAP
+        row_right = x - GAP
         if kind != "res":
             # tap strip under the whole row, joined to the tap cells at its ends
             rect(TAP, x_start, base - 0.9, row_right, base - 0.45)
@@ -354,11 +362,11 @@ def build():
                 square(LICON, xc, base - 0.675, CUT)
         if kind == "p":
             rect(NWELL, x_start - 0.6, base - 1.3, row_right + 0.6,
-                 max(base + DEVICES[i][1] / DEVICES[i][3] for i in items if i in DEVICES) + 0.6)
+                 max(base + 1.0, *(base + args[1] for k, args, _ in drawn if k == "mos")) + 0.6)
         right = max(right, row_right)
-        # channels: one track per net, in NETS order
+        # channels: one track per net, in the nets' order
         for direction in ("down", "up"):
-            nets = sorted({t[2] for t in terms if t[3] == direction}, key=NETS.index)
+            nets = sorted({t[2] for t in terms if t[3] == direction}, key=nets_all.index)
             if direction == "down":
                 ys = {n: base - 2.0 - k * TRACK_PITCH for k, n in enumerate(nets)}
             else:
@@ -390,7 +398,7 @@ def build():
     for net, yt, x0, x1 in tracks:
         rect(M2, x0 - 0.25, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
         square(VIA2, x0, yt, 0.2)
-    for net in NETS:
+    for net in nets_all:
         ys = [t[1] for t in tracks if t[0] == net] + ([straps[net]] if net in straps else [])
         lo, hi = min(ys) - 0.3, max(ys) + 0.3
         if net in PORTS:
