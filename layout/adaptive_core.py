@@ -330,8 +330,14 @@ def build():
     tracks = []          # (net, y, x_min, x_max)
     y = 0.0
     right = x_start
+    widest = max(sum(width + GAP for item in items for _, _, width in parts(item)) for _, items in ROWS)
     for kind, items in ROWS:
         drawn = [p for item in items for p in parts(item)]
+        # the common-centroid block and what follows it go to the right end of
+        # its row, next to the capacitor
+        first_cc = next((i for i, p in enumerate(drawn) if p[0] == "cc"), None)
+        if first_cc is not None:
+            tail = sum(width + GAP for _, _, width in drawn[first_cc:])
         # the drains of the row go down, to a channel below it
         down_nets = sorted({args[4] for k, args, _ in drawn if k == "mos"}, key=nets_all.index)
         base = y + (len(down_nets) * TRACK_PITCH + 2.2 if down_nets else 0.0)
@@ -340,7 +346,9 @@ def build():
         terms = []
         row_top = base
         x = x_start
-        for what, args, width in drawn:
+        for i, (what, args, width) in enumerate(drawn):
+            if i == first_cc:
+                x = max(x, x_start + widest - tail)
             if what == "tap":
                 x1, t, tt = tap(x, base - 0.9, kind, "VSS" if kind == "n" else "VDD")
             elif what == "cc":
