@@ -1,28 +1,33 @@
 * ============================================================================
 * adaptive_gain.spice  NMOS common source with VR-gated triode degeneration
 * ============================================================================
-* Scaled devices keep their finger width and scale nf.
+* Scaled devices keep their finger width and scale nf. Operating points are
+* the main stage's at tt, 10 nA / 1 uA / 10 uA of photocurrent.
 .subckt adaptive_gain CO VR OUT PL VF VDD VSS scale=1
 
-* input, gm/ID about 15 at 16 uA
-XM1 OUT CO S VSS sky130_fd_pr__nfet_01v8_lvt W={12*scale} L=1 nf={8*scale}
-+ ad={3.48*scale} as={3.48*scale} pd={28.64*scale} ps={28.64*scale}
+* input, 1.5 um fingers, L=2 for gm/gds near 180; 19.5 uA at gm/ID 15.7
+XM1 OUT CO S VSS sky130_fd_pr__nfet_01v8 W={30*scale} L=2 nf={20*scale}
++ ad={8.7*scale} as={8.7*scale} pd={71.6*scale} ps={71.6*scale}
 
-* degeneration, VR-gated and fixed-gate in parallel
-XMR S VR VSS VSS sky130_fd_pr__nfet_01v8 W={14.4*scale} L=16 nf={16*scale}
-+ ad={4.176*scale} as={4.176*scale} pd={38.08*scale} ps={38.08*scale}
-* triode, about 14 kOhm at VR 0.9 V; W/L 3.6/4 drawn at 16 times the area for
-* low flicker noise, L as the VR generator's diode
-XMF S VF VSS VSS sky130_fd_pr__nfet_01v8 W={1.68*scale} L=8 nf={4*scale}
-+ ad={0.4872*scale} as={0.4872*scale} pd={5.68*scale} ps={5.68*scale}
-* fixed share, about 30 kOhm
+* degeneration, VR-gated and fixed-gate in parallel; both have the VR
+* generator's diode finger (0.9 um) and L, so they follow its current
+XMR S VR VSS VSS sky130_fd_pr__nfet_01v8 W={19.8*scale} L=8 nf={22*scale}
++ ad={5.742*scale} as={5.742*scale} pd={52.36*scale} ps={52.36*scale}
+* triode, 10.6 / 5.2 / 4.2 kOhm at VR 0.85 / 0.98 / 1.04 V;
+* V_DS/V_dsat 0.44 / 0.21 / 0.15
+XMF S VF VSS VSS sky130_fd_pr__nfet_01v8 W={8.1*scale} L=8 nf={9*scale}
++ ad={2.349*scale} as={2.349*scale} pd={21.42*scale} ps={21.42*scale}
+* fixed share, about 35 kOhm at VF 0.75 V; sets the least Gm at low light
 
-* load, long and in strong inversion for low flicker noise
-XMP OUT PL VDD VDD sky130_fd_pr__pfet_01v8 W={64*scale} L=8 nf={16*scale}
-+ ad={18.56*scale} as={18.56*scale} pd={137.28*scale} ps={137.28*scale}
-* gm/ID about 9, its own R_out over 20 MOhm
-XRO OUT VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l={(520/scale+0.24)/7.376}
-* 520 kOhm sets R_out, about 2 uA of the load current
+* load, long for low flicker noise, 4 um fingers; 22 uA at gm/ID 7.3,
+* V_dsat 0.23 V, its own r_ds 3.5 MOhm
+XMP OUT PL VDD VDD sky130_fd_pr__pfet_01v8_lvt W={112*scale} L=8 nf={28*scale}
++ ad={32.48*scale} as={32.48*scale} pd={240.24*scale} ps={240.24*scale}
+
+* R_out: 210 kOhm to VSS, 176 kOhm with the devices' r_ds in parallel; to VSS,
+* not VDD, so that supply ripple does not reach OUT through it.
+* 0.96 kOhm of end resistance taken out
+XRO OUT VSS VSS sky130_fd_pr__res_high_po_0p35 l={(210/scale-0.96)/0.995}
 
 * wire loads, estimated
 Cw_s S VSS 3f
