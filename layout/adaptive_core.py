@@ -29,50 +29,62 @@ import gdstk
 # ----------------------------------------------------------------------------
 DEVICES = {
     # name   model            W      L     nf  drain gate  source body  split
-    "XM1": ("nfet_01v8_lvt", 12.0,  1.0,  8, "OUT", "CO", "S",   "VSS", 1),
-    "XMR": ("nfet_01v8",     14.4, 16.0, 16, "S",   "VR", "VSS", "VSS", 1),
-    "XMF": ("nfet_01v8",     1.68,  8.0,  4, "S",   "VF", "VSS", "VSS", 1),
-    "XMP": ("pfet_01v8",     64.0,  8.0, 16, "OUT", "PL", "VDD", "VDD", 2),
-    "XN1": ("nfet_01v8_lvt", 2.8,   2.0,  4, "A",   "FE", "S1",  "VSS", 1),
-    "XP1": ("pfet_01v8_lvt", 16.0,  4.0,  4, "A",   "A",  "VDD", "VDD", 1),
-    "XP2": ("pfet_01v8_lvt", 32.0,  4.0,  8, "B",   "A",  "VDD", "VDD", 1),
-    "XN2": ("nfet_01v8",     6.8,  16.0,  8, "B",   "B",  "VSS", "VSS", 2),
-    "XPS": ("pfet_01v8_lvt", 6.0,   4.0,  4, "B",   "PB", "VDD", "VDD", 1),
-    "XPD": ("pfet_01v8_lvt", 20.0,  0.5,  4, "G",   "G",  "B",   "VDD", 1),
-    "XND": ("nfet_01v8",     1.68, 16.0,  4, "G",   "NB", "VSS", "VSS", 1),
-    "XPR": ("pfet_01v8_lvt", 0.42, 15.0,  1, "VR",  "G",  "B",   "VDD", 1),
-    "XPB": ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
+    "XM1":  ("nfet_01v8",     30.0,  2.0, 20, "OUT", "CO", "S",   "VSS", 1),
+    "XMR":  ("nfet_01v8",     19.8,  8.0, 22, "S",   "VR", "VSS", "VSS", 1),
+    "XMF":  ("nfet_01v8",     8.1,   8.0,  9, "S",   "VF", "VSS", "VSS", 1),
+    "XMP":  ("pfet_01v8_lvt", 112.0, 8.0, 28, "OUT", "PL", "VDD", "VDD", 4),
+    "XN1":  ("nfet_01v8_lvt", 2.8,   2.0,  4, "A",   "FE", "S1",  "VSS", 1),
+    "XP1":  ("pfet_01v8_lvt", 16.0,  4.0,  4, "A",   "A",  "VDD", "VDD", 1),
+    "XP2":  ("pfet_01v8_lvt", 32.0,  4.0,  8, "B",   "A",  "VDD", "VDD", 1),
+    "XN2":  ("nfet_01v8",     4.5,   8.0,  5, "B",   "B",  "VSS", "VSS", 1),
+    "XPS":  ("pfet_01v8_lvt", 12.0,  4.0,  8, "B",   "PB", "VDD", "VDD", 1),
+    "XPD":  ("pfet_01v8_lvt", 96.0,  0.5, 24, "G",   "G",  "B",   "B",   1),
+    "XND":  ("nfet_01v8",     0.42, 16.0,  1, "G",   "NB", "VSS", "VSS", 1),
+    "XPRA": ("pfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "G",  "PM",  "B",   1),
+    "XPRB": ("pfet_01v8_lvt", 0.42, 20.0,  1, "PM",  "G",  "B",   "B",   1),
+    "XNDN": ("nfet_01v8_lvt", 96.0,  0.5, 24, "GN",  "GN", "B",   "B",   1),
+    "XPSN": ("pfet_01v8_lvt", 0.42, 16.0,  1, "GN",  "PB", "VDD", "VDD", 1),
+    "XNRA": ("nfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "GN", "NM",  "B",   1),
+    "XNRB": ("nfet_01v8_lvt", 0.42, 20.0,  1, "NM",  "GN", "B",   "B",   1),
+    "XPB":  ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
 }
 # Poly resistors, width from the model's name: schematic length l (um) is the
 # drawn body (polyres marker). A resistor of n segments is n bodies of l/n in
 # series (LVS merges them), named NAME#0 ... in ROWS; their joints are NAME_1 ...
 RESISTORS = {
-    # name   model                  l                      ends          segments
-    "XRO": ("res_xhigh_po_0p35", (520 + 0.24) / 7.376, ("OUT", "VDD"), 1),
-    "XRS": ("res_high_po_0p35",  (70 - 0.96) / 0.995,  ("S1", "VSS"),  1),
+    # name   model                 l                      ends          segments
+    "XRO": ("res_high_po_0p35", (210 - 0.96) / 0.995, ("OUT", "VSS"), 3),
+    "XRS": ("res_high_po_0p35", (22 - 0.96) / 0.995,  ("S1", "VSS"),  1),
 }
 # MIM capacitor: W and L in um, top plate first
 CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
 
 # Common-centroid block of XMR and XMF: columns side by side, each bottom to
 # top. R is one XMR finger, F one XMF finger, D a dummy (XMR's size, every
-# terminal on VSS); the second field is the net of the finger's gate. Each
-# column is a palindrome with the same count of R and F fingers, so both
-# devices' centroids lie at the block's centre.
+# terminal on VSS); the second field is the net of the finger's gate. Every
+# column is a palindrome and the outer two are alike, so both devices'
+# centroids lie at the block's centre: 8 R + 3 F, 6 R + 3 F, 8 R + 3 F.
 _R, _F, _D = ("R", "VR"), ("F", "VF"), ("D", "VSS")
 CC_COLUMNS = [
-    [_D, _R, _R, _F, _R, _R, _R, _R, _F, _R, _R, _D],
-    [_D, _R, _R, _F, _R, _R, _R, _R, _F, _R, _R, _D],
+    [_D, _R, _R, _F, _R, _R, _F, _R, _R, _F, _R, _R, _D],
+    [_D, _D, _R, _F, _R, _R, _F, _R, _R, _F, _R, _D, _D],
+    [_D, _R, _R, _F, _R, _R, _F, _R, _R, _F, _R, _R, _D],
 ]
 
-# Rows, bottom to top: "tap" is a substrate or well tap, CC#i column i above
+# Rows, bottom to top, as KIND:NET. n: NMOS on the substrate (taps to NET);
+# dn: NMOS in an isolated p-well (taps to NET) in a deep n-well whose ring is
+# tied to VDD; p: PMOS in an n-well tapped to NET; res: resistors.
+# "tap" is a tap cell, CC#i column i of the common-centroid block.
 ROWS = [
-    ("res", ["XRS#0"]),
-    ("res", ["XRO#0"]),
-    ("n", ["tap", "XN2#0", "XN2#1", "tap"]),
-    ("n", ["tap", "XND", "XM1", "XN1", "CC#0", "CC#1", "tap"]),
-    ("p", ["tap", "XMP#0", "XMP#1", "tap"]),
-    ("p", ["tap", "XP1", "XP2", "XPS", "XPD", "XPR", "XPB", "tap"]),
+    ("res", ["XRO#0", "XRS#0"]),
+    ("res", ["XRO#1", "XRO#2"]),
+    ("n:VSS", ["tap", "XM1", "XN2", "XND", "XN1", "tap"]),
+    ("n:VSS", ["tap", "CC#0", "CC#1", "CC#2", "tap"]),
+    ("dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
+    ("p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
+    ("p:VDD", ["tap", "XMP#0", "XMP#1", "tap"]),
+    ("p:VDD", ["tap", "XMP#2", "XMP#3", "tap"]),
+    ("p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
 ]
 PORTS = ["CO", "FE", "OUT", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD", "VSS"]
 
@@ -83,6 +95,7 @@ NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
 M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+DNWELL = (64, 18)
 RPM, URPM, POLYRES, BOUNDARY = (86, 20), (79, 20), (66, 13), (235, 4)
 M3_LABEL, M3_PIN = (70, 5), (70, 16)
 
@@ -213,6 +226,28 @@ def resistor(x0, y0, model, length, ends):
     return xb + 2.855, yc + h + 0.775, terms
 
 
+def deep_nwell(x0, y0, x1, y1):
+    """Deep n-well under the box, with an n-well ring tied to VDD around it:
+    the ring overlaps the deep n-well by 1.5 inside and 0.5 outside; its top
+    side carries an n+ tap with one VDD strap, up at the left."""
+    hx0, hy0, hx1, hy1 = x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0   # p-well hole
+    dx0, dy0, dx1, dy1 = hx0 - 1.5, hy0 - 1.5, hx1 + 1.5, hy1 + 1.5
+    rect(DNWELL, dx0, dy0, dx1, dy1)
+    ox0, oy0, ox1, oy1 = dx0 - 0.5, dy0 - 0.5, dx1 + 0.5, dy1 + 0.5
+    for box in ((ox0, oy0, ox1, hy0), (ox0, hy1, ox1, oy1), (ox0, hy0, hx0, hy1), (hx1, hy0, ox1, hy1)):
+        rect(NWELL, *box)
+    yc = (hy1 + oy1) / 2
+    rect(TAP, ox0 + 0.5, yc - 0.25, ox1 - 0.5, yc + 0.25)
+    rect(NSDM, ox0 + 0.375, yc - 0.375, ox1 - 0.375, yc + 0.375)
+    rect(LI, ox0 + 0.5, yc - 0.165, ox1 - 0.5, yc + 0.165)
+    for xc in cuts(ox0 + 0.55, ox1 - 0.55, 0.34):
+        square(LICON, xc, yc, CUT)
+    xt = ox0 + 1.0
+    square(MCON, xt, yc, CUT)
+    rect(M1, xt - STRAP / 2, yc - 0.145, xt + STRAP / 2, yc + 0.145)
+    return oy1, [(xt, yc, "VDD", "up")]
+
+
 def common_centroid(x0, y0, column):
     """One column of XMR and XMF single fingers, bottom to top as `column`."""
     _, wr, lr, nfr, _, _, _, _, _ = DEVICES["XMR"]
@@ -331,8 +366,11 @@ def build():
     y = 0.0
     right = x_start
     widest = max(sum(width + GAP for item in items for _, _, width in parts(item)) for _, items in ROWS)
-    for kind, items in ROWS:
+    for row_kind, items in ROWS:
+        kind, _, well = row_kind.partition(":")
         drawn = [p for item in items for p in parts(item)]
+        if kind == "dn":
+            y += 2.5            # deep n-well to n-wells below: 4.5 um
         # the common-centroid block and what follows it go to the right end of
         # its row, next to the capacitor
         first_cc = next((i for i, p in enumerate(drawn) if p[0] == "cc"), None)
@@ -350,7 +388,7 @@ def build():
             if i == first_cc:
                 x = max(x, x_start + widest - tail)
             if what == "tap":
-                x1, t, tt = tap(x, base - 0.9, kind, "VSS" if kind == "n" else "VDD")
+                x1, t, tt = tap(x, base - 0.9, "p" if kind == "p" else "n", well)
             elif what == "cc":
                 x1, t, tt = common_centroid(x, base, *args)
             elif what == "res":
@@ -364,13 +402,17 @@ def build():
         if kind != "res":
             # tap strip under the whole row, joined to the tap cells at its ends
             rect(TAP, x_start, base - 0.9, row_right, base - 0.45)
-            rect(PSDM if kind == "n" else NSDM, x_start - 0.125, base - 1.025, row_right + 0.125, base - 0.325)
+            rect(PSDM if kind != "p" else NSDM, x_start - 0.125, base - 1.025, row_right + 0.125, base - 0.325)
             rect(LI, x_start, base - 0.84, row_right, base - 0.51)
             for xc in cuts(x_start + 1.0, row_right - 1.0, 0.34):
                 square(LICON, xc, base - 0.675, CUT)
         if kind == "p":
             rect(NWELL, x_start - 0.6, base - 1.3, row_right + 0.6,
                  max(base + 1.0, *(base + args[1] for k, args, _ in drawn if k == "mos")) + 0.6)
+        if kind == "dn":
+            t, tt = deep_nwell(x_start - 0.125, base - 1.025, row_right + 0.125, row_top)
+            terms += tt
+            row_top = t
         right = max(right, row_right)
         # channels: one track per net, in the nets' order
         for direction in ("down", "up"):
@@ -389,7 +431,7 @@ def build():
                      ys[net] + (0.16 if d == "up" else -0.16))
                 via1(xt, ys[net])
             if direction == "up":
-                y = (max(ys.values()) if ys else row_top) + 1.5
+                y = (max(ys.values()) if ys else row_top) + 1.5 + (2.5 if kind == "dn" else 0.0)
     # capacitor beside the common-centroid column, to the right of the rows
     cap_x, cap_y = right + 5.0, 2.5
     plates = capacitor(cap_x, cap_y)
