@@ -4,9 +4,11 @@
 # Draws build/gds/adaptive_core.gds with gdstk, from the sizes in DEVICES below
 # (analog/adaptive_gain.spice and analog/vr_generator.spice).
 #
-# Floorplan: device rows on the left (PMOS rows in one n-well each, NMOS rows
-# with substrate taps, the poly resistors in a row of their own), the MIM
-# capacitor on the right beside the common-centroid degeneration block.
+# Floorplan: device rows on the left (PMOS rows each in an n-well of its own,
+# on VDD or on B; NMOS rows on the substrate or, for the low-pass devices whose
+# body is B, in an isolated p-well in a deep n-well; the poly resistors in rows
+# of their own), each row with a tap strip under it; the MIM capacitor on the
+# right, beside the common-centroid degeneration block at the end of its row.
 # Wiring: every device terminal leaves its row on a vertical metal1 strap, up
 # (sources, gates, taps) or down (drains), to a horizontal metal2 track of its
 # net in the channel above or below the row; each net's tracks meet on one
