@@ -53,25 +53,26 @@ XMVMS VC PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=88 L=8 nf=11
 * was most of the rail's noise
 XPRe MP MP PB PB sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPRf MP MP PBF PBF sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XPRf MP MP PBF PB sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCpb PBF VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * 5 pF to VDD, so the source's V_SG holds when VDD ripples
-XSWp PB RSTB PBF PBF sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XSWp PB RSTB PBF PB sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bypass while RSTB is low; PMOS, since PB sits 0.5 to 0.7 V below VDD
 
 * low-pass from GR to GM, outside the loop: a MOS-bipolar pseudo-resistor
-* (two diode-connected PMOS back to back, each well on its outer end, about
-* 1 TOhm at zero bias) on 24 pF, a pole of about 3 to 10 mHz
+* (two diode-connected PMOS back to back, about 1 TOhm at zero bias) on 24 pF,
+* a pole of about 3 to 10 mHz. Every well of the filters and their switches sits
+* on the driven side: a well on the held node would leak onto it, and tens of fA
+* move the held node by millivolts over seconds.
 XPRa MR MR GR GR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPRb MR MR GM GM sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XPRb MR MR GM GR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCgm GM VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* bypass while RSTB is low: NMOS in an isolated p-well tied to the held node,
-* so its junctions carry no leakage onto it once the switch is off
-XSWg GR RSTBN GM GM sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+* bypass while RSTB is low: NMOS in an isolated p-well on GR
+XSWg GR RSTBN GM GR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- gate VDG: the triode share's resistance ----
@@ -92,10 +93,10 @@ XCdgr VDGR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * low-pass from VDGR to VDG, as for the rail
 XPRc MG MG VDGR VDGR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPRd MG MG VDG VDG sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XPRd MG MG VDG VDGR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCdg VDG VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-XSWd VDGR RSTBN VDG VDG sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XSWd VDGR RSTBN VDG VDGR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RSTB inverted for the two bypass switches
@@ -194,12 +195,12 @@ XCm   PLR OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 * The capacitor goes to VDD, so PL still follows a supply ripple.
 XPRg ML ML PLR PLR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPRh ML ML PL PL sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XPRh ML ML PL PLR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCpm PL VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* bypass while RSTB is low; PMOS in its own well on the held node, since PL
-* sits about 0.7 V below VDD
-XSWl PLR RSTB PL PL sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+* bypass while RSTB is low; PMOS in a well on PLR, since PL sits about 0.7 V
+* below VDD
+XSWl PLR RSTB PL PLR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated

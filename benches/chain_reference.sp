@@ -4,6 +4,7 @@ Slavant replica chain and servos: start-up from 0 V and settled bias
 * ============================================================================
 .include analog/bias.spice
 .include analog/reference.spice
+.include analog/vr_generator.spice
 
 * ----------------------------------------------------------------------------
 * Supply ramp from 0 V, bias current and REF through real impedances

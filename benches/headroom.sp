@@ -7,6 +7,7 @@ Slavant front-end headroom at 10 nA, 1 uA and 10 uA
 .include analog/conditioning.spice
 .include analog/servo.spice
 .include analog/reference.spice
+.include analog/vr_generator.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias

@@ -7,6 +7,7 @@ Slavant front-end and servo loop stability
 .include analog/conditioning.spice
 .include analog/servo.spice
 .include analog/reference.spice
+.include analog/vr_generator.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias

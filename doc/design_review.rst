@@ -39,14 +39,16 @@ The table below lists the twelve findings of the first review.
      - The replica sets VDG by a second servo so the replica conditioning stage carries its
        design current.
      - contrast, chain_gain at three corners
-     - open: the triode device cannot absorb the supply and threshold spread (section 3)
+     - conditioning gain within 0.6 dB of tt everywhere; the amplitude rows are open at
+       ff_hot and at 10 nA through the adaptive stage (section 5)
    * - R3
      - The headroom budget guarded the FE load, not the conditioning input.
      - high
      - The conditioning input keeps V_SG - abs(V_tp) of at least -50 mV at 10 uA, 1.62 V, ss,
        0 C; FE(1 uA) at most 0.8 V there; Mfb body tied to its source; M1 in weak inversion.
      - headroom (cond_margin_mv)
-     - met: +13 mV at ss_cold, with VDG from a search that stands in for the servo
+     - superseded: the input now runs in weak inversion by design (margin -104 to -122 mV); the
+       input current at 10 uA keeps 63 to 69 % of its trim value against the 40 % budget
    * - R4
      - A native feedback device puts FE near M1's saturation voltage at 10 nA.
      - high
@@ -60,8 +62,8 @@ The table below lists the twelve findings of the first review.
      - k between 0.6 and 0.8, f_p 1 to 20 Hz, at least 20 pF, 20 uV after FE; density at
        10 Hz within three times the 1 kHz value.
      - noise (densities at 10, 30, 100 Hz and 1 kHz, VR path's and replica's shares)
-     - rows met at tt (0.285 and 0.253 %), VR path about 1 % of the noise power; open at
-       ss_cold and ff_hot, and the 10 Hz density is about 9 times the 1 kHz value
+     - rows met at every corner (0.17 to 0.23 %), VR path under 1.1 % of the noise power; the
+       10 Hz density is 6.5 to 6.8 times the 1 kHz value against the budget of 3
    * - R6
      - A device in a current path cannot give the 53 to 530 MOhm of the VR low-pass.
      - medium
@@ -73,7 +75,7 @@ The table below lists the twelve findings of the first review.
      - high
      - RSTB bypasses the low-pass while reset is low; the system bench releases reset at
        100 us.
-     - system (power-up from 0 V), retrim
+     - system (power-up from 0 V), trim (re-trim after a light step)
      - met at every corner (system at tt for the function row)
    * - R8
      - The loop gain was taken as A kappa, and the loop could not be broken.
@@ -129,7 +131,7 @@ The two cases below were read from the plan and the specification.
      - high
      - RST_N must stay low for at least 100 us after VDD, IBIAS, REF and the light are steady
        (pin table). The VR low-pass is bypassed while reset is low.
-     - retrim (retrim_level, retrim_cycles rows of the project)
+     - trim (retrim_level, retrim_cycles rows of the project)
      - met at every corner
    * - N2
      - The replica has no DAC current, so the servo centres the main stage at code 0 and the
@@ -140,19 +142,170 @@ The two cases below were read from the plan and the specification.
        current), so the servo centres the main stage at mid-code.
      - levels (untrimmed_v near 0.9 V at code 16, low_v and high_v on either side)
      - met at every corner with 10 samples (dac_covers rows)
+3. Review of the revised plan
+============================
 
-3. Open architecture cases
+The plan was revised after the first cut and reviewed again by hand calculation and
+single-device runs. The table below lists that review's five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - S1
+     - A level shift before the conditioning input starves at ff, 70 C, 10 nA, where FE is
+       0.375 V, and cannot drop enough at ss, 0 C.
+     - high
+     - No level shift: a wide weak-inversion lvt input, and a drop d0 of 0.14 V sized from FE's
+       rise to 10 uA.
+     - rail (vdd_vc, deg_vsd_vdsat at four currents), headroom, amplitude_10n
+     - rail budgets met at the three corners: VDD - VC at least 190 mV at ss_cold, V_SD at most
+       0.31 of V_dsat. amplitude_10n open (adaptive stage, section 5)
+   * - S2
+     - No single VR share k in 0.6 to 0.8 held the 350 mV excursion at every corner, because
+       the conditioning gain moved k by 0.91 to 1.12 times.
+     - high
+     - k between 0.75 and 0.8 with the chain's gain held by the resistance loops.
+     - vr_pole (k at three currents), levels (excursions)
+     - open: the conditioning gain now holds within 0.6 dB, but k reads 0.21 to 0.93 and the
+       10 nA excursion 423 mV at ff_hot (project rows vr_share_*)
+   * - S3
+     - Both gain-setting ratios were poly over MOS; the chain moved 3.7 dB at ff_hot.
+     - high
+     - VDG from a loop that holds a replica triode device at a res_high_po resistor's
+       resistance; design current from a voltage over poly.
+     - chain_gain at three corners and eight crossings
+     - conditioning stage met: within 0.6 dB of tt at every corner and crossing. The adaptive
+       stage is still poly over MOS and loses 3.6 dB at ff_hot (section 5)
+   * - S4
+     - A low-pass inside the rail servo's loop does not band-limit the rail.
+     - high
+     - The servo closes on a replica-only follower; the main rail follower's gate takes the
+       servo's output through a pseudo-resistor low-pass on 24 pF, bypassed in reset.
+     - rail (rail and VDG noise referred to FE)
+     - met: 2.9 to 3.8 uV rms against 5 uV
+   * - S5
+     - The VR capacitor's kT/C filled the rest of the noise budget at an 11 to 20 Hz pole.
+     - medium
+     - Pole 1 to 5 Hz at every corner and current on 24 pF, a pass element that stays linear.
+     - vr_pole (project rows vr_pole_* at 1 to 5 Hz), noise (VR path's share), vr_step
+     - met: 1.25 to 4.2 Hz, VR path under 1.1 % of the noise power
+
+4. Cases found in the first cut
+===============================
+
+The first cut's runs showed the cases below; each changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 20 15
+
+   * - Case found
+     - Change
+     - Bench or run
+     - State
+   * - The conditioning stage hung from VDD; the chain gain fell 5 to 22 dB at the corners.
+     - Rail VC from the replica through followers, VDG from a resistance loop, weak-inversion
+       input.
+     - chain_gain, rail, crossings
+     - conditioning gain within 0.6 dB everywhere; chain gain still low at ff_hot through the
+       adaptive stage
+   * - 1.98 V cost 5 dB and 70 C cost 4 dB of chain gain at tt.
+     - Gain budgets at fixed temperature and over temperature.
+     - chain_gain at the crossings
+     - conditioning stage met; adaptive stage -1.7 dB at tt_hot and -3.75 dB at ff_hot_lv
+   * - The adaptive load left saturation at 1.62 V and 10 nA.
+     - Load saturation and triode budgets at every current.
+     - adaptive_stage (project rows stage_load_margin_*, stage_triode_*)
+     - load margin met (at least 164 mV); triode ratio 0.51 at ss_cold, 10 nA (budget 0.5)
+   * - tau_OUT of 0.85 to 1.08 us made each decision 10 to 30 mV low.
+     - R_out by a 210 kOhm res_high_po; the logic bench models OUT with a 0.45 us time
+       constant and a 12 mV offset of either sign.
+     - adaptive_stage (stage_tau_*), logic
+     - met: tau_OUT 0.29 to 0.39 us, LSB 18.1 to 18.5 mV
+   * - Kickback on REF moved the PL servo; the trim depended on CLK running in reset.
+     - The comparator's clock is gated off in reset; REF reaches the PL servo through
+       200 kOhm and 5 pF.
+     - trim (project rows trim_clock_start, trim_clock_start_mismatch)
+     - see the README's results table
+   * - The replica front end's narrow fingers put the replica 11 to 25 mV off, and its
+       photocurrent 26 % low at ss_cold.
+     - Finger count scaled; IREF from 32 segments of the reference's device.
+     - rail (fe_replica_err_mv, iref_err_pct)
+     - met: -0.4 mV and -1.1 % at every corner
+   * - The replica's V_R generator carried a capacitor that its bypass shorted.
+     - The replica uses the transfer unit alone.
+     - netlist
+     - done
+   * - Supply ripple and light steps had no budget.
+     - Ripple at OUT at least 30 dB down; OUT back within 350 mV within 200 ms.
+     - adaptive_stage (supply_ripple_*), vr_step
+     - light steps met; ripple open: -7 to -25 dB, from the ripple on CO times the stage gain
+   * - The supply reached 158 uA with the noise work.
+     - 150 uA budget.
+     - power
+     - 296 uW at tt (164 uA): the power row is met, the 150 uA budget is not
+
+5. Open architecture cases
 ==========================
 
-The schematic runs found two cases that the plan did not cover.
+- The adaptive stage's current follows CO's level against its input device's threshold, 9.8 uA
+  at ff_hot against 18 uA at tt, so its gain falls 3.6 dB there and its Gm leaves the 75 to
+  125 uS budget. The plan's remedy, VF from a resistance or current loop in the replica, is not
+  built yet. The same stage sets k, which misses its 0.75 to 0.8 budget at every corner.
+- Supply ripple reaches OUT through the ripple on CO (the conditioning follower's current source
+  and rail), multiplied by the adaptive stage's gain.
 
-- The conditioning stage's degeneration hangs from VDD while FE is referenced to VSS. Between
-  ss_cold and ff_hot the drop that the triode device must take moves by about 0.3 V either way,
-  which no single triode device absorbs with a low incremental resistance: at ss_cold the VDG
-  servo reaches 0 V and loses regulation, and at ff_hot the device saturates and the chain gain
-  collapses. A fix needs a change of the stage's reference and another review.
-- Noise that enters the replica chain reaches the main chain through PL, VDG and the bias rails
-  at full bandwidth, and a short-channel adaptive load adds its own flicker noise. The load is
-  now long (L=8) with a 520 kOhm shunt resistor setting R_out, the bias diodes are stacks of
-  L=4 segments, and the replica's later stages run at full or double scale. The noise bench
-  prints the replica's and the VR path's shares.
+6. Review of this revision as built
+===================================
+
+The changes of this revision against the revised plan were read, with the requirements, by a
+reviewer who had no part in them: the conditioning degeneration built as a triode device in
+series with poly, the low-pass from PL's servo to the main load outside the loop, REF's RC to the
+PL servo, the VF bias, R_out to VSS, the V_R low-pass's complementary pass devices, and the
+comparator clock gated in reset. The reviewer worked operating points with the bypass switches
+forced off and gmin lowered to 1e-15, and the trim bench at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - V1
+     - The held node PL carried the n-wells of its bypass switch and pseudo-resistor. OUT moves
+       about 18 V per volt of PL, and 10 fA off PL moved OUT from 0.883 to 0.935 V at ff_hot;
+       an estimated 60 fA of well leakage at 70 C droops PL by about 2 mV/s, so OUT would leave
+       the trim window about a second after the trim.
+     - high
+     - Every well of the PL, GM, VDG and PBF filters and their switches now sits on the driven
+       side (PLR, GR, VDGR, PB).
+     - an operating point with the bypass off and a well leakage source on each held node, and a
+       transient of seconds at 70 C
+     - fixed in the netlist; no committed bench holds the nodes for seconds yet (pending row
+       hold_leakage)
+   * - V2
+     - GM had the same exposure, 6 V of OUT per volt of GM: 50 fA moved OUT by +83 or -66 mV at
+       ff_hot, by the sign of the net leakage.
+     - medium
+     - As V1.
+     - as V1
+     - fixed in the netlist; not yet measured (hold_leakage)
+
+Held up under the cases tried: the trim with the comparator gated in reset (code 16 both ways, shift
+0 at ss_cold and ff_hot, no runt pulse from the clock gate at a release within a cycle); PL's held
+value at release (switch charge under 1.5 mV at OUT); the bypass switches' drive at ss_cold; the
+light-step path, which the PL filter does not enter; supply ripple on PL. Not reached by the
+review: whether the series triode and poly degeneration keeps the gain control the plan wanted, the
+V_R low-pass's leakage, the PL servo's stability with REF's RC, start-up at ff_hot_lv, and the
+rail, levels, noise, system and power benches.

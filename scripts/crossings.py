@@ -27,6 +27,7 @@ BENCHES = (
     ("headroom", "front end, bias and conditioning headroom"),
     ("loop", "front-end loop and servos"),
     ("chain_gain", "conditioning stage and adaptive core"),
+    ("adaptive_stage", "adaptive stage budgets"),
     ("rail", "conditioning rail and VDG loop"),
     ("vr_pole", "V_R generator"),
     ("levels", "trim DAC range and output levels"),

@@ -14,29 +14,37 @@ SystemVerilog in `rtl/`, simulated with the circuit through ngspice's d_cosim an
 ## 1. Block diagram
 
 The main chain is the front end, the conditioning stage and the adaptive gain stage. A replica of
-the chain, biased at the trim point, sets two gate voltages through two servos.
+the chain, biased at the trim point, sets the conditioning rail VC, the degeneration gate VDG and
+the adaptive load's gate PL through servos; each reaches the main chain through a low-pass outside
+its loop that is bypassed in reset.
 
     IN --> front_end --FE--> conditioning --CO--> adaptive_gain --+--> OUT
-              |                  ^ VDG               ^ VR   ^ PL  |
-              +------FE------> vr_generator ---------+      |     +-- trim_dac <-- D[4:0]
-                               (low-pass, bypassed in reset)|
-    IBIAS --> bias --> reference (replica at the 1 uA point) --> servos --> VDG, PL
+              |                ^ VC, VDG           ^ VR   ^ PL, VF |
+              +------FE----------------> vr_generator --+   |      +-- trim_dac <-- D[4:0]
+                                       (low-pass, bypassed in reset)
+    IBIAS --> bias --> reference: replica chain at 1 uA --> servos --> VC, VDG, PL, VF
     REF --> comparator(OUT, REF) --CMP--> trim_logic (search in d_cosim) --> D[4:0], DONE
 
 | block | file | what it is |
 |---|---|---|
 | bias | analog/bias.spice | NMOS and PMOS bias rails from IBIAS, and the replica's 250 nA photocurrent |
 | front end | analog/front_end.spice | NMOS common source M1, PMOS current-source load, diode shunt stack, NMOS feedback device Mfb |
-| conditioning | analog/conditioning.spice | PMOS common source with triode PMOS degeneration (gate VDG), PMOS follower |
-| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device |
-| V_R generator | analog/vr_generator.spice | two inverter-based transfer stages with a segment source, weak-inversion low-pass on 25 pF |
+| conditioning | analog/conditioning.spice | weak-inversion PMOS common source hung from the rail VC, degeneration of a triode PMOS (gate VDG) in series with poly, poly load, PMOS follower |
+| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device (gate VF), 210 kOhm poly to VSS |
+| V_R generator | analog/vr_generator.spice | transfer unit (two inverter-based stages with a segment source) and a pseudo-resistor low-pass on 24 pF |
 | servo | analog/servo.spice | symmetrical OTA, about 2 uA |
-| reference | analog/reference.spice | replica chain at the trim point, 32 always-on DAC units, VDG and PL servos |
-| adaptive core | analog/adaptive_core.spice | the main adaptive stage and V_R generator (the block to be drawn) |
+| reference | analog/reference.spice | replica chain at the trim point, 32 always-on DAC units, the VC rail and VDG loops (vc_rail), the PL servo, the VF bias and the low-passes to the main chain |
+| adaptive core | analog/adaptive_core.spice | the main adaptive stage and V_R generator, drawn by layout/adaptive_core.py |
 | trim DAC | analog/trim_dac.spice | 31 switched PMOS unit cells of analog/dac_unit.spice, typed out by scripts/trim_dac_netlist.py |
 | comparator | analog/comparator.spice | StrongARM latch with a NAND SR latch |
 | trim logic | analog/trim_logic.spice | rtl/trim_sar.sv in d_cosim, sky130_fd_sc_hd buffers and a dlclkp clock gate |
 | top | analog/slavant.spice | instances only |
+
+The adaptive core is drawn with gdstk (doc/adaptive_core.png, 302 by 129 um). Its VR-gated and
+fixed-gate degeneration fingers stand in three common-centroid columns with dummies at the ends,
+beside the 24 pF capacitor. `signoff/adaptive_core.toml` holds its DRC, LVS and capacitance
+extraction, and every bench of `signoff/slavant.toml` that uses the core simulates the extracted
+netlist.
 
 ## 2. Pins
 
@@ -118,8 +126,8 @@ with its reason.
 The project needs the sign-off command `signoff`, which runs the benches at each corner and holds
 every figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also
-needs ngspice 45 with d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3.11 with
-NumPy and pytest (`requirements.txt`), and GNU make.
+needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with NumPy, pytest, gdstk and Matplotlib (`requirements.txt`), and GNU make.
 
 The whole circuit at typical (power-up from 0 V, reset, trim and 5 % contrast at 1 uA, then the
 trim from the operating point), with its figures printed:
@@ -131,8 +139,13 @@ The test command that CI runs (unit tests, then `signoff run` on every configura
 
     make test
 
-`.ci/run` installs what it needs, builds from source, runs `make test` and prints each bench's time
-and the open items.
+`.ci/run` installs what it needs, builds from source (the trim logic's Icarus image and the
+core's GDS), runs `make test` and prints each bench's time and the open items.
+
+Each block's shortest bench at the eight crossings of supply, temperature and passives, outside
+CI, with the figures written to `doc/crossings.md`:
+
+    make crossings
 
 ## 5. Operation
 
@@ -147,32 +160,43 @@ about 43 at 10 nA, where the two poles lie far apart.
 
 ### 5.2 Gain chain
 
-The conditioning stage's gain falls as FE rises, and the adaptive stage's gain rises with V_R,
-which follows FE's DC level through the V_R generator. The adaptive stage's load is a long
-low-threshold PMOS (L=8) whose gate PL carries its capacitance to VDD, and a 210 kOhm
-res_high_po resistor from OUT to VSS sets the output resistance at 170 to 184 kOhm (tau_OUT 0.36
-to 0.39 us with 2 pF, trim LSB 18.1 to 18.4 mV). The fixed-gate degeneration's gate VF is a
-diode of the degeneration's finger fed with 1 uA from IBIAS, so it does not follow VDD. Above the
-V_R low-pass pole (1.25 to 4.2 Hz over the corners) V_R holds still, so the signal sees the full
-gain; below it the chain cancels part of its own DC change. The low-pass is two pairs of
-weak-inversion pass devices, PMOS and NMOS, on a 24 pF MIM capacitor; each pair's gate follows
-the unfiltered node through a diode biased from IBIAS, so the pair carries no DC and its current
-grows with a step in either direction: V_R settles as its pole and never slews. A switch
-bypasses it while RSTB is low. The replica uses the V_R generator's transfer unit alone.
+The conditioning stage's input device runs in weak inversion at about 1 uA and hangs from the
+rail VC through 140 kOhm of degeneration, 112 kOhm of res_high_po in series with a triode PMOS of
+about 28 kOhm whose gate VDG a replica loop holds at the resistance of a res_high_po resistor. The
+rail sits at the replica's FE plus the input's V_SG plus a drop d0 of 0.14 V, fixed in volts
+because the design current is a voltage from REF over poly. The stage's gain is therefore a ratio
+of poly resistors, 0.32 at 10 nA falling to 0.28 at 10 uA, and within 0.6 dB of its typical value
+over the corners and crossings.
+
+The adaptive stage's gain rises with V_R, which follows FE's DC level through the V_R generator.
+Its load is a long low-threshold PMOS (L=8), and a 210 kOhm res_high_po resistor from OUT to VSS
+sets the output resistance at 170 to 184 kOhm (tau_OUT 0.36 to 0.39 us with 2 pF, trim LSB 18.1
+to 18.4 mV). The fixed-gate degeneration's gate VF is a diode of the degeneration's finger fed
+with 1 uA from IBIAS, so it does not follow VDD. Above the V_R low-pass pole (1.25 to 4.2 Hz over
+the corners) V_R holds still, so the signal sees the full gain; below it the chain cancels part of
+its own DC change. The low-pass is two pairs of weak-inversion pass devices, PMOS and NMOS, on a
+24 pF MIM capacitor; each pair's gate follows the unfiltered node through a diode biased from
+IBIAS, so the pair carries no DC and its current grows with a step in either direction: V_R
+settles as its pole and never slews. A switch bypasses it while RSTB is low.
 
 ### 5.3 Replica and trim
 
-The replica's front end runs at a quarter of the main widths and currents with IBIAS's 250 nA as
-its photocurrent, so its FE matches the main FE at 1 uA. Its conditioning and adaptive stages run
-at twice the main widths and its V_R generator at the main widths, because their noise reaches
-the main chain through the servos. One servo sets VDG so that the replica conditioning stage
-carries its design current, and the other sets PL so that the replica output sits at REF. 32
-always-on DAC unit cells feed the replica output, twice the main DAC's code-16 current for a
-stage of twice the width, so the main output sits at REF at mid-code and the trim can move it
-both ways.
+The replica's front end runs at a quarter of the main finger count with 250 nA from IBIAS as its
+photocurrent, so its FE lies within 0.5 mV of the main FE at 1 uA. Its conditioning stage runs at
+the main scale on its own rail and gate, its adaptive stage at twice the main width, and its V_R
+generator is the transfer unit alone. The rail servo holds the replica conditioning stage at its
+design current, the VDG servo holds a replica triode device at the resistance of poly, and the PL
+servo holds the replica output at REF, which reaches it through 200 kOhm and 5 pF so that the
+comparator's kickback does not move PL. The main chain takes VC, VDG and PL through pseudo-resistor
+low-passes outside the loops, so the replica's and the servos' noise does not reach it; PL's
+capacitor goes to VDD, so the load's gate still follows the supply. 32 always-on DAC unit cells
+feed the replica output, twice the main DAC's code-16 current for a stage of twice the width, so
+the main output sits at REF at mid-code and the trim can move it both ways.
+
 The search starts from code 16 and takes three clock cycles a bit: the code changes on a rising
 CLK, the comparator decides on the following falling CLK, and the decision is taken on the next
-rising CLK.
+rising CLK. The comparator's clock is gated off in reset and after DONE, so the trim is the same
+whether CLK runs during reset or starts at the release.
 
 ## 6. Open items
 

@@ -55,7 +55,7 @@ The degeneration drop hangs from VDD while FE is referenced to VSS, so the triod
 up the supply and threshold spread, about 0.3 V either way. At ss_cold the VDG servo reaches 0 V
 and loses regulation; at ff_hot the device leaves triode and the chain gain collapses (amplitude
 1.4 to 4.6 mV).
-Not fixed: it needs a change of the stage's reference. The rows stay in signoff/pending.
+Fix: the stage hangs from a servoed rail VC with its degeneration's gate from a resistance loop (entries 18 and 19).
 
 ## 9. Double clock edges in the trim logic
 
@@ -135,5 +135,88 @@ A run with the clock started only 5 cycles before the release, to save simulatio
 back the same two low samples (0.823 V). The settling therefore depends on the comparator being
 clocked during reset (its clock enable is high until DONE), and the suspected path is the
 comparator's kickback onto REF through the bench's 10 kOhm source, which the PL servo also reads.
-The bench keeps the clock running from the start, as on the chip; the cause is listed in
-signoff/pending.
+Fix: the comparator's clock is gated off in reset and REF reaches the PL servo through an RC
+(entries 25 and 26).
+
+## 18. Conditioning degeneration as a triode device alone
+
+The studied structure, a W=1 L=2 triode PMOS as the whole degeneration, gave 0.22 of conditioning
+gain at 10 nA instead of about 0.36, spread +/-0.95 dB over the corners, and left VDG 44 mV above
+VSS at ff_hot. At 10 nA the device takes 0.22 V, so its incremental resistance rose about 1.75
+times. Fix: 80 % of the 140 kOhm in res_high_po in series with an eight-finger triode device, which
+then takes 28 mV at 1 uA (0.13 of its V_dsat at tt). The gain spread is now 0.1 dB at 10 nA and
+VDG keeps at least 350 mV from either rail.
+
+## 19. Rail impedance and rail noise
+
+The first VC follower ran at 4 uA and gave 14.9 kOhm at 1 kHz, over a tenth of the degeneration.
+Fix: 10 uA at W/L 144/2, 7.6 kOhm. The rail then put 27.8 uV rms on FE: the bias stacks' noise on
+PB reached VC through the rail's current source. Fix: the source takes a filtered PB, and the
+follower and source have four times the area; the rail and VDG together now give 2.9 to 3.8 uV.
+
+## 20. Replica photocurrent 9 % low and replica FE 17 mV high
+
+A single W=0.5 sink for IREF read 227 nA at tt, and the replica front end's narrower fingers put
+its FE 16.9 mV above the main FE. Fix: IREF from 32 of the reference's W=15.3 L=4 segments in
+series, and the front end scaled by finger count: -1.1 % and -0.4 mV at every corner.
+
+## 21. VDG loop broken at the wrong node
+
+Broken at the triode device's drain, the VDG loop read a loop gain of 0.086, because it also
+closes through the rail level and the VC loop cancels the drain path at DC. Fix: the loop bench
+breaks it at the servo's output, where it reads a gain of 18 and 93 degrees.
+
+## 22. Adaptive stage R_out to VDD passed supply ripple
+
+The 210 kOhm res_high_po from OUT to VDD passed supply ripple at +1 dB. Fix: it returns to VSS.
+
+## 23. Adaptive stage input and degeneration
+
+An lvt input at CO = 0.75 V drew 25 uA at a gm/ID of 13, and the first degeneration left the
+source at 0.15 V with a Gm of 36 to 57 uS. Fix: a standard-threshold input at L=2 and L=8
+degeneration devices with more fingers. pfet_01v8_lvt at L=40 has no model ('could not find a
+valid modelname'); the VR low-pass uses two L=20 devices in series.
+
+## 24. VR pole fell with light at ss_cold
+
+The NMOS pass device's body effect pushed its gate above 1.59 V at 1.62 V supply, and the pole
+fell from 2.0 to 0.9 Hz over light. Fix: the pass devices' wells tied to B, in an isolated p-well
+for the NMOS; then the diodes widened to centre the pole: 1.25 to 4.2 Hz over the corners.
+
+## 25. Replica noise reached the main output through PL
+
+With the rail loop in place, the noise at 10 nA rose to 0.69 % at tt, 94 % of it from the replica
+(two thirds from the rail servo's NMOS mirror). Every source before the replica output is
+cancelled by the PL loop within its band, and PL carried that correction to the main load. Fix:
+the main stage's PL comes from the servo through a pseudo-resistor low-pass on 24 pF to VDD,
+bypassed in reset: 0.19 % at tt, 0.17 to 0.23 % over the corners.
+
+## 26. Trim logic left unknown without a clock in reset
+
+A trim bench with the clock started at release ended at 0.298 V: RST_N was low from time zero, so
+the RTL's asynchronous reset saw no falling edge in d_cosim and the code stayed unknown. Fix: the
+bench asserts reset on a running chip, as a re-trim does; the power-up bench clocks the last five
+cycles of reset. The comparator's clock is now gated off in reset, so the comparator's kickback
+starts at release whether or not the clock ran in reset, and the trim bench checks both cases in
+one run (the code shift is 0 at the three corners).
+
+## 27. Layout
+
+The first drawing failed the kit's rules: li enclosure of licon (li.5), contact centres off the
+5 nm grid (licon.2 and licon.3), diffusion more than 15 um from a tap in Magic (LU.2 and LU.3),
+tap implant spacing (psdm.1) and metal1 enclosure of mcon. Fixes: li and metal1 extended past
+the end contacts, centres snapped, a tap strip under every row and tap columns beside each
+common-centroid column. LVS refused the estimated wire loads as ideal elements, so the LVS
+schematic is built from the three files with the Cw lines removed. The first crossed-gates fault
+swapped two identical fingers and changed no netlist; it now rewires a mirrored pair of
+fixed-gate fingers to VR.
+
+## 28. Trim failed on the extracted core at ss_cold
+
+With every bench simulating the drawn core's extracted netlist, the untrimmed OUT at ss_cold read
+0.965 V against 0.865 V on the schematic, the adaptive stage's gain at 10 nA 6.7 against 9.8, and
+the trim ended at 0.803 V with code 7 where the schematic trims to 0.893 V with code 16; the
+power-up bench at tt ended at 0.843 V. The extracted netlist holds each finger as a device of its
+own, and a single-device run showed multi-finger devices and the same count of single fingers
+10 to 28 % apart in current. Not fixed: `signoff/slavant.toml` simulates the schematic core until
+the difference is traced, and the switch to the extracted core stands in `signoff/pending`.
