@@ -7,7 +7,8 @@
     python3 scripts/crossings.py [--jobs N] [--run NAME] [--out build/crossings]
 
 The benches run through `signoff sim crossings/slavant.toml` with no mismatch samples.
-Every figure that a bench prints at each crossing goes into the table. A bench that
+Every figure that a bench prints as 'name = number' (its run.log and post.log) at each
+crossing goes into the table. A bench that
 printed nothing at some crossing is marked 'no figures' and makes the script exit 1
 after the document is written, so a failed run is recorded and still fails.
 """
@@ -35,36 +36,41 @@ BENCHES = (
     ("fe_servo", "servo OTA"),
     ("trim_comparator", "comparator"),
 )
-FIGURE_LINE = re.compile(r"^(\w+) (\w+):(.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 class CrossingsError(Exception):
     pass
 
 
-def parse_output(text):
-    """Figures by (bench, corner) from the summary lines of `signoff sim`."""
-    figures = {}
+def parse_log(text):
+    """The figures that a run printed as 'name = number', the last value of each name."""
+    values = {}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) == "row":
+        match = FIGURE.match(line.strip())
+        if not match:
             continue
-        bench, corner, rest = match.groups()
-        values = {}
-        if not rest.strip():
-            raise CrossingsError(f"no figures in: {line.strip()}")
-        for item in rest.strip().split(", "):
-            pair = PAIR.match(item.strip())
-            if not pair:
-                raise CrossingsError(f"unreadable figure {item!r} in: {line.strip()}")
-            try:
-                values[pair.group(1)] = float(pair.group(2))
-            except ValueError:
-                raise CrossingsError(f"{pair.group(1)} is not a number in: {line.strip()}") from None
-        if not values:
-            raise CrossingsError(f"no figures in: {line.strip()}")
-        figures[(bench, corner)] = values
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise CrossingsError(f"{match.group(1)} is not a number in: {line.strip()}") from None
+    return values
+
+
+def read_runs(folder, benches, corners):
+    """Figures by (bench, corner) from each run's run.log and post.log under folder/spec."""
+    figures = {}
+    for bench in benches:
+        for corner in corners:
+            run = os.path.join(folder, "spec", bench, corner)
+            values = {}
+            for name in ("run.log", "post.log"):
+                path = os.path.join(run, name)
+                if os.path.exists(path):
+                    with open(path, errors="replace") as handle:
+                        values.update(parse_log(handle.read()))
+            if values:
+                figures[(bench, corner)] = values
     return figures
 
 
@@ -144,7 +150,7 @@ def main(argv=None):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(result.stdout)
         sys.stderr.write(result.stderr)
-        figures = parse_output(result.stdout)
+        figures = read_runs(os.path.join(ROOT, args.out), benches, CROSSINGS)
     except (OSError, CrossingsError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

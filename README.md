@@ -67,59 +67,95 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 
 ## 3. Results
 
-The table below was typed out by `scripts/results_table.py` from the whole `signoff run
-signoff/slavant.toml` that `.ci/run` made on a fresh clone of commit af86fdc ("run af86fdc"), on this
-machine with eight cores in 26 minutes. Every figure is from the schematic: no block is drawn
-yet. Each value is the worst over that corner's runs, mismatch samples included where the row
-has them (10 for the trim and level rows, 30 for the comparator, whose figure is the worse bound
-of mean +/- 3 sigma). A dash marks a corner that the row does not use. The model and flow rows
-have no bench yet and are left out. A row not met at some corner stands in `signoff/pending`
-with its reason.
+The table below was typed out by `scripts/results_table.py` from a whole `signoff run
+signoff/slavant.toml` of commit d8f95ce ("run d8f95ce"), on this machine with eight cores in 13 minutes.
+Every figure is from the schematic: the drawn core passes DRC and LVS and its extracted netlist is
+simulated by `signoff/adaptive_core.toml`, but the chain's benches still simulate the schematic core
+(see `signoff/pending`). Each value is the worst over that corner's runs, mismatch samples included
+where the row has them (10 for the trim, level and clock-start rows, 30 for the comparator, whose
+figure is the worse bound of mean +/- 3 sigma). A dash marks a corner that the row does not use or
+a run that gave no value. The model and flow rows have no bench yet and are left out. A row not met
+at some corner stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
-| function_typical | 8 to 16 | mV | 10.23 | - | - | schematic | run af86fdc |
-| function | 8 to 16 | mV | 10.23 | 3.752 | 2.803 | schematic | run af86fdc |
-| amplitude_10n | 8 to 16 | mV | 8.819 | 2.161 | 1.175 | schematic | run af86fdc |
-| amplitude_100n | 8 to 16 | mV | 9.989 | 5.133 | 1.834 | schematic | run af86fdc |
-| amplitude_1u | 8 to 16 | mV | 10.07 | 3.605 | 2.689 | schematic | run af86fdc |
-| amplitude_10u | 8 to 16 | mV | 8.791 | 1.745 | 3.275 | schematic | run af86fdc |
-| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 8.819 | 2.161 | 1.175 | schematic | run af86fdc |
-| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.989 | 5.133 | 1.834 | schematic | run af86fdc |
-| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 10.07 | 3.605 | 2.689 | schematic | run af86fdc |
-| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.791 | 1.745 | 3.275 | schematic | run af86fdc |
-| trim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run af86fdc |
-| trim_level_mismatch | 0.85 to 0.95 | V | 0.861 | - | - | schematic | run af86fdc |
-| trim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run af86fdc |
-| dac_covers_low | <= 0.85 | V | 0.4329 | 0.4266 | 0.4274 | schematic | run af86fdc |
-| dac_covers_high | >= 0.95 | V | 1.301 | 1.363 | 1.247 | schematic | run af86fdc |
-| unclipped_10n_mismatch | <= 500 | mV | 202 | - | - | schematic | run af86fdc |
-| unclipped_10u_mismatch | <= 500 | mV | 75.61 | - | - | schematic | run af86fdc |
-| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run af86fdc |
-| unclipped_10n | <= 500 | mV | 149.1 | 484 | 293.3 | schematic | run af86fdc |
-| unclipped_100n | <= 500 | mV | 15.15 | 261.7 | 135.9 | schematic | run af86fdc |
-| unclipped_10u | <= 500 | mV | 44.29 | 291 | 100.3 | schematic | run af86fdc |
-| noise_10n | <= 0.3 | % | 0.2853 | 0.3563 | 2.27 | schematic | run af86fdc |
-| noise_10u | <= 0.3 | % | 0.2532 | 1.11 | 0.8294 | schematic | run af86fdc |
-| noise_10n_stretch (stretch) | <= 0.15 | % | 0.2853 | 0.3563 | 2.27 | schematic | run af86fdc |
-| noise_10u_stretch (stretch) | <= 0.15 | % | 0.2532 | 1.11 | 0.8294 | schematic | run af86fdc |
-| thd_10n | <= 3 | % | 1.214 | 2.18 | 1.036 | schematic | run af86fdc |
-| thd_100n | <= 3 | % | 1.273 | 1.52 | 1.068 | schematic | run af86fdc |
-| thd_1u | <= 3 | % | 1.318 | 1.587 | 1.124 | schematic | run af86fdc |
-| thd_10u | <= 3 | % | 1.419 | 1.764 | 1.258 | schematic | run af86fdc |
-| bandwidth_10n | >= 10 | kHz | 72.97 | 90.41 | 65.82 | schematic | run af86fdc |
-| phase_margin_10n | >= 45 | deg | 98.62 | 98.77 | 98.69 | schematic | run af86fdc |
-| phase_margin_10u | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run af86fdc |
-| loop_stability | >= 45 | deg | 53.49 | 53.8 | 53.09 | schematic | run af86fdc |
-| load_headroom | >= 0 | mV | 849.8 | 596.4 | 1124 | schematic | run af86fdc |
-| power | <= 340 | uW | 285.2 | - | - | schematic | run af86fdc |
-| logic_bench | <= 0 |  | 0 | - | - | configured | run af86fdc |
-| logic_reset | <= 0 |  | 0 | - | - | configured | run af86fdc |
-| retrim_level | 0.85 to 0.95 | V | 0.8909 | 0.8599 | 0.8901 | schematic | run af86fdc |
-| retrim_cycles | <= 20 | cycles | 13 | 11 | 11 | schematic | run af86fdc |
-| vr_pole_10n | 1 to 20 | Hz | 4.567 | 3.553 | 6.679 | schematic | run af86fdc |
-| vr_pole_1u | 1 to 20 | Hz | 4.93 | 3.797 | 7.264 | schematic | run af86fdc |
-| vr_pole_10u | 1 to 20 | Hz | 5.122 | 3.917 | 7.623 | schematic | run af86fdc |
+| amplitude_10n | 8 to 16 | mV | 7.281 | 4.566 | 6.583 | schematic | run d8f95ce |
+| amplitude_100n | 8 to 16 | mV | 9.275 | 9.185 | 7.277 | schematic | run d8f95ce |
+| amplitude_1u | 8 to 16 | mV | 9.942 | 10.4 | 7.094 | schematic | run d8f95ce |
+| amplitude_10u | 8 to 16 | mV | 8.727 | 9.566 | 5.588 | schematic | run d8f95ce |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 7.281 | 4.566 | 6.583 | schematic | run d8f95ce |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.275 | 9.185 | 7.277 | schematic | run d8f95ce |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 9.942 | 10.4 | 7.094 | schematic | run d8f95ce |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.727 | 9.566 | 5.588 | schematic | run d8f95ce |
+| trim_level | 0.85 to 0.95 | V | 0.8931 | 0.8935 | 0.8944 | schematic | run d8f95ce |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.7892 | - | - | schematic | run d8f95ce |
+| trim_cycles | <= 20 | cycles | 9 | 11 | 9 | schematic | run d8f95ce |
+| dac_covers_low | <= 0.85 | V | 0.7101 | 0.7464 | 0.6709 | schematic | run d8f95ce |
+| dac_covers_high | >= 0.95 | V | 1.089 | 1.059 | 1.119 | schematic | run d8f95ce |
+| unclipped_10n_mismatch | <= 500 | mV | 226.9 | - | - | schematic | run d8f95ce |
+| unclipped_10u_mismatch | <= 500 | mV | 232.3 | - | - | schematic | run d8f95ce |
+| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run d8f95ce |
+| unclipped_10n | <= 500 | mV | 94.57 | 334.8 | 430.2 | schematic | run d8f95ce |
+| unclipped_100n | <= 500 | mV | 138.9 | 58.74 | 234.1 | schematic | run d8f95ce |
+| unclipped_10u | <= 500 | mV | 217.1 | 88.11 | 209 | schematic | run d8f95ce |
+| noise_10n | <= 0.3 | % | 0.1934 | 0.2303 | 0.1698 | schematic | run d8f95ce |
+| noise_10u | <= 0.3 | % | 0.186 | 0.1987 | 0.1775 | schematic | run d8f95ce |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1934 | 0.2303 | 0.1698 | schematic | run d8f95ce |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.186 | 0.1987 | 0.1775 | schematic | run d8f95ce |
+| thd_10n | <= 3 | % | 1.175 | 1.658 | 1.202 | schematic | run d8f95ce |
+| thd_100n | <= 3 | % | 1.257 | 1.298 | 1.298 | schematic | run d8f95ce |
+| thd_1u | <= 3 | % | 1.322 | 1.326 | 1.375 | schematic | run d8f95ce |
+| thd_10u | <= 3 | % | 1.458 | 1.472 | 1.506 | schematic | run d8f95ce |
+| bandwidth_10n | >= 10 | kHz | 83.48 | 94.96 | 71.58 | schematic | run d8f95ce |
+| phase_margin_10n | >= 45 | deg | 98.47 | 98.61 | 98.61 | schematic | run d8f95ce |
+| phase_margin_10u | >= 45 | deg | 54.3 | 54.67 | 54.32 | schematic | run d8f95ce |
+| loop_stability | >= 45 | deg | 54.3 | 54.67 | 54.32 | schematic | run d8f95ce |
+| load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run d8f95ce |
+| power | <= 340 | uW | 295.8 | - | - | schematic | run d8f95ce |
+| logic_bench | <= 0 |  | 0 | - | - | configured | run d8f95ce |
+| logic_reset | <= 0 |  | 0 | - | - | configured | run d8f95ce |
+| retrim_level | 0.85 to 0.95 | V | 0.8975 | 0.8979 | 0.8975 | schematic | run d8f95ce |
+| retrim_cycles | <= 20 | cycles | 9 | 11 | 9 | schematic | run d8f95ce |
+| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | schematic | run d8f95ce |
+| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | schematic | run d8f95ce |
+| vr_pole_10n | 1 to 5 | Hz | 1.72 | 1.25 | 4.178 | schematic | run d8f95ce |
+| vr_pole_1u | 1 to 5 | Hz | 1.735 | 1.259 | 4.172 | schematic | run d8f95ce |
+| vr_pole_10u | 1 to 5 | Hz | 1.743 | 1.256 | 4.168 | schematic | run d8f95ce |
+| stage_gm_10n | 75 to 125 | uS | 74.43 | 74.46 | 63.6 | schematic | run d8f95ce |
+| stage_rout_10n | <= 200 | kOhm | 183.1 | 131.4 | 170.6 | schematic | run d8f95ce |
+| stage_tau_10n | <= 0.45 | us | 0.3838 | 0.2917 | 0.3565 | schematic | run d8f95ce |
+| stage_load_margin_10n | >= 50 | mV | 781.7 | 164.8 | 1302 | schematic | run d8f95ce |
+| stage_triode_10n | <= 0.5 |  | 0.397 | 0.5135 | 0.2561 | schematic | run d8f95ce |
+| supply_ripple_10n | <= -30 | dB | -22.06 | -20.95 | -23.26 | schematic | run d8f95ce |
+| stage_gm_100n | 75 to 125 | uS | 95.72 | 102.3 | 70.02 | schematic | run d8f95ce |
+| stage_rout_100n | <= 200 | kOhm | 179.1 | 180.7 | 171.2 | schematic | run d8f95ce |
+| stage_tau_100n | <= 0.45 | us | 0.3761 | 0.3821 | 0.3574 | schematic | run d8f95ce |
+| stage_load_margin_100n | >= 50 | mV | 824.1 | 450.2 | 1106 | schematic | run d8f95ce |
+| stage_triode_100n | <= 0.5 |  | 0.272 | 0.3798 | 0.1682 | schematic | run d8f95ce |
+| supply_ripple_100n | <= -30 | dB | -19.66 | -8.337 | -22.7 | schematic | run d8f95ce |
+| stage_gm_1u | 75 to 125 | uS | 112.1 | 124.8 | 74.55 | schematic | run d8f95ce |
+| stage_rout_1u | <= 200 | kOhm | 176.7 | 178.5 | 171 | schematic | run d8f95ce |
+| stage_tau_1u | <= 0.45 | us | 0.372 | 0.3775 | 0.3596 | schematic | run d8f95ce |
+| stage_load_margin_1u | >= 50 | mV | 705 | 517.1 | 897.7 | schematic | run d8f95ce |
+| stage_triode_1u | <= 0.5 |  | 0.1873 | 0.2868 | 0.09917 | schematic | run d8f95ce |
+| supply_ripple_1u | <= -30 | dB | -18.76 | -7.03 | -22.76 | schematic | run d8f95ce |
+| stage_gm_10u | 75 to 125 | uS | 122.2 | 141.3 | 73.79 | schematic | run d8f95ce |
+| stage_rout_10u | <= 200 | kOhm | 173.6 | 173.1 | 170.8 | schematic | run d8f95ce |
+| stage_tau_10u | <= 0.45 | us | 0.3786 | 0.3682 | 0.3707 | schematic | run d8f95ce |
+| stage_load_margin_10u | >= 50 | mV | 485.8 | 420.5 | 679.1 | schematic | run d8f95ce |
+| stage_triode_10u | <= 0.5 |  | 0.1344 | 0.2244 | 0.05976 | schematic | run d8f95ce |
+| supply_ripple_10u | <= -30 | dB | -20.13 | -7.59 | -24.5 | schematic | run d8f95ce |
+| vr_share_10n | 0.75 to 0.8 |  | 0.67 | -0.4402 | 0.3047 | schematic | run d8f95ce |
+| vr_share_1u | 0.75 to 0.8 |  | 0.5925 | 0.9312 | 0.3107 | schematic | run d8f95ce |
+| vr_share_10u | 0.75 to 0.8 |  | 0.4231 | 0.6854 | 0.2081 | schematic | run d8f95ce |
+| light_step_up | <= 350 | mV | 205.6 | 109.4 | 206.3 | schematic | run d8f95ce |
+| light_step_down | <= 350 | mV | 275.8 | 202 | 415.6 | schematic | run d8f95ce |
+
+The drawn core alone (`signoff run signoff/adaptive_core.toml`, same commit): zero DRC errors in
+KLayout's deck and Magic's rules, an LVS match of 21 devices, 2251 fF of extracted wiring, and the
+core_gain row on the extracted core at 25.9 dB (tt), 26.6 dB (ss_cold) and 22.3 dB (ff_hot)
+against 23 to 34 dB. The function rows gave no value at tt and ss_cold, where the power-up trim
+ended outside its window, so they are left out of the table; ff_hot gave 7.18 mV.
 
 ## 4. Tools and commands
 
