@@ -18,47 +18,10 @@ Slavant adaptive core: stage gain from CO to OUT at 1 kHz, 1 uA of light
 .include analog/adaptive_core.spice
 
 * ----------------------------------------------------------------------------
-* Supplies, bias, REF through 1 kOhm, reset released through 1 kOhm
+* Chain around the core under test, and the photocurrent at 1 uA
 * ----------------------------------------------------------------------------
-Vdd    vdd   0 {vdd}
-Ibias  vdd   ibias 1u
-Xbias  ibias pb nb iref vdd 0 bias
-Vref   refs  0 0.9
-Rref   refs  ref 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
-Vrstb  rstbs 0 {vdd}
-Rrstb  rstbs rstb 1k
-
-* ----------------------------------------------------------------------------
-* Main front end and conditioning stage: photodiode as 1 uA with 1 pF, 1 GOhm
-* ----------------------------------------------------------------------------
+.include benches/chain_fixture.inc
 Iph    in    0 dc 1u ac 10p
-Cpd    in    0 1p
-Rpd    in    0 1G
-Xfe    in fe fe pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
-
-* ----------------------------------------------------------------------------
-* Core under test, trim DAC at code 16 (16 units on), 2 pF at OUT
-* ----------------------------------------------------------------------------
-Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
-Xd1  0 out pb vdd 0 dac_unit
-Xd2  0 out pb vdd 0 dac_unit
-Xd3  0 out pb vdd 0 dac_unit
-Xd4  0 out pb vdd 0 dac_unit
-Xd5  0 out pb vdd 0 dac_unit
-Xd6  0 out pb vdd 0 dac_unit
-Xd7  0 out pb vdd 0 dac_unit
-Xd8  0 out pb vdd 0 dac_unit
-Xd9  0 out pb vdd 0 dac_unit
-Xd10 0 out pb vdd 0 dac_unit
-Xd11 0 out pb vdd 0 dac_unit
-Xd12 0 out pb vdd 0 dac_unit
-Xd13 0 out pb vdd 0 dac_unit
-Xd14 0 out pb vdd 0 dac_unit
-Xd15 0 out pb vdd 0 dac_unit
-Xd16 0 out pb vdd 0 dac_unit
-Cout   out   0 2p
 
 .control
 set num_threads=1

@@ -7,47 +7,10 @@ Slavant VR low-pass pole and DC cancellation share k
 .include analog/adaptive_core.spice
 
 * ----------------------------------------------------------------------------
-* Supplies, bias, REF and the replica servos
+* Chain around the core, and the photocurrent with a small AC part
 * ----------------------------------------------------------------------------
-Vdd    vdd   0 {vdd}
-Ibias  vdd   ibias 1u
-Xbias  ibias pb nb iref vdd 0 bias
-Vref   refs  0 0.9
-Rref   refs  ref 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
-
-* ----------------------------------------------------------------------------
-* Main front end sets FE: photodiode as a current with 1 pF and 1 GOhm
-* ----------------------------------------------------------------------------
+.include benches/chain_fixture.inc
 Iph    in    0 dc 1u ac 1n
-Cpd    in    0 1p
-Rpd    in    0 1G
-Xfe    in fe fe pb vdd 0 front_end
-
-* ----------------------------------------------------------------------------
-* Chain under test, reset released, trim DAC at code 16, 2 pF at OUT
-* ----------------------------------------------------------------------------
-Vrstb  rstbs 0 {vdd}
-Rrstb  rstbs rstb 1k
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
-Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
-Xd1  0 out pb vdd 0 dac_unit
-Xd2  0 out pb vdd 0 dac_unit
-Xd3  0 out pb vdd 0 dac_unit
-Xd4  0 out pb vdd 0 dac_unit
-Xd5  0 out pb vdd 0 dac_unit
-Xd6  0 out pb vdd 0 dac_unit
-Xd7  0 out pb vdd 0 dac_unit
-Xd8  0 out pb vdd 0 dac_unit
-Xd9  0 out pb vdd 0 dac_unit
-Xd10 0 out pb vdd 0 dac_unit
-Xd11 0 out pb vdd 0 dac_unit
-Xd12 0 out pb vdd 0 dac_unit
-Xd13 0 out pb vdd 0 dac_unit
-Xd14 0 out pb vdd 0 dac_unit
-Xd15 0 out pb vdd 0 dac_unit
-Xd16 0 out pb vdd 0 dac_unit
-Cout   out   0 2p
 
 .control
 set num_threads=1
