@@ -6,7 +6,7 @@
 * d0/R = 1 uA at the trim point (d0 = 0.14 V over R = 140 kOhm); VDG sets the
 * triode part of R against poly. Gain = R_L/R * x/(1 + x), x = gm*R, so it is a
 * ratio of two res_high_po resistors and of d0 over n U_T.
-.subckt conditioning FE CO VC VDG PB NB VDD VSS scale=1
+.subckt conditioning FE CO VC VDG PF VDD VSS scale=1
 
 * common source, weak inversion: about 1 uA at the trim point, gm/ID about 20
 XMI X FE S S sky130_fd_pr__pfet_01v8_lvt W={44*scale} L=1 nf={8*scale}
@@ -26,13 +26,15 @@ XRP D S VSS sky130_fd_pr__res_high_po_0p35 l={(112/scale-0.96)/0.995}
 * load, 65 kOhm: X at 65 mV for 1 uA, gain 0.31 at 1 uA
 XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(65/scale-0.96)/0.995}
 
-* follower, lifts X by one V_SG
+* follower, lifts X by one V_SG; its current comes from PF, which the
+* reference sets so that the adaptive stage after CO carries its design
+* current: CO's level then follows the NMOS input's V_GS, not this PMOS's
 XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={7.2*scale} L=2 nf={8*scale}
 + ad={2.088*scale} as={2.088*scale} pd={19.04*scale} ps={19.04*scale}
 * gm/ID 8 at 4 uA, body to source; 0.9 um fingers avoid a failing bin
-XMFS CO PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
+XMFS CO PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
 + ad={4.64*scale} as={4.64*scale} pd={41.28*scale} ps={41.28*scale}
-* 4 uA from PB
+* 4 uA at tt from PF (0.6 V below VDD); PF's range moves it 2.5 to 6.5 uA
 
 * wire loads, estimated
 Cw_x X VSS 3f

@@ -7,7 +7,7 @@
 * VDGR. (The VDG loop closes through two paths, the triode device's drain and
 * the rail's level through the replica stage, so it breaks at the servo.)
 * ============================================================================
-.subckt vc_rail REF COS VDGS VCR VDGR VC VDG PB NB RSTB VDD VSS
+.subckt vc_rail REF COS VDGS VCR VDGR VC VDG PFR PB NB RSTB VDD VSS
 
 * ---- rail VC: the replica stage's current ----
 * target: REF through a res_high_po divider to 65 mV, the replica load's
@@ -22,7 +22,7 @@ XCt  T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * as the replica's follower lifts its load, cancelling that V_SG
 XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
 + ad=0.522 as=0.522 pd=4.76 ps=4.76
-XPFS CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
+XPFS CT PFR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 + ad=1.16 as=1.16 pd=10.32 ps=10.32
 * servo: GR rises when the replica's CO sits below CT (too little current)
 Xsvc CT COS GR PB VDD VSS servo
@@ -120,25 +120,47 @@ Cw_rstbn RSTBN VSS 2f
 .ends vc_rail
 
 * ============================================================================
-.subckt reference IREF REF VC VDG PL VF PB NB RSTB VDD VSS
+.subckt reference IREF REF VC VDG PL VF PF PB NB RSTB VDD VSS
 
 * replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
 * runs at quarter scale. The replica conditioning stage runs at full scale on
 * its own rail VCR and gate VDGR; both reach the main stage only through the
 * 1 Hz low-passes below, so its noise no longer needs a larger scale.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
-Xcond FE CO VCR VDGR PB NB VDD VSS conditioning scale=1
+Xcond FE CO VCR VDGR PFR VDD VSS conditioning scale=1
 Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
-Xgain CO VR OUTR PLR VF VDD VSS adaptive_gain scale=2
+Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain scale=0.5
 
-* VF: a 1 uA unit from PB into a diode of the degeneration's finger and L,
-* so VF (0.75 V at tt) is set by IBIAS and the NMOS, not by VDD
-XPVF VF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNVF VF VF VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=8 nf=2
-+ ad=0.522 as=0.522 pd=4.76 ps=4.76
+* VF: the stage's degeneration at the trim point, against poly. A finger of
+* the stage's input device in a diode, 1 uA from PB (the input's current a
+* finger), stands on a res_high_po of R_t: VT is the input's V_GS plus
+* 1 uA x R_t. With the PF loop holding the replica stage's current, the servo
+* raises VF while the replica's CO sits above VT (too much degeneration), so
+* the degeneration settles at R_t x (1 uA / the stage's current), a ratio of
+* poly to currents from IBIAS like R_out. The diode's source stands at the
+* stage's source level, so both carry the same body effect.
+XPVT VT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
+* 120 kOhm, 0.96 kOhm end resistance taken out
+Xsvvf CO VT VFR PB VDD VSS servo
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* 24 pF: the VF loop's dominant pole, below the PF loop's
 
-* twice the main DAC at code 16
+* low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
+* the replica, and the loop's answer on VFR would reach the main stage
+XPRk MV MV VFR VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRl MV MV VF VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCvfm VF VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* bypass while RSTB is low; PMOS in a well on VFR
+XSWv VFR RSTB VF VFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half the main DAC at code 16, for the half-scale stage
 Xdac1  VSS OUTR PB VDD VSS dac_unit
 Xdac2  VSS OUTR PB VDD VSS dac_unit
 Xdac3  VSS OUTR PB VDD VSS dac_unit
@@ -147,33 +169,9 @@ Xdac5  VSS OUTR PB VDD VSS dac_unit
 Xdac6  VSS OUTR PB VDD VSS dac_unit
 Xdac7  VSS OUTR PB VDD VSS dac_unit
 Xdac8  VSS OUTR PB VDD VSS dac_unit
-Xdac9  VSS OUTR PB VDD VSS dac_unit
-Xdac10 VSS OUTR PB VDD VSS dac_unit
-Xdac11 VSS OUTR PB VDD VSS dac_unit
-Xdac12 VSS OUTR PB VDD VSS dac_unit
-Xdac13 VSS OUTR PB VDD VSS dac_unit
-Xdac14 VSS OUTR PB VDD VSS dac_unit
-Xdac15 VSS OUTR PB VDD VSS dac_unit
-Xdac16 VSS OUTR PB VDD VSS dac_unit
-Xdac17 VSS OUTR PB VDD VSS dac_unit
-Xdac18 VSS OUTR PB VDD VSS dac_unit
-Xdac19 VSS OUTR PB VDD VSS dac_unit
-Xdac20 VSS OUTR PB VDD VSS dac_unit
-Xdac21 VSS OUTR PB VDD VSS dac_unit
-Xdac22 VSS OUTR PB VDD VSS dac_unit
-Xdac23 VSS OUTR PB VDD VSS dac_unit
-Xdac24 VSS OUTR PB VDD VSS dac_unit
-Xdac25 VSS OUTR PB VDD VSS dac_unit
-Xdac26 VSS OUTR PB VDD VSS dac_unit
-Xdac27 VSS OUTR PB VDD VSS dac_unit
-Xdac28 VSS OUTR PB VDD VSS dac_unit
-Xdac29 VSS OUTR PB VDD VSS dac_unit
-Xdac30 VSS OUTR PB VDD VSS dac_unit
-Xdac31 VSS OUTR PB VDD VSS dac_unit
-Xdac32 VSS OUTR PB VDD VSS dac_unit
 
 * the rail VC and gate VDG loops, with the main followers and low-passes
-Xrail REF CO VDGR VCR VDGR VC VDG PB NB RSTB VDD VSS vc_rail
+Xrail REF CO VDGR VCR VDGR VC VDG PFR PB NB RSTB VDD VSS vc_rail
 
 * REF to the PL servo through a low-pass, so the comparator's kickback on REF
 * does not move PL during the trim
@@ -203,6 +201,40 @@ XCpm PL VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
 XSWl PLR RSTB PL PLR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- PF: the adaptive stage's current ----
+* The stage's current follows its input's V_GS against CO, and CO is the
+* conditioning load's drop plus a PMOS follower's V_SG: with PB feeding that
+* follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
+* follower's current so that the replica stage carries the design current.
+* Sense: six fingers of the replica load's type, finger and L in a diode with
+* 7 uA from NB; when PLR sits at PD each finger of the load (28 in the main
+* stage, 14 in the half-scale replica) carries 7/6 uA, so the main load
+* carries 32.7 uA: the stage's design current of 29 uA plus OUT's share in
+* R_out, less the DAC's 1.7 uA at code 16.
+XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=6
++ ad=6.96 as=6.96 pd=51.48 ps=51.48
+XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8
++ ad=4.64 as=4.64 pd=38.8 ps=38.8
+* eight NB units, 8 uA
+* servo: PFR rises when PD sits above PLR (the load carries more than its
+* target), so the follower's current falls and CO with it. The loop runs
+* around the PL loop, which settles PLR; its dominant pole is PFR's.
+Xsvpf PD PLR PFR PB VDD VSS servo
+XCpf PFR VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* 5 pF to VDD, so PFR follows a supply ripple and the followers' V_SG holds
+
+* low-pass from PFR to PF, outside the loop, as for PL; the capacitor goes to
+* VDD so that PF follows a supply ripple
+XPRi MF MF PFR PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRj MF MF PF PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* bypass while RSTB is low; PMOS in a well on PFR, since PF sits about 0.6 V
+* below VDD
+XSWf PFR RSTB PF PFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads, estimated
 Cw_fe   FE   VSS 3f
 Cw_co   CO   VSS 3f
@@ -213,4 +245,11 @@ Cw_ml   ML   VSS 1f
 Cw_reff REFF VSS 2f
 Cw_vcr  VCR  VSS 5f
 Cw_vdgr VDGR VSS 3f
+Cw_pd   PD   VSS 2f
+Cw_pfr  PFR  VSS 3f
+Cw_mf   MF   VSS 1f
+Cw_vt   VT   VSS 2f
+Cw_st   ST   VSS 2f
+Cw_vfr  VFR  VSS 3f
+Cw_mv   MV   VSS 1f
 .ends reference

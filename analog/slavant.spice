@@ -29,9 +29,9 @@ Cw_d4   D4   VSS 5f
 .subckt slavant_analog VDD VSS IN OUT REF IBIAS CLKC RSTB CMP D0 D1 D2 D3 D4
 Xbias IBIAS PB NB IREF VDD VSS bias
 Xfe   IN FE FE PB VDD VSS front_end
-Xcond FE CO VC VDG PB NB VDD VSS conditioning
+Xcond FE CO VC VDG PF VDD VSS conditioning
 Xcore CO FE OUT VR PL VF RSTB PB NB VDD VSS adaptive_core
-Xref  IREF REF VC VDG PL VF PB NB RSTB VDD VSS reference
+Xref  IREF REF VC VDG PL VF PF PB NB RSTB VDD VSS reference
 Xdac  D0 D1 D2 D3 D4 OUT PB VDD VSS trim_dac
 Xcmp  CLKC OUT REF CMP VDD VSS comparator
 
@@ -42,6 +42,7 @@ Cw_out  OUT  VSS 15f
 Cw_vc   VC   VSS 10f
 Cw_vdg  VDG  VSS 10f
 Cw_vf   VF   VSS 5f
+Cw_pf   PF   VSS 10f
 Cw_pl   PL   VSS 10f
 Cw_pb   PB   VSS 20f
 Cw_nb   NB   VSS 20f

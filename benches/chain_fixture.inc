@@ -12,13 +12,13 @@ Ibias  vdd   ibias 1u
 Xbias  ibias pb nb iref vdd 0 bias
 Vref   refs  0 0.9
 Rref   refs  ref 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 
 * main front end and conditioning stage
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xfe    in fe fe pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 
 * core, reset released, trim DAC at code 16 (16 units on), 2 pF at OUT
 Vrstb  rstbs 0 {vdd}

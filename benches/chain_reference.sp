@@ -17,14 +17,14 @@ Rref   refs  ref 1k
 * reset held low for the first 100 us, as the pin table requires, then released
 Vrstb  rstbs 0 pwl(0 0 100u 0 100.1u {vdd})
 Rrstb  rstbs rstb 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 
 * ----------------------------------------------------------------------------
 * Loads on VDG and PL: the main conditioning stage and adaptive stage
 * ----------------------------------------------------------------------------
 Vfe    fes   0 0.68
 Rfe    fes   fe 10k
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 Xgain  co vrm out pl vf vdd 0 adaptive_gain
 Vvr    vrm   0 0.9
 Cout   out   0 2p

@@ -23,7 +23,7 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fe pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 Cco    co    0 20f
 
 * ----------------------------------------------------------------------------
@@ -33,7 +33,7 @@ Vref   refs  0 0.9
 Rref   refs  ref 10k
 Vrstb  rstbs 0 {vdd}
 Rrstb  rstbs rstb 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ Xbias  ibias pb nb iref vdd 0 bias
 * ----------------------------------------------------------------------------
 Vref   refs  0 0.9
 Rref   refs  ref 10k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 Vrstb  rstbs 0 {vdd}
 Rrstb  rstbs rstb 1k
 
@@ -34,7 +34,7 @@ Iph    in    0 10n
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xdut   in fe fb pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 Cco    co    0 20f
 Cwfe   fe    0 10f
 Vpm    fb    fe  dc 0 ac 0
@@ -53,9 +53,9 @@ Irep   inr   0 250n
 Xrep   inr fer fbr pb vdd 0 front_end scale=0.25
 Vpr    fbr   fer dc 0 ac 0
 Ipr    0     fer dc 0 ac 0
-Xcrep  fer cor vcr vdgr pb nb vdd 0 conditioning
+Xcrep  fer cor vcr vdgr pf vdd 0 conditioning
 Ccor   cor   0 60f
-Xrail  ref cos vdgs vcr vdgr vcl vdgl pb nb rstl vdd 0 vc_rail
+Xrail  ref cos vdgs vcr vdgr vcl vdgl pf pb nb rstl vdd 0 vc_rail
 Vrstl  rstl  0 {vdd}
 Vpc    cos   cor dc 0 ac 0
 Ipc    0     cor dc 0 ac 0

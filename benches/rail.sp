@@ -18,7 +18,7 @@ Vref   refs  0 0.9
 Rref   refs  ref 10k
 Vrstb  rstbs 0 {vdd}
 Rrstb  rstbs rstb 1k
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 
 * ----------------------------------------------------------------------------
 * Main front end, conditioning stage and adaptive core (the real CO load)
@@ -27,7 +27,7 @@ Iph    in    0 dc 1u ac 0
 Cpd    in    0 1p
 Rpd    in    0 1G
 Xfe    in fe fe pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
 Cout   out   0 2p
 * 1 kHz probe current into VC, for its impedance
@@ -40,10 +40,10 @@ Ivc    0     vc  dc 0 ac 0
 * ----------------------------------------------------------------------------
 Vfen   fen   0 dc {vdd} ac 0
 * held at VDD (input off) until the noise run, so that it loads VC only then
-Xcn1   fen co1 vc vdg pb nb vdd 0 conditioning
+Xcn1   fen co1 vc vdg pf vdd 0 conditioning
 Vvcq   vcq   0 dc 1.2
 Vvdgq  vdgq  0 dc 0.5
-Xcn2   fen co2 vcq vdgq pb nb vdd 0 conditioning
+Xcn2   fen co2 vcq vdgq pf vdd 0 conditioning
 
 .control
 set num_threads=1
