@@ -122,29 +122,33 @@ Cw_rstbn RSTBN VSS 2f
 * ============================================================================
 .subckt reference IREF REF VC VDG PL VF PF PB NB RSTB VDD VSS
 
-* replica chain at 1 uA equivalent, low-pass bypassed. Only the front end
-* runs at quarter scale. The replica conditioning stage runs at full scale on
-* its own rail VCR and gate VDGR; both reach the main stage only through the
-* 1 Hz low-passes below, so its noise no longer needs a larger scale.
+* replica chain at 1 uA equivalent, low-pass bypassed. The front end runs at
+* quarter scale and the adaptive stage at half scale. The replica
+* conditioning stage runs at full scale on its own rail VCR, gate VDGR and
+* follower bias PFR; all reach the main stage only through the low-passes
+* below, so its noise no longer needs a larger scale.
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
 Xcond FE CO VCR VDGR PFR VDD VSS conditioning scale=1
 Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
 Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain scale=0.5
 
 * VF: the stage's degeneration at the trim point, against poly. A finger of
-* the stage's input device in a diode, 1 uA from PB (the input's current a
-* finger), stands on a res_high_po of R_t: VT is the input's V_GS plus
-* 1 uA x R_t. With the PF loop holding the replica stage's current, the servo
-* raises VF while the replica's CO sits above VT (too much degeneration), so
-* the degeneration settles at R_t x (1 uA / the stage's current), a ratio of
+* the stage's input device in a diode, 2 uA from PB (about the input's 1.8 uA
+* a finger, so that the two V_GS track over temperature), stands on a
+* res_high_po of R_t: VT is the input's V_GS plus 2 uA x R_t. With the PF
+* loop holding the replica stage's current, the servo raises VF while the
+* replica's CO sits above VT (too much degeneration), so the degeneration
+* settles at R_t x (2 uA / the stage's current), about 2.7 kOhm, a ratio of
 * poly to currents from IBIAS like R_out. The diode's source stands at the
-* stage's source level, so both carry the same body effect.
+* stage's source level (0.10 V), so both carry the same body effect. VF sits
+* at 0.8 V (ss_cold) to 1.9 V (ff_hot): the degeneration's mobility falls
+* with temperature and the loop makes it up.
 XPVT VT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
-* 120 kOhm, 0.96 kOhm end resistance taken out
+* 43 kOhm, 0.96 kOhm end resistance taken out
 Xsvvf CO VT VFR PB VDD VSS servo
 XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
 * 24 pF: the VF loop's dominant pole, below the PF loop's
@@ -207,10 +211,10 @@ XSWl PLR RSTB PL PLR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 * follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
 * follower's current so that the replica stage carries the design current.
 * Sense: six fingers of the replica load's type, finger and L in a diode with
-* 7 uA from NB; when PLR sits at PD each finger of the load (28 in the main
-* stage, 14 in the half-scale replica) carries 7/6 uA, so the main load
-* carries 32.7 uA: the stage's design current of 29 uA plus OUT's share in
-* R_out, less the DAC's 1.7 uA at code 16.
+* 8 uA from NB; when PLR sits at PD each finger of the load (28 in the main
+* stage, 14 in the half-scale replica) carries 4/3 uA, so the main load
+* carries 37 to 39 uA: the stage's design current of 36 uA plus OUT's share
+* in R_out, less the DAC's 1.7 uA at code 16.
 XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=6
 + ad=6.96 as=6.96 pd=51.48 ps=51.48
 XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8
