@@ -1,8 +1,13 @@
 * ============================================================================
-* dac_unit.spice  Switched PMOS unit current source of the trim DAC
+* dac_unit.spice  Steered PMOS unit current source of the trim DAC
 * ============================================================================
 * The source is nine W=4 L=4 devices in series, the PB diode's own size and
 * model bin, so the unit tracks its 1 uA at every corner (104 nA simulated).
+* The source never turns off: EN_N steers its current to OUT (EN_N low) or to
+* VSS (EN_N high). A source switched off let its stack fall to Vds = 0, and
+* its channels' charge, drawn from PB at each code step, moved PB by 6 to 9 mV;
+* PB, shared with the chip, recovers with a 5 us time constant (the gates of
+* both DACs and the rail sources on its 1 uA diode) and took OUT with it.
 * scale is kept for the common port list only: a smaller DAC uses fewer units.
 .subckt dac_unit EN_N OUT PB VDD VSS scale=1
 
@@ -17,8 +22,12 @@ XMS6 S7 PB S6 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMS7 S8 PB S7 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS8 X PB S8 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* switch, on while EN_N is low; standard Vt for low leakage when off
+* steering pair on one gate, no inverter: the PMOS passes the current to OUT
+* while EN_N is low; the NMOS takes it to VSS while EN_N is high, so the stack
+* stays in saturation with X at 0 V or at OUT. Minimum width at L=0.5 for low
+* leakage when off (36 pA to OUT at code 0, ff_hot) and little channel charge.
 XMW OUT EN_N X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD X EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, estimated
 Cw_s1 S1 VSS 1f

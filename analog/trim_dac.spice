@@ -4,7 +4,7 @@
 * Typed out by scripts/trim_dac_netlist.py.
 .subckt trim_dac D0 D1 D2 D3 D4 OUT PB VDD VSS scale=1
 
-* code inversion, one inverter a bit; EN_N low turns a unit on
+* code inversion, one inverter a bit; EN_N low steers a unit's current to OUT
 XMP0 EN0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W={0.84*scale} L=0.15 nf=1 ad={0.29*0.84*scale} as={0.29*0.84*scale} pd={2*(0.84*scale+0.29)*1} ps={2*(0.84*scale+0.29)*1}
 XMN0 EN0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W={0.42*scale} L=0.15 nf=1 ad={0.29*0.42*scale} as={0.29*0.42*scale} pd={2*(0.42*scale+0.29)*1} ps={2*(0.42*scale+0.29)*1}
 XMP1 EN1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W={0.84*scale} L=0.15 nf=1 ad={0.29*0.84*scale} as={0.29*0.84*scale} pd={2*(0.84*scale+0.29)*1} ps={2*(0.84*scale+0.29)*1}

@@ -7,7 +7,7 @@
     python3 scripts/plot_trim_step.py OUT.png LABEL=FOLDER [LABEL=FOLDER ...]
 
 Each FOLDER holds trim_step.txt (a run folder of 'signoff sim ... trim_step'); each LABEL names
-its traces. The first run's unit nodes are drawn solid, the others' dashed.
+its traces. The unit nodes are drawn for the first two runs, the first solid, the second dashed.
 """
 import os
 import sys
@@ -42,7 +42,7 @@ def main(argv):
         top.plot(time, waves["out"], label=label)
         start = numpy.searchsorted(time, STEPS_US[0] - 0.1)
         middle.plot(time, 1e3 * (waves["pb"] - waves["pb"][start]), label=label)
-    for index, (label, time, waves) in enumerate(runs):
+    for index, (label, time, waves) in enumerate(runs[:2]):
         style = "-" if index == 0 else "--"
         for node in ("s1", "s4", "s8", "x"):
             bottom.plot(time, waves[node], style, label=f"{node.upper()} {label}")

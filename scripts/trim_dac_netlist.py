@@ -23,7 +23,7 @@ def netlist():
         "* Typed out by scripts/trim_dac_netlist.py.",
         ".subckt trim_dac D0 D1 D2 D3 D4 OUT PB VDD VSS scale=1",
         "",
-        "* code inversion, one inverter a bit; EN_N low turns a unit on",
+        "* code inversion, one inverter a bit; EN_N low steers a unit's current to OUT",
     ]
     for bit in range(BITS):
         lines.append(f"XMP{bit} EN{bit} D{bit} VDD VDD sky130_fd_pr__pfet_01v8 W={{0.84*scale}} L=0.15 nf=1 {junction(0.84)}")
