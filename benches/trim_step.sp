@@ -33,9 +33,9 @@ Rpd    in    0 1g
 * slavant_analog, with the DAC's PB on a node of its own
 Xbias  ibias pb nb iref vdd 0 bias
 Xfe    in fe fe pb vdd 0 front_end
-Xcond  fe co vc vdg pb nb vdd 0 conditioning
+Xcond  fe co vc vdg pf vdd 0 conditioning
 Xcore  co fe out vr pl vf rstb pb nb vdd 0 adaptive_core
-Xref   iref ref vc vdg pl vf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
 Xdac   d0 d1 d2 d3 d4 out pbd vdd 0 trim_dac
 Vclkc  clkc 0 0
 Xcmp   clkc out ref cmp vdd 0 comparator
