@@ -87,7 +87,9 @@ XRT  VCR YT VSS sky130_fd_pr__res_high_po_0p35 l={(28-0.96)/0.995}
 XMYS YT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * servo: VDGR rises when the device's drain sits above YT (too little R)
-Xsvdg DT YT VDGS PB VDD VSS servo
+Xsvdg DT YT VDGS PB VDD VSS servo scale=2
+* twice the unit servo: in reset it also charges VDG's 24 pF, and at unit
+* size VDG was still 30 mV short when a 100 us reset ended
 XCdgr VDGR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * low-pass from VDGR to VDG, as for the rail
@@ -149,9 +151,11 @@ XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
 * 43 kOhm, 0.96 kOhm end resistance taken out
-Xsvvf CO VT VFR PB VDD VSS servo
+Xsvvf CO VT VFR PB VDD VSS servo scale=3
 XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* 24 pF: the VF loop's dominant pole, below the PF loop's
+* 24 pF, the VF loop's dominant pole. The servo is three units: VF travels
+* up to 1.9 V from 0 V in reset, into this and the main VF's 24 pF, and at
+* one unit it was still 0.23 V from its final value after a 100 us reset.
 
 * low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
 * the replica, and the loop's answer on VFR would reach the main stage
@@ -159,9 +163,15 @@ XPRk MV MV VFR VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPRl MV MV VF VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCvfm VF VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* bypass while RSTB is low; PMOS in a well on VFR
+XCvfm VF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF: the pole stays below 0.1 Hz, and in reset the loop charges less
+* bypass while RSTB is low: a transmission gate, since VF spans 0.8 to 1.9 V
+* over the corners (a PMOS alone left VF 0.19 V short of VFR after a 100 us
+* reset at ss_cold). Each device in a well on VFR, the driven side, so the
+* held node's junctions see no bias.
 XSWv VFR RSTB VF VFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWvn VFR RSTBQ VF VFR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half the main DAC at code 16, for the half-scale stage
@@ -204,22 +214,25 @@ XCpm PL VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
 * below VDD
 XSWl PLR RSTB PL PLR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and an NMOS in an isolated p-well on PLR, for PL at 0.7 V (ss_cold)
+XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- PF: the adaptive stage's current ----
 * The stage's current follows its input's V_GS against CO, and CO is the
 * conditioning load's drop plus a PMOS follower's V_SG: with PB feeding that
 * follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
 * follower's current so that the replica stage carries the design current.
-* Sense: six fingers of the replica load's type, finger and L in a diode with
-* 8 uA from NB; when PLR sits at PD each finger of the load (28 in the main
+* Sense: three fingers of the replica load's type, finger and L in a diode
+* with 4 uA from NB; when PLR sits at PD each finger of the load (28 in the main
 * stage, 14 in the half-scale replica) carries 4/3 uA, so the main load
 * carries 37 to 39 uA: the stage's design current of 36 uA plus OUT's share
 * in R_out, less the DAC's 1.7 uA at code 16.
-XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=6
-+ ad=6.96 as=6.96 pd=51.48 ps=51.48
-XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8
-+ ad=4.64 as=4.64 pd=38.8 ps=38.8
-* eight NB units, 8 uA
+XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
++ ad=3.48 as=3.48 pd=25.74 ps=25.74
+XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
++ ad=2.32 as=2.32 pd=19.4 ps=19.4
+* four NB units, 4 uA
 * servo: PFR rises when PD sits above PLR (the load carries more than its
 * target), so the follower's current falls and CO with it. The loop runs
 * around the PL loop, which settles PLR; its dominant pole is PFR's.
@@ -233,11 +246,21 @@ XPRi MF MF PFR PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPRj MF MF PF PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF, as for VF
 * bypass while RSTB is low; PMOS in a well on PFR, since PF sits about 0.6 V
 * below VDD
 XSWf PFR RSTB PF PFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and an NMOS in an isolated p-well on PFR, for PF at 0.8 V (ss_cold)
+XSWfn PFR RSTBQ PF PFR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RSTB inverted for the NMOS halves of the three bypass gates
+XIVPq RSTBQ RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIVNq RSTBQ RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads, estimated
 Cw_fe   FE   VSS 3f
@@ -256,4 +279,5 @@ Cw_vt   VT   VSS 2f
 Cw_st   ST   VSS 2f
 Cw_vfr  VFR  VSS 3f
 Cw_mv   MV   VSS 1f
+Cw_rstbq RSTBQ VSS 2f
 .ends reference
