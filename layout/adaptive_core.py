@@ -50,14 +50,26 @@ DEVICES = {
     "XNRB": ("nfet_01v8_lvt", 0.42, 20.0,  1, "NM",  "GN", "B",   "B",   1),
     "XPB":  ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
 }
-# Poly resistors, width from the model's name: schematic length l (um) is the
-# drawn body (polyres marker). A resistor of n segments is n bodies of l/n in
-# series (LVS merges them), named NAME#0 ... in ROWS; their joints are NAME_1 ...
+# Poly resistors, width from the model's name, resistance in kOhm as in the
+# schematic, whose l is (R - 0.96) / 0.995: 0.995 kOhm per um of body and
+# 0.96 kOhm of end resistance at the heads. The drawn body (polyres marker) is that l. A
+# resistor of n segments is n bodies in series (LVS merges them), named
+# NAME#0 ... in ROWS, with joints NAME_1 ...; every segment has heads of its
+# own, so each is drawn for R/n: n bodies of l/n would add (n - 1) x 0.96 kOhm
+# (211.9 against 210.0 kOhm for R_out at tt).
 RESISTORS = {
-    # name   model                 l                      ends          segments
-    "XRO": ("res_high_po_0p35", (210 - 0.96) / 0.995, ("OUT", "VSS"), 3),
-    "XRS": ("res_high_po_0p35", (22 - 0.96) / 0.995,  ("S1", "VSS"),  1),
+    # name   model               R (kOhm)  ends          segments
+    "XRO": ("res_high_po_0p35", 210.0, ("OUT", "VSS"), 3),
+    "XRS": ("res_high_po_0p35", 22.0,  ("S1", "VSS"),  1),
 }
+HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
+
+
+def segment_length(r_kohm, segments):
+    """Drawn body of each of `segments` equal segments that add up to r_kohm."""
+    return (r_kohm / segments - HEADS_KOHM) / KOHM_PER_UM
+
+
 # MIM capacitor: W and L in um, top plate first
 CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
 
@@ -338,10 +350,11 @@ def parts(item):
         column = CC_COLUMNS[int(index)]
         return [("cc", (column,), 1.0 + 2 * SD + DEVICES["XMR"][2] + 1.125)]
     if name in RESISTORS:
-        model, length, (a, b), n = RESISTORS[name]
+        model, r_kohm, (a, b), n = RESISTORS[name]
         nets = [a] + [f"{name}_{k}" for k in range(1, n)] + [b]
         k = int(index or 0)
-        return [("res", (model, length / n, (nets[k], nets[k + 1])), length / n + 2 * 2.08 + 2 * 0.775 + 2.0)]
+        length = segment_length(r_kohm, n)
+        return [("res", (model, length, (nets[k], nets[k + 1])), length + 2 * 2.08 + 2 * 0.775 + 2.0)]
     model, w, length, nf, d, g, s, _, split = DEVICES[name]
     assert nf % split == 0, f"{name}: {nf} fingers in {split} copies"
     one = ("mos", (model, w / nf, length, nf // split, d, g, s), nf // split * (length + SD) + SD + 0.75)
