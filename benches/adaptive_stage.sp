@@ -6,6 +6,9 @@ Slavant adaptive stage: R_out, Gm, tau_OUT, device margins and supply ripple
 * from the corner of OUT's impedance with the 2 pF load, the load's saturation
 * margin (V_SD - V_dsat, budget 50 mV), the VR-gated device's V_DS/V_dsat
 * (budget 0.5), and a 1 kHz ripple on VDD against OUT (budget -30 dB).
+* V_SD and V_DS are the core's node voltages; V_dsat, the currents and gm/ID
+* come from sense fingers (below), since the extracted core's devices are
+* renumbered fingers with no schematic name.
 .include analog/bias.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
@@ -17,6 +20,26 @@ Slavant adaptive stage: R_out, Gm, tau_OUT, device margins and supply ripple
 .include benches/chain_fixture.inc
 Iph    in    0 dc 1u ac 1n
 Itest  0     out   dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Sense fingers: one drawn finger each of the load XMP (28 of W=4 L=8), the
+* VR-gated XMR (22 of W=0.9 L=8) and the input XM1 (20 of W=1.5 L=2), as in
+* analog/adaptive_gain.spice, on sources of their own that the control section
+* sets to the core's terminal voltages after each operating point: they see
+* the core's bias and load no node of the chain
+* ----------------------------------------------------------------------------
+Vsdd   sdd   0 {vdd}
+Vsout  sout  0 0
+Vspl   spl   0 0
+Vsvr   svr   0 0
+Vsco   sco   0 0
+Vsvs   svs   0 0
+Xsp    sout spl sdd sdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsr    svs  svr 0   0   sky130_fd_pr__nfet_01v8 W=0.9 L=8 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xs1    sout sco svs 0   sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
 set num_threads=1
@@ -30,16 +53,27 @@ foreach tag 10n 100n 1u 10u
     echo "operating point failed"
     quit 1
   end
-  let sd = abs(@m.xcore.xgain.xmp.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let sdsat = abs(@m.xcore.xgain.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin = (sd - sdsat)*1000
-  let ds = @m.xcore.xgain.xmr.msky130_fd_pr__nfet_01v8[vds]
-  let dsat = @m.xcore.xgain.xmr.msky130_fd_pr__nfet_01v8[vdsat]
-  let ratio = ds/dsat
-  let idl = abs(@m.xcore.xgain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  let id1 = abs(@m.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8[id])*1e6
-  let gmid1 = @m.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8[id]
   let vs = v(xcore.xgain.s)
+  let vo = v(out)
+  let vl = v(pl)
+  let vg = v(vr)
+  let vc = v(co)
+  alter vsout dc = $&vo
+  alter vspl dc = $&vl
+  alter vsvr dc = $&vg
+  alter vsco dc = $&vc
+  alter vsvs dc = $&vs
+  op
+  let vs = v(xcore.xgain.s)
+  let sd = v(vdd) - v(out)
+  let sdsat = abs(@m.xsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin = (sd - sdsat)*1000
+  let ds = vs
+  let dsat = @m.xsr.msky130_fd_pr__nfet_01v8[vdsat]
+  let ratio = ds/dsat
+  let idl = 28*abs(@m.xsp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let id1 = 20*abs(@m.xs1.msky130_fd_pr__nfet_01v8[id])*1e6
+  let gmid1 = @m.xs1.msky130_fd_pr__nfet_01v8[gm]/@m.xs1.msky130_fd_pr__nfet_01v8[id]
   echo "out_{$tag}_v = $&v(out)"
   echo "load_margin_{$tag}_mv = $&margin"
   echo "triode_ratio_{$tag} = $&ratio"
