@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist clean
+.PHONY: all rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist core-netlist clean
 
 all: rtl layout
 
@@ -68,3 +68,8 @@ clean:
 trim-dac-netlist:
 	$(PYTHON) scripts/trim_dac_netlist.py
 	git diff --exit-code analog/trim_dac.spice
+
+# the core's two netlists, every multi-finger device typed out as single fingers
+core-netlist:
+	$(PYTHON) scripts/core_netlist.py
+	git diff --exit-code analog/adaptive_gain.spice analog/vr_generator.spice

@@ -130,7 +130,7 @@ Cw_rstbn RSTBN VSS 2f
 Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
 Xcond FE CO VCR VDGR PFR VDD VSS conditioning scale=1
 Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
-Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain scale=0.5
+Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 
 * VF: the stage's degeneration at the trim point, against poly. A finger of
 * the stage's input device in a diode, 2 uA from PB (about the input's 1.8 uA
