@@ -17,7 +17,9 @@
 #
 # The VR-gated device XMR and the fixed-gate device XMF are columns of
 # single-finger units in the order of CC_COLUMNS, symmetric about the block's
-# centre (common centroid), with a shorted dummy at each end of each column.
+# centre (common centroid), with a shorted dummy at each end of each column;
+# the series device XMS stands beside them in their row, between their drain
+# D and the input's source S.
 import pathlib
 import sys
 
@@ -32,8 +34,9 @@ import gdstk
 DEVICES = {
     # name   model            W      L     nf  drain gate  source body  split
     "XM1":  ("nfet_01v8",     30.0,  2.0, 20, "OUT", "CO", "S",   "VSS", 1),
-    "XMR":  ("nfet_01v8",     19.8,  8.0, 22, "S",   "VR", "VSS", "VSS", 1),
-    "XMF":  ("nfet_01v8",     8.1,   8.0,  9, "S",   "VF", "VSS", "VSS", 1),
+    "XMR":  ("nfet_01v8",     32.4,  8.0, 36, "D",   "VR", "VSS", "VSS", 1),
+    "XMF":  ("nfet_01v8",     5.4,  10.0,  6, "D",   "VF", "VSS", "VSS", 1),
+    "XMS":  ("nfet_01v8_lvt", 32.0,  2.0,  8, "S",   "VF", "D",   "VSS", 1),
     "XMP":  ("pfet_01v8_lvt", 112.0, 8.0, 28, "OUT", "PL", "VDD", "VDD", 4),
     "XN1":  ("nfet_01v8_lvt", 2.8,   2.0,  4, "A",   "FE", "S1",  "VSS", 1),
     "XP1":  ("pfet_01v8_lvt", 16.0,  4.0,  4, "A",   "A",  "VDD", "VDD", 1),
@@ -56,10 +59,10 @@ DEVICES = {
 # resistor of n segments is n bodies in series (LVS merges them), named
 # NAME#0 ... in ROWS, with joints NAME_1 ...; every segment has heads of its
 # own, so each is drawn for R/n: n bodies of l/n would add (n - 1) x 0.96 kOhm
-# (211.9 against 210.0 kOhm for R_out at tt).
+# (231.9 against 230.0 kOhm for R_out at tt).
 RESISTORS = {
     # name   model               R (kOhm)  ends          segments
-    "XRO": ("res_high_po_0p35", 210.0, ("OUT", "VSS"), 3),
+    "XRO": ("res_high_po_0p35", 230.0, ("OUT", "VSS"), 3),
     "XRS": ("res_high_po_0p35", 22.0,  ("S1", "VSS"),  1),
 }
 HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
@@ -77,12 +80,14 @@ CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
 # top. R is one XMR finger, F one XMF finger, D a dummy (XMR's size, every
 # terminal on VSS); the second field is the net of the finger's gate. Every
 # column is a palindrome and the outer two are alike, so both devices'
-# centroids lie at the block's centre: 8 R + 3 F, 6 R + 3 F, 8 R + 3 F.
+# centroids lie at the block's centre: 12 R + 2 F in each column. Each
+# finger's gate is centred on a diffusion drawn for the longer L (XMF's 10
+# um), so the two devices' centroids agree across the columns too.
 _R, _F, _D = ("R", "VR"), ("F", "VF"), ("D", "VSS")
 CC_COLUMNS = [
-    [_D, _R, _R, _F, _R, _R, _F, _R, _R, _F, _R, _R, _D],
-    [_D, _D, _R, _F, _R, _R, _F, _R, _R, _F, _R, _D, _D],
-    [_D, _R, _R, _F, _R, _R, _F, _R, _R, _F, _R, _R, _D],
+    [_D, _R, _R, _R, _F, _R, _R, _R, _R, _R, _R, _F, _R, _R, _R, _D],
+    [_D, _R, _R, _R, _R, _R, _R, _F, _F, _R, _R, _R, _R, _R, _R, _D],
+    [_D, _R, _R, _R, _F, _R, _R, _R, _R, _R, _R, _F, _R, _R, _R, _D],
 ]
 
 # Rows, bottom to top, as KIND:NET. n: NMOS on the substrate (taps to NET);
@@ -93,7 +98,7 @@ ROWS = [
     ("res", ["XRO#0", "XRS#0"]),
     ("res", ["XRO#1", "XRO#2"]),
     ("n:VSS", ["tap", "XM1", "XN2", "XND", "XN1", "tap"]),
-    ("n:VSS", ["tap", "CC#0", "CC#1", "CC#2", "tap"]),
+    ("n:VSS", ["tap", "XMS", "CC#0", "CC#1", "CC#2", "tap"]),
     ("dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
     ("p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
     ("p:VDD", ["tap", "XMP#0", "XMP#1", "tap"]),
@@ -262,15 +267,21 @@ def deep_nwell(x0, y0, x1, y1):
     return oy1, [(xt, yc, "VDD", "up")]
 
 
+def cc_length():
+    """Channel drawn for each finger of the common-centroid block: the longer L."""
+    return max(DEVICES["XMR"][2], DEVICES["XMF"][2])
+
+
 def common_centroid(x0, y0, column):
     """One column of XMR and XMF single fingers, bottom to top as `column`."""
     _, wr, lr, nfr, _, _, _, _, _ = DEVICES["XMR"]
     _, wfx, lfx, nff, _, _, _, _, _ = DEVICES["XMF"]
     width = {"R": wr / nfr, "F": wfx / nff, "D": wr / nfr}
     length = {"R": lr, "F": lfx, "D": lr}
+    lc = cc_length()                    # the channel drawn for every finger
     xl = x0 + 1.0                       # diffusion's left edge, after the tap
-    xr = xl + SD + lr + SD              # right edge, the same for every finger
-    x_vr, x_vf = xl + SD + lr / 2 - 2.0, xl + SD + lr / 2 + 2.0
+    xr = xl + SD + lc + SD              # right edge, the same for every finger
+    x_vr, x_vf = xl + SD + lc / 2 - 2.0, xl + SD + lc / 2 + 2.0
     bus_x = {"VR": x_vr, "VF": x_vf}
     slot = max(width.values()) + 0.95
     top = y0 + len(column) * slot
@@ -286,14 +297,14 @@ def common_centroid(x0, y0, column):
         d0 = y0 + i * slot
         d1 = d0 + width[kind]
         rect(DIFF, xl, d0, xr, d1)
-        g0 = xl + SD + (lr - length[kind]) / 2
+        g0 = xl + SD + (lc - length[kind]) / 2
         rect(POLY, g0, d0 - 0.13, g0 + length[kind], d1 + 0.45)
         sd_column(xl + SD / 2, d0, d1)
         sd_column(xr - SD / 2, d0, d1)
         if kind == "D":
             # dummy: gate and right contact strapped to the VSS bar
-            poly_contact(xl + 1.0, d1 + 0.285)
-            rect(M1, xl + SD / 2, d1 + 0.285 - 0.16, xl + 1.0, d1 + 0.285 + 0.16)
+            poly_contact(g0 + 0.7, d1 + 0.285)
+            rect(M1, xl + SD / 2, d1 + 0.285 - 0.16, g0 + 0.7, d1 + 0.285 + 0.16)
             rect(M1, xl + SD / 2, (d0 + d1) / 2 - 0.115, xr - SD / 2, (d0 + d1) / 2 + 0.115)
         else:
             s_slots.append((d0, d1))
@@ -301,7 +312,7 @@ def common_centroid(x0, y0, column):
             square(VIA1, bus_x[net], d1 + 0.285, 0.15)
             square(M2, bus_x[net], d1 + 0.285, 0.32)
             gate_pads[net].append(d1 + 0.285)
-    # S bar on the right contacts of the active fingers, then metal2 past the dummy
+    # D bar on the right contacts of the active fingers, then metal2 past the dummy
     s0, s1 = s_slots[0][0], s_slots[-1][1]
     xs = xr - SD / 2
     rect(M1, xs - STRAP / 2, s0 - 0.03, xs + STRAP / 2, s1 + 0.45)
@@ -314,7 +325,7 @@ def common_centroid(x0, y0, column):
     rect(PSDM, xt - 0.125, y0 - 1.025, xt + 0.625, top - 0.825)
     sd_column(xt + 0.25, y0, top - 0.95)
     rect(M1, xt + 0.25 - STRAP / 2, top - 1.0, xt + 0.25 + STRAP / 2, top)
-    terms = [(xs, top, "S", "up"), (x0 + 0.25, top, "VSS", "up"), (xt + 0.25, top, "VSS", "up")]
+    terms = [(xs, top, "D", "up"), (x0 + 0.25, top, "VSS", "up"), (xt + 0.25, top, "VSS", "up")]
     for net, pads in gate_pads.items():
         rect(M2, bus_x[net] - 0.16, min(pads) - 0.16, bus_x[net] + 0.16, top)
         via1(bus_x[net], top)
@@ -348,7 +359,7 @@ def parts(item):
         return [("tap", (), 0.5)]
     if name == "CC":
         column = CC_COLUMNS[int(index)]
-        return [("cc", (column,), 1.0 + 2 * SD + DEVICES["XMR"][2] + 1.125)]
+        return [("cc", (column,), 1.0 + 2 * SD + cc_length() + 1.125)]
     if name in RESISTORS:
         model, r_kohm, (a, b), n = RESISTORS[name]
         nets = [a] + [f"{name}_{k}" for k in range(1, n)] + [b]
@@ -368,12 +379,14 @@ def all_nets():
         for item in items:
             for kind, args, _ in parts(item):
                 more = {"mos": args[4:7], "res": args[2] if kind == "res" else (),
-                        "cc": ("S",)}.get(kind, ())
+                        "cc": ("D",)}.get(kind, ())
                 nets += [n for n in more if n not in nets]
     return nets
 
 
 def build():
+    kinds = [kind for column in CC_COLUMNS for kind, _ in column]
+    assert kinds.count("R") == DEVICES["XMR"][3] and kinds.count("F") == DEVICES["XMF"][3]
     nets_all = all_nets()
     spine_x = {net: 1.0 + i * SPINE_PITCH for i, net in enumerate(nets_all)}
     x_start = spine_x[nets_all[-1]] + 3.0
