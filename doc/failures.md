@@ -220,3 +220,65 @@ power-up bench at tt ended at 0.843 V. The extracted netlist holds each finger a
 own, and a single-device run showed multi-finger devices and the same count of single fingers
 10 to 28 % apart in current. Not fixed: `signoff/slavant.toml` simulates the schematic core until
 the difference is traced, and the switch to the extracted core stands in `signoff/pending`.
+
+## 29. Trim code steps moved PB for tens of microseconds
+
+With 10 mismatch samples at tt, 2 trims ended at 0.789 and 0.975 V. A DAC unit switched off let
+its nine-device stack fall to zero V_DS, and at each code step the stacks' channel charge came
+from PB. PB moved 6 to 9 mV and recovered with a 5 us time constant, and OUT followed at about
+17 mV per mV, mostly through the conditioning stage's bias: 4.7 LSB of error at the decision
+(trim_step bench, tt). With the DAC's PB held, the error was 0.03 LSB. Fix: the unit steers its
+current to OUT, or through an NMOS on the same gate to VSS, so the stack never turns off. PB now
+moves under 0.1 mV, and the error is 0.020 to 0.034 LSB at tt, ss_cold and ff_hot
+(doc/trim_step.png).
+
+## 30. Multi-finger devices and drawn fingers differ at the process corners
+
+Of the 100 mV between the extracted and the schematic OUT at ss_cold (entry 28), 7 mV came from
+R_out drawn as three bodies of l/3, each with its own 0.96 kOhm of end resistance, and the rest
+from the kit's corner threshold shift, which it scales by an instance's total width: an nf=n
+instance and n drawn fingers differ by 1 to 4 mV of threshold at ss and ff (none at tt). The
+stage's OUT is the difference of two currents on about 180 kOhm, so 2 % in the input device
+against 0.7 % in the load moved OUT by 74 mV. Fix: the layout script draws each R_out segment for
+R/3, and `scripts/core_netlist.py` types out the core's schematic as single fingers, with a
+half-scale stage for the replica. The extracted and schematic OUT now agree within 0.2 mV at the
+three corners (adaptive_stage bench, both netlists); the extracted gain is 2 % lower, from 15 fF
+of wiring between OUT and the held node PL.
+
+## 31. The adaptive stage's gain followed its input's threshold
+
+The stage's current was set by CO's level, which is a PMOS follower's V_SG above the conditioning
+load, against its NMOS input's V_GS: 7.6 uA at ff_hot, 18 uA at tt, 30 uA at ss_cold, and its
+gain 12.7, 19.8 and 22.3 at 1 uA. The amplitude rows missed at ff_hot (5.6 to 7.3 mV) and at 10 nA
+everywhere (4.6 to 7.3 mV). Attempts, each run with the adaptive_stage bench at tt, ss_cold and
+ff_hot and the contrast bench:
+
+1. A loop on the conditioning follower's current (PF) that holds the replica stage's load
+   current at a diode's: the stage's current came to 20 to 24 uA at the three corners, but the
+   degeneration then followed the corner (S at 1 uA 0.07 V at ss_cold, 0.13 V at ff_hot) and the
+   gain at ff_hot was 13.8 against 19.7 at tt.
+2. PF and a second loop on the fixed-gate device's gate (VF) that holds the replica's
+   degeneration against poly: gain at 1 uA 20.9, 21.3 and 21.8 at tt, ss_cold and ff_hot, but the
+   10 nA amplitude 7.1 to 7.9 mV, and at ff_hot the 10 nA level 590 mV from 0.9 V
+   (unclipped_10n missed): where VF rises (70 C) the fixed-gate device carries most of the
+   current and the V_R-gated device's share of the cancellation falls.
+3. The VF loop moved to a series device (XMS) with the V_R-gated device alone in parallel: the
+   10 nA level was within 0.2 V at every corner but its cancellation grew with temperature
+   (1.53 V at ff_hot with a smaller XMR) and XMS left deep triode at low VF (ss_cold gain 14.2).
+   Final: XMS in lvt at W/L 16, a small fixed-gate device on VF in parallel with a wider XMR (the
+   two trends cancel), the stage at 36 uA with R_out 230 kOhm and the replica at half scale to
+   keep the power at 335 uW: amplitudes 8.2 to 14.7 mV at the three corners, 10 nA level within
+   0.16 V. The stage's Gm is now 114 to 185 uS, above the plan's 75 to 125 uS window, which
+   stays in `signoff/pending`.
+
+## 32. The new loops had not settled when a 100 us reset ended
+
+With the PF and VF loops, the power-up bench ended at 1.466 V at ss_cold: the main stage's VF and
+PF bypass switches were single PMOS devices, which barely conduct at 0.7 to 0.8 V at ss, 0 C, so
+the main VF stood 0.19 V from VFR when reset ended and was then held there. With transmission
+gates the trim passed, but the amplitude after the trim read 15.8 mV at tt against 14.5 mV in the
+contrast bench: VF was still 0.23 V from its final value at release, and VDG 30 mV, since the
+loops settle one after the other (rail, VDG, PF, VF). Fix: the VF servo at three units on 24 pF,
+the VDG servo at two units, 10 pF instead of 24 pF on the main PF and VF held nodes. The power-up
+bench's amplitude now agrees with the contrast bench's within 2 % at tt (14.75 against
+14.47 mV) and at ss_cold (12.16 against 12.01 mV).
