@@ -255,12 +255,11 @@ The first cut's runs showed the cases below; each changed the plan.
 5. Open architecture cases
 ==========================
 
-- The adaptive stage's current follows CO's level against its input device's threshold, 9.8 uA
-  at ff_hot against 18 uA at tt, so its gain falls 3.6 dB there and its Gm leaves the 75 to
-  125 uS budget. The plan's remedy, VF from a resistance or current loop in the replica, is not
-  built yet. The same stage sets k, which misses its 0.75 to 0.8 budget at every corner.
-- Supply ripple reaches OUT through the ripple on CO (the conditioning follower's current source
-  and rail), multiplied by the adaptive stage's gain.
+- The adaptive stage's current followed CO's level against its input device's threshold (9.8 uA
+  at ff_hot against 18 uA at tt). Now settled by the PF and VF loops of section 7; the same
+  change left the stage's Gm above the 75 to 125 uS budget and k, as the vr_step bench measures
+  it, outside 0.75 to 0.8 (both in ``signoff/pending``).
+- Supply ripple reaches OUT through the adaptive load's output resistance and through CO. Open.
 
 6. Review of this revision as built
 ===================================

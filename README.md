@@ -14,35 +14,38 @@ SystemVerilog in `rtl/`, simulated with the circuit through ngspice's d_cosim an
 ## 1. Block diagram
 
 The main chain is the front end, the conditioning stage and the adaptive gain stage. A replica of
-the chain, biased at the trim point, sets the conditioning rail VC, the degeneration gate VDG and
-the adaptive load's gate PL through servos; each reaches the main chain through a low-pass outside
-its loop that is bypassed in reset.
+the chain, biased at the trim point, sets five bias nodes through servos: the conditioning rail VC
+(the conditioning stage's current), the degeneration gate VDG (its resistance against poly), the
+adaptive load's gate PL (OUT at REF), the conditioning follower's bias PF (the adaptive stage's
+current, by moving CO's level) and the adaptive degeneration's gate VF (its resistance against
+poly at the trim point). Each reaches the main chain through a low-pass outside its loop that is
+bypassed in reset.
 
     IN --> front_end --FE--> conditioning --CO--> adaptive_gain --+--> OUT
-              |                ^ VC, VDG           ^ VR   ^ PL, VF |
+              |                ^ VC, VDG, PF       ^ VR   ^ PL, VF |
               +------FE----------------> vr_generator --+   |      +-- trim_dac <-- D[4:0]
                                        (low-pass, bypassed in reset)
-    IBIAS --> bias --> reference: replica chain at 1 uA --> servos --> VC, VDG, PL, VF
+    IBIAS --> bias --> reference: replica chain at 1 uA --> servos --> VC, VDG, PL, PF, VF
     REF --> comparator(OUT, REF) --CMP--> trim_logic (search in d_cosim) --> D[4:0], DONE
 
 | block | file | what it is |
 |---|---|---|
 | bias | analog/bias.spice | NMOS and PMOS bias rails from IBIAS, and the replica's 250 nA photocurrent |
 | front end | analog/front_end.spice | NMOS common source M1, PMOS current-source load, diode shunt stack, NMOS feedback device Mfb |
-| conditioning | analog/conditioning.spice | weak-inversion PMOS common source hung from the rail VC, degeneration of a triode PMOS (gate VDG) in series with poly, poly load, PMOS follower |
-| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device (gate VF), 210 kOhm poly to VSS |
-| V_R generator | analog/vr_generator.spice | transfer unit (two inverter-based stages with a segment source) and a pseudo-resistor low-pass on 24 pF |
+| conditioning | analog/conditioning.spice | weak-inversion PMOS common source hung from the rail VC, degeneration of a triode PMOS (gate VDG) in series with poly, poly load, PMOS follower biased from PF |
+| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device, both in series with a low-Vt device (both gated by VF), 230 kOhm poly to VSS; single fingers typed out by scripts/core_netlist.py, with a half-scale copy for the replica |
+| V_R generator | analog/vr_generator.spice | transfer unit (two inverter-based stages with a segment source) and a pseudo-resistor low-pass on 24 pF; typed out by scripts/core_netlist.py |
 | servo | analog/servo.spice | symmetrical OTA, about 2 uA |
-| reference | analog/reference.spice | replica chain at the trim point, 32 always-on DAC units, the VC rail and VDG loops (vc_rail), the PL servo, the VF bias and the low-passes to the main chain |
+| reference | analog/reference.spice | replica chain at the trim point (stage at half scale, 8 always-on DAC units), the VC rail and VDG loops (vc_rail), the PL, PF and VF servos and the low-passes to the main chain |
 | adaptive core | analog/adaptive_core.spice | the main adaptive stage and V_R generator, drawn by layout/adaptive_core.py |
-| trim DAC | analog/trim_dac.spice | 31 switched PMOS unit cells of analog/dac_unit.spice, typed out by scripts/trim_dac_netlist.py |
+| trim DAC | analog/trim_dac.spice | 31 steered PMOS unit cells of analog/dac_unit.spice (the current goes to OUT or to VSS, so the source never turns off), typed out by scripts/trim_dac_netlist.py |
 | comparator | analog/comparator.spice | StrongARM latch with a NAND SR latch |
 | trim logic | analog/trim_logic.spice | rtl/trim_sar.sv in d_cosim, sky130_fd_sc_hd buffers and a dlclkp clock gate |
 | top | analog/slavant.spice | instances only |
 
-The adaptive core is drawn with gdstk (doc/adaptive_core.png, 302 by 129 um). Its VR-gated and
+The adaptive core is drawn with gdstk (doc/adaptive_core.png, 316 by 136 um). Its VR-gated and
 fixed-gate degeneration fingers stand in three common-centroid columns with dummies at the ends,
-beside the 24 pF capacitor. `signoff/adaptive_core.toml` holds its DRC, LVS and capacitance
+with the series low-Vt device and the 24 pF capacitor beside them. `signoff/adaptive_core.toml` holds its DRC, LVS and capacitance
 extraction, and every bench of `signoff/slavant.toml` that uses the core simulates the extracted
 netlist.
 
@@ -204,30 +207,39 @@ because the design current is a voltage from REF over poly. The stage's gain is 
 of poly resistors, 0.32 at 10 nA falling to 0.28 at 10 uA, and within 0.6 dB of its typical value
 over the corners and crossings.
 
-The adaptive stage's gain rises with V_R, which follows FE's DC level through the V_R generator.
-Its load is a long low-threshold PMOS (L=8), and a 210 kOhm res_high_po resistor from OUT to VSS
-sets the output resistance at 170 to 184 kOhm (tau_OUT 0.36 to 0.39 us with 2 pF, trim LSB 18.1
-to 18.4 mV). The fixed-gate degeneration's gate VF is a diode of the degeneration's finger fed
-with 1 uA from IBIAS, so it does not follow VDD. Above the V_R low-pass pole (1.25 to 4.2 Hz over
-the corners) V_R holds still, so the signal sees the full gain; below it the chain cancels part of
-its own DC change. The low-pass is two pairs of weak-inversion pass devices, PMOS and NMOS, on a
-24 pF MIM capacitor; each pair's gate follows the unfiltered node through a diode biased from
-IBIAS, so the pair carries no DC and its current grows with a step in either direction: V_R
-settles as its pole and never slews. A switch bypasses it while RSTB is low.
+The adaptive stage runs at about 36 uA. Its load is a long low-threshold PMOS (L=8), and a
+230 kOhm res_high_po resistor from OUT to VSS sets the output resistance (tau_OUT under 0.45 us
+with 2 pF). Its degeneration is a V_R-gated triode device in parallel with a small fixed-gate
+one, both in series with a low-threshold triode device, the last two gated by VF. The stage's
+current is set by CO's level: a replica loop moves the conditioning follower's bias PF until the
+half-scale replica stage's load carries its target, so CO follows the NMOS input's threshold
+rather than the PMOS follower's. A second loop moves VF until the replica's degeneration at the
+trim point equals a poly resistance scaled by IBIAS currents, as R_out is. With the current and
+the degeneration held, the gain at 1 uA stays within about 1 dB over the corners, and the split of
+VF between a series and a parallel device keeps the V_R path's share of the DC cancellation from
+following temperature: the series device alone made the share grow with temperature, the
+parallel one alone made it fall. Above the V_R low-pass pole V_R holds still, so the signal sees
+the full gain; below it the chain cancels part of its own DC change. The low-pass is two pairs of
+weak-inversion pass devices, PMOS and NMOS, on a 24 pF MIM capacitor; each pair's gate follows
+the unfiltered node through a diode biased from IBIAS, so the pair carries no DC and its current
+grows with a step in either direction: V_R settles as its pole and never slews. A switch bypasses it while RSTB is low.
 
 ### 5.3 Replica and trim
 
 The replica's front end runs at a quarter of the main finger count with 250 nA from IBIAS as its
 photocurrent, so its FE lies within 0.5 mV of the main FE at 1 uA. Its conditioning stage runs at
-the main scale on its own rail and gate, its adaptive stage at twice the main width, and its V_R
-generator is the transfer unit alone. The rail servo holds the replica conditioning stage at its
-design current, the VDG servo holds a replica triode device at the resistance of poly, and the PL
-servo holds the replica output at REF, which reaches it through 200 kOhm and 5 pF so that the
-comparator's kickback does not move PL. The main chain takes VC, VDG and PL through pseudo-resistor
-low-passes outside the loops, so the replica's and the servos' noise does not reach it; PL's
-capacitor goes to VDD, so the load's gate still follows the supply. 32 always-on DAC unit cells
-feed the replica output, twice the main DAC's code-16 current for a stage of twice the width, so
-the main output sits at REF at mid-code and the trim can move it both ways.
+the main scale on its own rail, gate and follower bias, its adaptive stage at half the main
+finger count, and its V_R generator is the transfer unit alone. The rail servo holds the replica
+conditioning stage at its design current, the VDG servo holds a replica triode device at the
+resistance of poly, the PL servo holds the replica output at REF (through 200 kOhm and 5 pF, so
+that the comparator's kickback does not move PL), the PF servo holds the replica stage's current
+and the VF servo its degeneration. The main chain takes VC, VDG, PL, PF and VF through
+pseudo-resistor low-passes outside the loops, so the replica's and the servos' noise does not
+reach it; the capacitors of PL and PF go to VDD, so those gates follow the supply. Each low-pass
+is bypassed by a transmission gate while RSTB is low, and the five loops settle one after another
+inside a 100 us reset at every corner. Eight always-on DAC unit cells feed the replica output,
+half the main DAC's code-16 current for a stage of half the width, so the main output sits at REF
+at mid-code and the trim can move it both ways.
 
 The search starts from code 16 and takes three clock cycles a bit: the code changes on a rising
 CLK, the comparator decides on the following falling CLK, and the decision is taken on the next
