@@ -18,10 +18,11 @@
 XRD1 REF T VSS sky130_fd_pr__res_high_po_0p35 l={(1670-0.96)/0.995}
 XRD2 T VSS VSS sky130_fd_pr__res_high_po_0p35 l={(130-0.96)/0.995}
 XCt  T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* a quarter copy of the conditioning follower, 1 uA from PB, lifts the target
-* as the replica's follower lifts its load, cancelling that V_SG
-XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=2
-+ ad=0.522 as=0.522 pd=4.76 ps=4.76
+* a quarter copy of the conditioning follower, a quarter of its current from
+* PFR, lifts the target as the replica's follower lifts its load, cancelling
+* that V_SG
+XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=0.9 L=2 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
 XPFS CT PFR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 + ad=1.16 as=1.16 pd=10.32 ps=10.32
 * servo: GR rises when the replica's CO sits below CT (too little current)
@@ -143,8 +144,9 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * settles at R_t x (2 uA / the stage's current), about 2.7 kOhm, a ratio of
 * poly to currents from IBIAS like R_out. The diode's source stands at the
 * stage's source level (0.10 V), so both carry the same body effect. VF sits
-* at 0.8 V (ss_cold) to 1.9 V (ff_hot): the degeneration's mobility falls
-* with temperature and the loop makes it up.
+* at 0.84 V (ss_cold) to 1.19 V (tt); the degeneration's mobility falls with
+* temperature, and at 70 C VF reaches the servo's upper swing (1.90 V at
+* ff_hot), where the loop no longer regulates.
 XPVT VT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
@@ -152,10 +154,11 @@ XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
 * 43 kOhm, 0.96 kOhm end resistance taken out
 Xsvvf CO VT VFR PB VDD VSS servo scale=3
-XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* 24 pF, the VF loop's dominant pole. The servo is three units: VF travels
-* up to 1.9 V from 0 V in reset, into this and the main VF's 24 pF, and at
-* one unit it was still 0.23 V from its final value after a 100 us reset.
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF, the VF loop's dominant pole. The servo is three units: VF travels
+* up to 1.9 V from 0 V in reset, into this and the main VF's 10 pF; at one
+* unit on 24 pF it was still 0.23 V from its final value after a 100 us
+* reset, at three units on 24 pF 49 mV, now 5 mV (tt).
 
 * low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
 * the replica, and the loop's answer on VFR would reach the main stage
@@ -226,7 +229,7 @@ XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * Sense: three fingers of the replica load's type, finger and L in a diode
 * with 4 uA from NB; when PLR sits at PD each finger of the load (28 in the main
 * stage, 14 in the half-scale replica) carries 4/3 uA, so the main load
-* carries 37 to 39 uA: the stage's design current of 36 uA plus OUT's share
+* carries 36 to 42 uA: the stage's design current of 36 uA plus OUT's share
 * in R_out, less the DAC's 1.7 uA at code 16.
 XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
 + ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -248,7 +251,7 @@ XPRj MF MF PF PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 * 10 pF, as for VF
-* bypass while RSTB is low; PMOS in a well on PFR, since PF sits about 0.6 V
+* bypass while RSTB is low; PMOS in a well on PFR, since PF sits 0.60 to 0.71 V
 * below VDD
 XSWf PFR RSTB PF PFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -282,3 +282,25 @@ loops settle one after the other (rail, VDG, PF, VF). Fix: the VF servo at three
 the VDG servo at two units, 10 pF instead of 24 pF on the main PF and VF held nodes. The power-up
 bench's amplitude now agrees with the contrast bench's within 2 % at tt (14.75 against
 14.47 mV) and at ss_cold (12.16 against 12.01 mV).
+
+## 33. The VF loop runs out of range at 70 C
+
+The review of the PF and VF loops (doc/design_review.rst section 7) broke the VF loop at its
+servo's output: its gain was 7.3 at tt but 0.08 at ff_hot and ff_hot_lv and 0.15 at tt_hot, with
+VF within 63 to 123 mV of VDD. At 70 C the degeneration devices' mobility is lowest, and the
+V_R-gated device in parallel with the small fixed-gate one cannot reach the target even with the
+series device fully on. One attempt: twelve fixed-gate fingers instead of six brought VF to
+1.56 V at ff_hot (1.37 V at tt_hot), but the 10 nA level fell to 0.32 V at ff_hot and 0.46 V at
+tt_hot (adaptive_stage bench, schematic), since that device dilutes the V_R control where VF is
+high. Raising the degeneration target instead costs gain, which the 10 nA amplitude at ss_cold
+(8.2 mV) cannot spare, or current, which the power row cannot. Not fixed: the row stands in
+`signoff/pending` (vf_loop_range).
+
+## 34. The conditioning follower ran at twice its current
+
+With the PF loop setting CO's level, the follower carries whatever current gives the V_SG that the
+adaptive stage's input needs: 9.2 uA at tt on eight fingers against the 4 uA it was sized for,
+and the chain drew 332 uW against the 340 uW limit. A follower of sixteen fingers took 372 uW.
+Fix: four fingers (and a one-finger quarter copy in the rail loop), 4.6 uA at tt, 317 uW (power
+bench, tt). The VF loop's held capacitor went from 24 to 10 pF at the same time, so that VF is
+5 mV from its final value when a 100 us reset ends at tt (49 mV before).
