@@ -308,3 +308,79 @@ light-step path, which the PL filter does not enter; supply ripple on PL. Not re
 review: whether the series triode and poly degeneration keeps the gain control the plan wanted, the
 V_R low-pass's leakage, the PL servo's stability with REF's RC, start-up at ff_hot_lv, and the
 rail, levels, noise, system and power benches.
+
+7. Review of the adaptive stage's current and degeneration loops
+================================================================
+
+The PF and VF loops, the series degeneration device, the stage at 36 uA with 230 kOhm of R_out and
+the half-scale replica were read, with the requirements, by a reviewer who had no part in them.
+The reviewer ran the project's benches at tt, ss_cold and ff_hot and at the crossings, and
+scratch decks with Tian probes at the three new servos' outputs and steps on REF and on the
+replica's photocurrent, on the revision before the finger-level netlist and the start-up
+repairs. The table lists each failing case and its state after the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - F1
+     - Power-up from 0 V: the trim ended at 1.466 V at ss_cold and 0.359 V at ss_hot_lv; at
+       release the main VF stood 0.18 to 0.53 V and PF up to 0.4 V from their final values.
+     - high
+     - Transmission-gate bypasses for PL, PF and VF; VF servo of three units; VDG servo of two;
+       10 pF on the main PF and VF and on VFR (doc/failures.md 32 and 34).
+     - system bench at tt, ss_cold and ff_hot
+     - fixed: function met at the three corners; VF 5 mV from its final value at release (tt)
+   * - F2
+     - The VF loop does not regulate at 70 C: loop gain 0.08 at ff_hot and ff_hot_lv, 0.15 at
+       tt_hot, VF 63 to 123 mV below VDD.
+     - medium
+     - One attempt with a larger fixed-gate device traded it for the 10 nA level
+       (doc/failures.md 33).
+     - scratch Tian probe; adaptive_stage bench
+     - open (``vf_loop_range``)
+   * - F3
+     - Untrimmed level spread with mismatch doubled at tt (sigma 142 mV); dac_covers_high missed
+       in one sample (0.853 V at code 31).
+     - medium
+     - OUT's sensitivity to V_R and to CO doubled with the stage's gain.
+     - levels bench, tt, 10 samples
+     - dac_covers rows met in the signoff run after the finger-level netlist (10 samples at each
+       corner); the spread itself is not reduced
+   * - F4
+     - stage_gm above 125 uS at 100 nA to 10 uA; stage_triode_10n 0.57 at ff_hot.
+     - low
+     - The gain needed for 8 mV at 10 nA and ss_cold.
+     - adaptive_stage bench
+     - open, in ``signoff/pending`` with this run's figures
+   * - F5
+     - Supply ripple worse at ss_cold (-6.5 to -10 dB against -7 to -21 dB before).
+     - low
+     - Through the load's output resistance and CO.
+     - adaptive_stage bench
+     - open, in ``signoff/pending``
+   * - F6
+     - Power 332 uW against 340 uW: the conditioning followers ran at 9.2 uA.
+     - medium
+     - Follower of four fingers, 4.6 uA (doc/failures.md 34).
+     - power bench, tt
+     - fixed: 317 uW
+   * - F7
+     - Operating-point comments on the follower, PF and VF contradicted the .op.
+     - low
+     - Rewritten from the .op at tt, ss_cold and ff_hot.
+     - adaptive_stage bench with an .op probe
+     - fixed
+
+Held up under the cases tried: stability of the PL, PF and VF loops where they regulate (phase
+margins 54.9 to 72, 85 to 112 and 84 to 97 degrees), steps that settle without ringing on
+OUTR and VFR, saturation of the load, the input, the follower and the sense diode at the
+corners and crossings, the noise rows, the levels at the corners without mismatch, and the
+amplitudes at ff_hot_lv and ss_hot_lv. Not run by the review: contrast at the three corners,
+the system bench at the crossings, levels with mismatch away from tt, and the extracted core.
