@@ -29,11 +29,12 @@ XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(65/scale-0.96)/0.995}
 * follower, lifts X by one V_SG; its current comes from PF, which the
 * reference sets so that the adaptive stage after CO carries its design
 * current: CO's level then follows the NMOS input's V_GS, not this PMOS's
-XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={3.6*scale} L=2 nf={4*scale}
-+ ad={1.044*scale} as={1.044*scale} pd={9.52*scale} ps={9.52*scale}
+XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={7.2*scale} L=4 nf={8*scale}
++ ad={2.088*scale} as={2.088*scale} pd={19.04*scale} ps={19.04*scale}
 * gm/ID 6 at 4.6 uA (tt), body to source; 0.9 um fingers avoid a failing
-* bin; four fingers, since at eight the PF loop ran it at 9.2 uA for the
-* V_SG that the adaptive stage's input needs
+* bin; L=4, since at L=2 the PF loop ran it at 9.2 uA for the V_SG that the
+* adaptive stage's input needs, and its mismatch reaches OUT at the stage's
+* gain
 XMFS CO PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
 + ad={4.64*scale} as={4.64*scale} pd={41.28*scale} ps={41.28*scale}
 * 4.6 uA at tt from PF (0.65 V below VDD); the PF loop moves it from 2.6 uA

@@ -21,8 +21,8 @@ XCt  T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * a quarter copy of the conditioning follower, a quarter of its current from
 * PFR, lifts the target as the replica's follower lifts its load, cancelling
 * that V_SG
-XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=0.9 L=2 nf=1
-+ ad=0.261 as=0.261 pd=2.38 ps=2.38
+XPF  VSS T CT CT sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 nf=2
++ ad=0.522 as=0.522 pd=4.76 ps=4.76
 XPFS CT PFR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=4
 + ad=1.16 as=1.16 pd=10.32 ps=10.32
 * servo: GR rises when the replica's CO sits below CT (too little current)

@@ -301,6 +301,9 @@ high. Raising the degeneration target instead costs gain, which the 10 nA amplit
 With the PF loop setting CO's level, the follower carries whatever current gives the V_SG that the
 adaptive stage's input needs: 9.2 uA at tt on eight fingers against the 4 uA it was sized for,
 and the chain drew 332 uW against the 340 uW limit. A follower of sixteen fingers took 372 uW.
-Fix: four fingers (and a one-finger quarter copy in the rail loop), 4.6 uA at tt, 317 uW (power
-bench, tt). The VF loop's held capacitor went from 24 to 10 pF at the same time, so that VF is
+Four fingers at L=2 brought it to 4.6 uA and 317 uW, but the follower's V_SG mismatch, which the
+stage's gain of 28 brings to OUT, then left the DAC short of 0.95 V in 2 of 30 samples
+(dac_covers_high 0.916 V, CI run of 1034cd5). Fix: eight fingers at L=4, the same W/L on four
+times the area (and a two-finger quarter copy in the rail loop): 4.6 uA, 316 uW (power bench,
+tt), dac_covers_high at least 0.987 V over the 30 samples (levels bench). The VF loop's held capacitor went from 24 to 10 pF at the same time, so that VF is
 5 mV from its final value when a 100 us reset ends at tt (49 mV before).
