@@ -71,10 +71,10 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 ## 3. Results
 
 The table below was typed out by `scripts/results_table.py` from a whole `signoff run
-signoff/slavant.toml` of commit d8f95ce ("run d8f95ce"), on this machine with eight cores in 13 minutes.
-Every figure is from the schematic: the drawn core passes DRC and LVS and its extracted netlist is
-simulated by `signoff/adaptive_core.toml`, but the chain's benches still simulate the schematic core
-(see `signoff/pending`). Each value is the worst over that corner's runs, mismatch samples included
+signoff/slavant.toml` of commit d72e9bb ("run d72e9bb"), on this machine with eight cores in 21
+minutes. Every bench that uses the adaptive core simulates its Magic-extracted netlist (wiring
+capacitance); the other blocks have no layout and are simulated as schematics, so signoff labels
+each row "schematic". Each value is the worst over that corner's runs, mismatch samples included
 where the row has them (10 for the trim, level and clock-start rows, 30 for the comparator, whose
 figure is the worse bound of mean +/- 3 sigma). A dash marks a corner that the row does not use or
 a run that gave no value. The model and flow rows have no bench yet and are left out. A row not met
@@ -82,83 +82,85 @@ at some corner stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
-| amplitude_10n | 8 to 16 | mV | 7.281 | 4.566 | 6.583 | schematic | run d8f95ce |
-| amplitude_100n | 8 to 16 | mV | 9.275 | 9.185 | 7.277 | schematic | run d8f95ce |
-| amplitude_1u | 8 to 16 | mV | 9.942 | 10.4 | 7.094 | schematic | run d8f95ce |
-| amplitude_10u | 8 to 16 | mV | 8.727 | 9.566 | 5.588 | schematic | run d8f95ce |
-| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 7.281 | 4.566 | 6.583 | schematic | run d8f95ce |
-| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 9.275 | 9.185 | 7.277 | schematic | run d8f95ce |
-| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 9.942 | 10.4 | 7.094 | schematic | run d8f95ce |
-| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 8.727 | 9.566 | 5.588 | schematic | run d8f95ce |
-| trim_level | 0.85 to 0.95 | V | 0.8931 | 0.8935 | 0.8944 | schematic | run d8f95ce |
-| trim_level_mismatch | 0.85 to 0.95 | V | 0.7892 | - | - | schematic | run d8f95ce |
-| trim_cycles | <= 20 | cycles | 9 | 11 | 9 | schematic | run d8f95ce |
-| dac_covers_low | <= 0.85 | V | 0.7101 | 0.7464 | 0.6709 | schematic | run d8f95ce |
-| dac_covers_high | >= 0.95 | V | 1.089 | 1.059 | 1.119 | schematic | run d8f95ce |
-| unclipped_10n_mismatch | <= 500 | mV | 226.9 | - | - | schematic | run d8f95ce |
-| unclipped_10u_mismatch | <= 500 | mV | 232.3 | - | - | schematic | run d8f95ce |
-| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run d8f95ce |
-| unclipped_10n | <= 500 | mV | 94.57 | 334.8 | 430.2 | schematic | run d8f95ce |
-| unclipped_100n | <= 500 | mV | 138.9 | 58.74 | 234.1 | schematic | run d8f95ce |
-| unclipped_10u | <= 500 | mV | 217.1 | 88.11 | 209 | schematic | run d8f95ce |
-| noise_10n | <= 0.3 | % | 0.1934 | 0.2303 | 0.1698 | schematic | run d8f95ce |
-| noise_10u | <= 0.3 | % | 0.186 | 0.1987 | 0.1775 | schematic | run d8f95ce |
-| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1934 | 0.2303 | 0.1698 | schematic | run d8f95ce |
-| noise_10u_stretch (stretch) | <= 0.15 | % | 0.186 | 0.1987 | 0.1775 | schematic | run d8f95ce |
-| thd_10n | <= 3 | % | 1.175 | 1.658 | 1.202 | schematic | run d8f95ce |
-| thd_100n | <= 3 | % | 1.257 | 1.298 | 1.298 | schematic | run d8f95ce |
-| thd_1u | <= 3 | % | 1.322 | 1.326 | 1.375 | schematic | run d8f95ce |
-| thd_10u | <= 3 | % | 1.458 | 1.472 | 1.506 | schematic | run d8f95ce |
-| bandwidth_10n | >= 10 | kHz | 83.48 | 94.96 | 71.58 | schematic | run d8f95ce |
-| phase_margin_10n | >= 45 | deg | 98.47 | 98.61 | 98.61 | schematic | run d8f95ce |
-| phase_margin_10u | >= 45 | deg | 54.3 | 54.67 | 54.32 | schematic | run d8f95ce |
-| loop_stability | >= 45 | deg | 54.3 | 54.67 | 54.32 | schematic | run d8f95ce |
-| load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run d8f95ce |
-| power | <= 340 | uW | 295.8 | - | - | schematic | run d8f95ce |
-| logic_bench | <= 0 |  | 0 | - | - | configured | run d8f95ce |
-| logic_reset | <= 0 |  | 0 | - | - | configured | run d8f95ce |
-| retrim_level | 0.85 to 0.95 | V | 0.8975 | 0.8979 | 0.8975 | schematic | run d8f95ce |
-| retrim_cycles | <= 20 | cycles | 9 | 11 | 9 | schematic | run d8f95ce |
-| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | schematic | run d8f95ce |
-| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | schematic | run d8f95ce |
-| vr_pole_10n | 1 to 5 | Hz | 1.72 | 1.25 | 4.178 | schematic | run d8f95ce |
-| vr_pole_1u | 1 to 5 | Hz | 1.735 | 1.259 | 4.172 | schematic | run d8f95ce |
-| vr_pole_10u | 1 to 5 | Hz | 1.743 | 1.256 | 4.168 | schematic | run d8f95ce |
-| stage_gm_10n | 75 to 125 | uS | 74.43 | 74.46 | 63.6 | schematic | run d8f95ce |
-| stage_rout_10n | <= 200 | kOhm | 183.1 | 131.4 | 170.6 | schematic | run d8f95ce |
-| stage_tau_10n | <= 0.45 | us | 0.3838 | 0.2917 | 0.3565 | schematic | run d8f95ce |
-| stage_load_margin_10n | >= 50 | mV | 781.7 | 164.8 | 1302 | schematic | run d8f95ce |
-| stage_triode_10n | <= 0.5 |  | 0.397 | 0.5135 | 0.2561 | schematic | run d8f95ce |
-| supply_ripple_10n | <= -30 | dB | -22.06 | -20.95 | -23.26 | schematic | run d8f95ce |
-| stage_gm_100n | 75 to 125 | uS | 95.72 | 102.3 | 70.02 | schematic | run d8f95ce |
-| stage_rout_100n | <= 200 | kOhm | 179.1 | 180.7 | 171.2 | schematic | run d8f95ce |
-| stage_tau_100n | <= 0.45 | us | 0.3761 | 0.3821 | 0.3574 | schematic | run d8f95ce |
-| stage_load_margin_100n | >= 50 | mV | 824.1 | 450.2 | 1106 | schematic | run d8f95ce |
-| stage_triode_100n | <= 0.5 |  | 0.272 | 0.3798 | 0.1682 | schematic | run d8f95ce |
-| supply_ripple_100n | <= -30 | dB | -19.66 | -8.337 | -22.7 | schematic | run d8f95ce |
-| stage_gm_1u | 75 to 125 | uS | 112.1 | 124.8 | 74.55 | schematic | run d8f95ce |
-| stage_rout_1u | <= 200 | kOhm | 176.7 | 178.5 | 171 | schematic | run d8f95ce |
-| stage_tau_1u | <= 0.45 | us | 0.372 | 0.3775 | 0.3596 | schematic | run d8f95ce |
-| stage_load_margin_1u | >= 50 | mV | 705 | 517.1 | 897.7 | schematic | run d8f95ce |
-| stage_triode_1u | <= 0.5 |  | 0.1873 | 0.2868 | 0.09917 | schematic | run d8f95ce |
-| supply_ripple_1u | <= -30 | dB | -18.76 | -7.03 | -22.76 | schematic | run d8f95ce |
-| stage_gm_10u | 75 to 125 | uS | 122.2 | 141.3 | 73.79 | schematic | run d8f95ce |
-| stage_rout_10u | <= 200 | kOhm | 173.6 | 173.1 | 170.8 | schematic | run d8f95ce |
-| stage_tau_10u | <= 0.45 | us | 0.3786 | 0.3682 | 0.3707 | schematic | run d8f95ce |
-| stage_load_margin_10u | >= 50 | mV | 485.8 | 420.5 | 679.1 | schematic | run d8f95ce |
-| stage_triode_10u | <= 0.5 |  | 0.1344 | 0.2244 | 0.05976 | schematic | run d8f95ce |
-| supply_ripple_10u | <= -30 | dB | -20.13 | -7.59 | -24.5 | schematic | run d8f95ce |
-| vr_share_10n | 0.75 to 0.8 |  | 0.67 | -0.4402 | 0.3047 | schematic | run d8f95ce |
-| vr_share_1u | 0.75 to 0.8 |  | 0.5925 | 0.9312 | 0.3107 | schematic | run d8f95ce |
-| vr_share_10u | 0.75 to 0.8 |  | 0.4231 | 0.6854 | 0.2081 | schematic | run d8f95ce |
-| light_step_up | <= 350 | mV | 205.6 | 109.4 | 206.3 | schematic | run d8f95ce |
-| light_step_down | <= 350 | mV | 275.8 | 202 | 415.6 | schematic | run d8f95ce |
+| function_typical | 8 to 16 | mV | 14.32 | - | - | schematic | run d72e9bb |
+| function | 8 to 16 | mV | 14.32 | 12.09 | 14.65 | schematic | run d72e9bb |
+| amplitude_10n | 8 to 16 | mV | 10.84 | 8.3 | 12.09 | schematic | run d72e9bb |
+| amplitude_100n | 8 to 16 | mV | 13.54 | 11.29 | 13.9 | schematic | run d72e9bb |
+| amplitude_1u | 8 to 16 | mV | 14.28 | 12.03 | 14.6 | schematic | run d72e9bb |
+| amplitude_10u | 8 to 16 | mV | 12.29 | 9.95 | 12.75 | schematic | run d72e9bb |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 10.84 | 8.3 | 12.09 | schematic | run d72e9bb |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 13.54 | 11.29 | 13.9 | schematic | run d72e9bb |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 14.28 | 12.03 | 14.6 | schematic | run d72e9bb |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 12.29 | 9.95 | 12.75 | schematic | run d72e9bb |
+| trim_level | 0.85 to 0.95 | V | 0.8941 | 0.8795 | 0.8906 | schematic | run d72e9bb |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.8807 | - | - | schematic | run d72e9bb |
+| trim_cycles | <= 20 | cycles | 9 | 9 | 7 | schematic | run d72e9bb |
+| dac_covers_low | <= 0.85 | V | 0.6984 | 0.68 | 0.703 | schematic | run d72e9bb |
+| dac_covers_high | >= 0.95 | V | 0.9866 | 0.9951 | 0.9932 | schematic | run d72e9bb |
+| unclipped_10n_mismatch | <= 500 | mV | 336.3 | - | - | schematic | run d72e9bb |
+| unclipped_10u_mismatch | <= 500 | mV | 282.7 | - | - | schematic | run d72e9bb |
+| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run d72e9bb |
+| unclipped_10n | <= 500 | mV | 144.2 | 164.6 | 84.99 | schematic | run d72e9bb |
+| unclipped_100n | <= 500 | mV | 74.72 | 60.45 | 30.51 | schematic | run d72e9bb |
+| unclipped_10u | <= 500 | mV | 221.3 | 202 | 140.4 | schematic | run d72e9bb |
+| noise_10n | <= 0.3 | % | 0.1642 | 0.1774 | 0.159 | schematic | run d72e9bb |
+| noise_10u | <= 0.3 | % | 0.1575 | 0.1674 | 0.1503 | schematic | run d72e9bb |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1642 | 0.1774 | 0.159 | schematic | run d72e9bb |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.1575 | 0.1674 | 0.1503 | schematic | run d72e9bb |
+| thd_10n | <= 3 | % | 1.238 | 1.343 | 1.182 | schematic | run d72e9bb |
+| thd_100n | <= 3 | % | 1.256 | 1.274 | 1.258 | schematic | run d72e9bb |
+| thd_1u | <= 3 | % | 1.319 | 1.347 | 1.315 | schematic | run d72e9bb |
+| thd_10u | <= 3 | % | 1.529 | 1.687 | 1.463 | schematic | run d72e9bb |
+| bandwidth_10n | >= 10 | kHz | 83.27 | 92.06 | 71.62 | schematic | run d72e9bb |
+| phase_margin_10n | >= 45 | deg | 98.47 | 98.61 | 98.61 | schematic | run d72e9bb |
+| phase_margin_10u | >= 45 | deg | 54.34 | 54.72 | 54.34 | schematic | run d72e9bb |
+| loop_stability | >= 45 | deg | 54.34 | 54.72 | 54.34 | schematic | run d72e9bb |
+| load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run d72e9bb |
+| power | <= 340 | uW | 315.9 | - | - | schematic | run d72e9bb |
+| logic_bench | <= 0 |  | 0 | - | - | configured | run d72e9bb |
+| logic_reset | <= 0 |  | 0 | - | - | configured | run d72e9bb |
+| retrim_level | 0.85 to 0.95 | V | 0.8941 | 0.8795 | 0.8907 | schematic | run d72e9bb |
+| retrim_cycles | <= 20 | cycles | 9 | 9 | 7 | schematic | run d72e9bb |
+| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | schematic | run d72e9bb |
+| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | schematic | run d72e9bb |
+| trim_step_settling | <= 0.2 | LSB | 0.03605 | 0.0392 | 0.03227 | schematic | run d72e9bb |
+| vr_pole_10n | 1 to 5 | Hz | 1.592 | 1.217 | 3.779 | schematic | run d72e9bb |
+| vr_pole_1u | 1 to 5 | Hz | 1.608 | 1.228 | 3.767 | schematic | run d72e9bb |
+| vr_pole_10u | 1 to 5 | Hz | 1.616 | 1.224 | 3.764 | schematic | run d72e9bb |
+| stage_gm_10n | 75 to 125 | uS | 115.4 | 96.13 | 121.7 | schematic | run d72e9bb |
+| stage_rout_10n | <= 200 | kOhm | 176.4 | 181.9 | 163.8 | schematic | run d72e9bb |
+| stage_tau_10n | <= 0.45 | us | 0.3951 | 0.408 | 0.3571 | schematic | run d72e9bb |
+| stage_load_margin_10n | >= 50 | mV | 515.7 | 356.2 | 852.2 | schematic | run d72e9bb |
+| stage_triode_10n | <= 0.5 |  | 0.4732 | 0.3837 | 0.5614 | schematic | run d72e9bb |
+| supply_ripple_10n | <= -30 | dB | -26.61 | -10.81 | -22.64 | schematic | run d72e9bb |
+| stage_gm_100n | 75 to 125 | uS | 144 | 121.2 | 142 | schematic | run d72e9bb |
+| stage_rout_100n | <= 200 | kOhm | 173.1 | 186.5 | 161.6 | schematic | run d72e9bb |
+| stage_tau_100n | <= 0.45 | us | 0.3814 | 0.413 | 0.3539 | schematic | run d72e9bb |
+| stage_load_margin_100n | >= 50 | mV | 707.6 | 559.9 | 789.1 | schematic | run d72e9bb |
+| stage_triode_100n | <= 0.5 |  | 0.3318 | 0.2797 | 0.417 | schematic | run d72e9bb |
+| supply_ripple_100n | <= -30 | dB | -20.01 | -7.126 | -20.47 | schematic | run d72e9bb |
+| stage_gm_1u | 75 to 125 | uS | 167.1 | 141.1 | 166.1 | schematic | run d72e9bb |
+| stage_rout_1u | <= 200 | kOhm | 169.8 | 182.2 | 158.5 | schematic | run d72e9bb |
+| stage_tau_1u | <= 0.45 | us | 0.3757 | 0.4054 | 0.3487 | schematic | run d72e9bb |
+| stage_load_margin_1u | >= 50 | mV | 653.7 | 508.1 | 771.8 | schematic | run d72e9bb |
+| stage_triode_1u | <= 0.5 |  | 0.236 | 0.209 | 0.287 | schematic | run d72e9bb |
+| supply_ripple_1u | <= -30 | dB | -18.57 | -6.677 | -19 | schematic | run d72e9bb |
+| stage_gm_10u | 75 to 125 | uS | 183.2 | 155.6 | 185.3 | schematic | run d72e9bb |
+| stage_rout_10u | <= 200 | kOhm | 163.9 | 167 | 156.4 | schematic | run d72e9bb |
+| stage_tau_10u | <= 0.45 | us | 0.3773 | 0.3846 | 0.355 | schematic | run d72e9bb |
+| stage_load_margin_10u | >= 50 | mV | 431.1 | 310.1 | 629.8 | schematic | run d72e9bb |
+| stage_triode_10u | <= 0.5 |  | 0.1759 | 0.1623 | 0.204 | schematic | run d72e9bb |
+| supply_ripple_10u | <= -30 | dB | -21.76 | -9.382 | -19.57 | schematic | run d72e9bb |
+| vr_share_10n | 0.75 to 0.8 |  | 0.4387 | 0.1525 | 0.6589 | schematic | run d72e9bb |
+| vr_share_1u | 0.75 to 0.8 |  | 0.7545 | 0.7354 | 0.8801 | schematic | run d72e9bb |
+| vr_share_10u | 0.75 to 0.8 |  | 0.5584 | 0.5371 | 0.6895 | schematic | run d72e9bb |
+| light_step_up | <= 350 | mV | 210.5 | 209.2 | 102.9 | schematic | run d72e9bb |
+| light_step_down | <= 350 | mV | 248.6 | 420.3 | 123.5 | schematic | run d72e9bb |
 
-The drawn core alone (`signoff run signoff/adaptive_core.toml`, same commit): zero DRC errors in
-KLayout's deck and Magic's rules, an LVS match of 21 devices, 2251 fF of extracted wiring, and the
-core_gain row on the extracted core at 25.9 dB (tt), 26.6 dB (ss_cold) and 22.3 dB (ff_hot)
-against 23 to 34 dB. The function rows gave no value at tt and ss_cold, where the power-up trim
-ended outside its window, so they are left out of the table; ff_hot gave 7.18 mV.
+The drawn core alone (`signoff run signoff/adaptive_core.toml`, same commit) ends SIGNOFF PASS:
+zero DRC errors in KLayout's deck and Magic's rules, an LVS match, capacitance extraction, the
+crossed-gates layout fault caught, and the core_gain row met at the three corners on the extracted
+core.
 
 ## 4. Tools and commands
 
