@@ -31,14 +31,14 @@ XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(65/scale-0.96)/0.995}
 * current: CO's level then follows the NMOS input's V_GS, not this PMOS's
 XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={7.2*scale} L=4 nf={8*scale}
 + ad={2.088*scale} as={2.088*scale} pd={19.04*scale} ps={19.04*scale}
-* gm/ID 6 at 4.6 uA (tt), body to source; 0.9 um fingers avoid a failing
+* gm/ID 6 at 4.3 uA (tt), body to source; 0.9 um fingers avoid a failing
 * bin; L=4, since at L=2 the PF loop ran it at 9.2 uA for the V_SG that the
 * adaptive stage's input needs, and its mismatch reaches OUT at the stage's
 * gain
 XMFS CO PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
 + ad={4.64*scale} as={4.64*scale} pd={41.28*scale} ps={41.28*scale}
-* 4.6 uA at tt from PF (0.65 V below VDD); the PF loop moves it from 2.6 uA
-* (ss_cold) to 8.0 uA (ff_hot)
+* 4.3 uA at tt from PF (0.65 V below VDD); the PF loop moves it from 2.5 uA
+* (ss_cold) to 7.5 uA (ff_hot)
 
 * wire loads, estimated
 Cw_x X VSS 3f

@@ -251,7 +251,7 @@ XPRj MF MF PF PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 * 10 pF, as for VF
-* bypass while RSTB is low; PMOS in a well on PFR, since PF sits 0.60 to 0.71 V
+* bypass while RSTB is low; PMOS in a well on PFR, since PF sits 0.58 to 0.71 V
 * below VDD
 XSWf PFR RSTB PF PFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -304,6 +304,6 @@ and the chain drew 332 uW against the 340 uW limit. A follower of sixteen finger
 Four fingers at L=2 brought it to 4.6 uA and 317 uW, but the follower's V_SG mismatch, which the
 stage's gain of 28 brings to OUT, then left the DAC short of 0.95 V in 2 of 30 samples
 (dac_covers_high 0.916 V, CI run of 1034cd5). Fix: eight fingers at L=4, the same W/L on four
-times the area (and a two-finger quarter copy in the rail loop): 4.6 uA, 316 uW (power bench,
+times the area (and a two-finger quarter copy in the rail loop): 4.3 uA, 316 uW (power bench,
 tt), dac_covers_high at least 0.987 V over the 30 samples (levels bench). The VF loop's held capacitor went from 24 to 10 pF at the same time, so that VF is
 5 mV from its final value when a 100 us reset ends at tt (49 mV before).
