@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist core-netlist clean
+.PHONY: all rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist core-netlist loop-probes clean
 
 all: rtl layout
 
@@ -73,3 +73,8 @@ trim-dac-netlist:
 core-netlist:
 	$(PYTHON) scripts/core_netlist.py
 	git diff --exit-code analog/adaptive_gain.spice analog/vr_generator.spice
+
+# the loop bench's copy of the reference, its PL, PF and VF servos' outputs brought out
+loop-probes:
+	$(PYTHON) scripts/loop_probes.py
+	git diff --exit-code benches/reference_probed.inc

@@ -8,6 +8,7 @@ Slavant front-end and servo loop stability
 .include analog/servo.spice
 .include analog/reference.spice
 .include analog/vr_generator.spice
+.include benches/reference_probed.inc
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -17,13 +18,30 @@ Ibias  vdd   ibias 1u
 Xbias  ibias pb nb iref vdd 0 bias
 
 * ----------------------------------------------------------------------------
-* Reference block itself: VC and VDG for the main conditioning stage
+* Reference block itself: VC and VDG for the main conditioning stage, and its
+* PL, PF and VF loops, each broken at its servo's output (PLRS, PFRS, VFRS)
+* by a probe pair. reference_probed is analog/reference.spice's reference with
+* those three nets brought out (scripts/loop_probes.py). The main adaptive
+* stage is not in this bench; in reset, when the bypass switches tie PL and
+* VF to the loops, its load's and fixed-gate device's gates hang on them, so
+* devices of those sizes stand in as gate capacitance.
 * ----------------------------------------------------------------------------
 Vref   refs  0 0.9
 Rref   refs  ref 10k
-Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 reference
+Xref   iref ref vc vdg pl vf pf pb nb rstb vdd 0 plrs plr pfrs pfr vfrs vfr
++ reference_probed
 Vrstb  rstbs 0 {vdd}
 Rrstb  rstbs rstb 1k
+Vpl    plr   plrs dc 0 ac 0
+Ipl    0     plrs dc 0 ac 0
+Vpf    pfr   pfrs dc 0 ac 0
+Ipf    0     pfrs dc 0 ac 0
+Vpv    vfr   vfrs dc 0 ac 0
+Ipv    0     vfrs dc 0 ac 0
+XMPg   vdd   pl   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=112 L=8 nf=28
++ ad=32.48 as=32.48 pd=240.24 ps=240.24
+XMFg   0     vf   0   0   sky130_fd_pr__nfet_01v8 W=5.4 L=10 nf=6
++ ad=1.566 as=1.566 pd=14.28 ps=14.28
 
 * ----------------------------------------------------------------------------
 * Main front end: photodiode (DC current, 1 pF, 1 GOhm), conditioning load
@@ -84,6 +102,7 @@ Ips    0     sout dc 0 ac 0
 set num_threads=1
 save v(fe) v(fb) i(vpm) v(fer) v(fbr) i(vpr) v(sout) v(inn) i(vps) v(vdd)
 + v(cor) v(cos) i(vpc) v(vdgs) v(vdgr) i(vpd)
++ v(plrs) v(plr) i(vpl) v(pfrs) v(pfr) i(vpf) v(vfrs) v(vfr) i(vpv)
 op
 let vddn = v(vdd)
 set vddv = $&vddn
@@ -304,20 +323,147 @@ if (rail_least > 999) | (vdg_least > 999)
   quit 1
 end
 
+* ---- the reference's PL, PF and VF loops, each broken at its servo's output,
+* normal mode and reset (the reference's RSTB low). The PF loop senses PLR,
+* so the PL loop's gain includes the PF loop's answer, and the other way round.
+* A loop whose gain stays below 1 at every frequency has no crossover: it does
+* not regulate, and its margin is printed as 0 deg, so that pm_min_deg and
+* loop_stability read it as unmet. gain_pl, gain_pf and gain_vf are each
+* loop's least gain at 0.01 Hz over the two modes (the PL loop's still rises
+* below that).
+let pl_least = 1000
+let pf_least = 1000
+let vf_least = 1000
+let gain_pl = 1e9
+let gain_pf = 1e9
+let gain_vf = 1e9
+foreach mode 1 0
+  if $mode = 0
+    alter vrstb dc = 0
+  end
+  foreach li 1 2 3
+    if $li = 1
+      set lp = l
+      set na = plrs
+      set nb = plr
+    end
+    if $li = 2
+      set lp = f
+      set na = pfrs
+      set nb = pfr
+    end
+    if $li = 3
+      set lp = v
+      set na = vfrs
+      set nb = vfr
+    end
+    alter vp{$lp} acmag = 1
+    alter ip{$lp} acmag = 0
+    ac dec 40 0.01 10g
+    set pa = $curplot
+    alter vp{$lp} acmag = 0
+    alter ip{$lp} acmag = 1
+    ac dec 40 0.01 10g
+    set pb = $curplot
+    let ip = -i(vp{$lp})
+    let tv = -{$pa}.v($na)/{$pa}.v($nb)
+    let t = (tv*(1 - ip) - ip)/(tv*ip + 1 + ip)
+    let tmag = mag(t)
+    let tph = cph(t)*180/pi
+    let g0 = tmag[0]
+    let t0re = real(t[0])
+    if t0re <= 0
+      echo "loop: loop $lp, mode $mode: loop gain not positive at 0.01 Hz (positive feedback)"
+      quit 1
+    end
+    let ugf1 = -1
+    let ugf2 = -1
+    let tmax = vecmax(tmag)
+    if tmax >= 1
+      meas ac ugf1 when tmag=1 cross=1
+      meas ac ugf2 when tmag=1 cross=last
+    end
+    if (ugf1 <= 0) | (ugf2 <= 0)
+      if tmax >= 1
+        echo "loop: no unity-gain crossing in loop $lp, mode $mode"
+        quit 1
+      end
+      let pm = 0
+      let fu = 0
+      set g0v = $&g0
+      echo "loop_{$lp}_mode{$mode}: loop gain below 1 at every frequency (dc gain $g0v): no crossover, the loop does not regulate; margin printed as 0 deg (unmet)"
+    else
+      let ph1 = 1000
+      let ph2 = 1000
+      meas ac ph1 find tph at=ugf1
+      meas ac ph2 find tph at=ugf2
+      if (ph1 > 999) | (ph2 > 999)
+        echo "loop: phase not found in loop $lp, mode $mode"
+        quit 1
+      end
+      let pm = 180 + min(ph1, ph2)
+      let fu = ugf2
+    end
+    set pmv = $&pm
+    set g0v = $&g0
+    set fuv = $&fu
+    setplot const
+    destroy $pa $pb
+    alter ip{$lp} acmag = 0
+    echo "loop_{$lp}_mode{$mode}: pm $pmv deg, crossing $fuv Hz, dc gain $g0v"
+    if $li = 1
+      if $pmv < pl_least
+        let pl_least = $pmv
+      end
+      if $g0v < gain_pl
+        let gain_pl = $g0v
+      end
+    end
+    if $li = 2
+      if $pmv < pf_least
+        let pf_least = $pmv
+      end
+      if $g0v < gain_pf
+        let gain_pf = $g0v
+      end
+    end
+    if $li = 3
+      if $pmv < vf_least
+        let vf_least = $pmv
+      end
+      if $g0v < gain_vf
+        let gain_vf = $g0v
+      end
+    end
+  end
+end
+alter vrstb dc = $vddv
+if (pl_least > 999) | (pf_least > 999) | (vf_least > 999)
+  echo "loop: a reference loop was not measured"
+  quit 1
+end
+
 if (pm_10n < 0) | (pm_10u < 0) | (gain_10n < 0) | (gain_10u < 0) | (servo_least > 999) | (pm_least > 999)
   echo "loop: a loop was not measured"
   quit 1
 end
 let pm_min = min(min(min(pm_least, pm_replica), servo_least), min(rail_least, vdg_least))
+let pm_min = min(pm_min, min(pl_least, min(pf_least, vf_least)))
 echo "pm_10n_deg = $&pm_10n"
 echo "pm_10u_deg = $&pm_10u"
 echo "pm_replica_deg = $&pm_replica"
 echo "servo_pm_deg = $&servo_least"
 echo "pm_rail_deg = $&rail_least"
 echo "pm_vdg_deg = $&vdg_least"
+echo "pm_pl_deg = $&pl_least"
+echo "pm_pf_deg = $&pf_least"
+echo "pm_vf_deg = $&vf_least"
 echo "pm_min_deg = $&pm_min"
 echo "gain_10n = $&gain_10n"
 echo "gain_10u = $&gain_10u"
 echo "gain_replica = $&gain_replica"
+echo "gain_pl = $&gain_pl"
+echo "gain_pf = $&gain_pf"
+echo "gain_vf = $&gain_vf"
 .endc
 .end

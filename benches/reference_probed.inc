@@ -1,0 +1,167 @@
+* ============================================================================
+* reference_probed.inc  The reference with its PL, PF and VF loops brought out
+* ============================================================================
+* Typed out by scripts/loop_probes.py from analog/reference.spice: the same lines, with
+* each of the servos Xsvpl, Xsvpf and Xsvvf driving PLRS, PFRS or VFRS, and
+* both sides of each break as ports. Tie each pair, or probe it, in the bench.
+.subckt reference_probed IREF REF VC VDG PL VF PF PB NB RSTB VDD VSS PLRS PLR PFRS PFR VFRS VFR
+
+* replica chain at 1 uA equivalent, low-pass bypassed. The front end runs at
+* quarter scale and the adaptive stage at half scale. The replica
+* conditioning stage runs at full scale on its own rail VCR, gate VDGR and
+* follower bias PFR; all reach the main stage only through the low-passes
+* below, so its noise no longer needs a larger scale.
+Xfe   IREF FE FE PB VDD VSS front_end scale=0.25
+Xcond FE CO VCR VDGR PFR VDD VSS conditioning scale=1
+Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
+Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
+
+* VF: the stage's degeneration at the trim point, against poly. A finger of
+* the stage's input device in a diode, 2 uA from PB (about the input's 1.8 uA
+* a finger, so that the two V_GS track over temperature), stands on a
+* res_high_po of R_t: VT is the input's V_GS plus 2 uA x R_t. With the PF
+* loop holding the replica stage's current, the servo raises VF while the
+* replica's CO sits above VT (too much degeneration), so the degeneration
+* settles at R_t x (2 uA / the stage's current), about 2.7 kOhm, a ratio of
+* poly to currents from IBIAS like R_out. The diode's source stands at the
+* stage's source level (0.10 V), so both carry the same body effect. VF sits
+* at 0.84 V (ss_cold) to 1.19 V (tt); the degeneration's mobility falls with
+* temperature, and at 70 C VF reaches the servo's upper swing (1.90 V at
+* ff_hot), where the loop no longer regulates.
+XPVT VT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
+* 43 kOhm, 0.96 kOhm end resistance taken out
+Xsvvf CO VT VFRS PB VDD VSS servo scale=3
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF, the VF loop's dominant pole. The servo is three units: VF travels
+* up to 1.9 V from 0 V in reset, into this and the main VF's 10 pF; at one
+* unit on 24 pF it was still 0.23 V from its final value after a 100 us
+* reset, at three units on 24 pF 49 mV, now 5 mV (tt).
+
+* low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
+* the replica, and the loop's answer on VFR would reach the main stage
+XPRk MV MV VFR VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRl MV MV VF VFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCvfm VF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF: the pole stays below 0.1 Hz, and in reset the loop charges less
+* bypass while RSTB is low: a transmission gate, since VF spans 0.8 to 1.9 V
+* over the corners (a PMOS alone left VF 0.19 V short of VFR after a 100 us
+* reset at ss_cold). Each device in a well on VFR, the driven side, so the
+* held node's junctions see no bias.
+XSWv VFR RSTB VF VFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWvn VFR RSTBQ VF VFR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half the main DAC at code 16, for the half-scale stage
+Xdac1  VSS OUTR PB VDD VSS dac_unit
+Xdac2  VSS OUTR PB VDD VSS dac_unit
+Xdac3  VSS OUTR PB VDD VSS dac_unit
+Xdac4  VSS OUTR PB VDD VSS dac_unit
+Xdac5  VSS OUTR PB VDD VSS dac_unit
+Xdac6  VSS OUTR PB VDD VSS dac_unit
+Xdac7  VSS OUTR PB VDD VSS dac_unit
+Xdac8  VSS OUTR PB VDD VSS dac_unit
+
+* the rail VC and gate VDG loops, with the main followers and low-passes
+Xrail REF CO VDGR VCR VDGR VC VDG PFR PB NB RSTB VDD VSS vc_rail
+
+* REF to the PL servo through a low-pass, so the comparator's kickback on REF
+* does not move PL during the trim
+XRRF REF REFF VSS sky130_fd_pr__res_high_po_0p35 l={(200-0.96)/0.995}
+XCrf REFF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+
+* PL servo: PLR rises when the replica output sits above REF
+Xsvpl OUTR REFF PLRS PB VDD VSS servo
+* PLR's capacitance goes to VDD, so that it follows a supply ripple and the
+* load's V_SG stays put; the replica load gate makes PLR the loop's dominant node.
+XCpl  PLR VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Miller capacitor across the replica stage: the PLR node becomes dominant,
+* since the stage's own gain of about 40 put the loop's crossing above the
+* output pole with the shunt capacitor alone.
+XCm   PLR OUTR sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+
+* low-pass from PLR to PL, outside the loop, as for the rail: inside the loop's
+* band every noise source of the replica chain reached the main output through PL.
+* The capacitor goes to VDD, so PL still follows a supply ripple.
+XPRg ML ML PLR PLR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRh ML ML PL PLR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCpm PL VDD sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+* bypass while RSTB is low; PMOS in a well on PLR, since PL sits about 0.7 V
+* below VDD
+XSWl PLR RSTB PL PLR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and an NMOS in an isolated p-well on PLR, for PL at 0.7 V (ss_cold)
+XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- PF: the adaptive stage's current ----
+* The stage's current follows its input's V_GS against CO, and CO is the
+* conditioning load's drop plus a PMOS follower's V_SG: with PB feeding that
+* follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
+* follower's current so that the replica stage carries the design current.
+* Sense: three fingers of the replica load's type, finger and L in a diode
+* with 4 uA from NB; when PLR sits at PD each finger of the load (28 in the main
+* stage, 14 in the half-scale replica) carries 4/3 uA, so the main load
+* carries 36 to 42 uA: the stage's design current of 36 uA plus OUT's share
+* in R_out, less the DAC's 1.7 uA at code 16.
+XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
++ ad=3.48 as=3.48 pd=25.74 ps=25.74
+XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
++ ad=2.32 as=2.32 pd=19.4 ps=19.4
+* four NB units, 4 uA
+* servo: PFR rises when PD sits above PLR (the load carries more than its
+* target), so the follower's current falls and CO with it. The loop runs
+* around the PL loop, which settles PLR; its dominant pole is PFR's.
+Xsvpf PD PLR PFRS PB VDD VSS servo
+XCpf PFR VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* 5 pF to VDD, so PFR follows a supply ripple and the followers' V_SG holds
+
+* low-pass from PFR to PF, outside the loop, as for PL; the capacitor goes to
+* VDD so that PF follows a supply ripple
+XPRi MF MF PFR PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRj MF MF PF PFR sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCpfm PF VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF, as for VF
+* bypass while RSTB is low; PMOS in a well on PFR, since PF sits 0.58 to 0.71 V
+* below VDD
+XSWf PFR RSTB PF PFR sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and an NMOS in an isolated p-well on PFR, for PF at 0.8 V (ss_cold)
+XSWfn PFR RSTBQ PF PFR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RSTB inverted for the NMOS halves of the three bypass gates
+XIVPq RSTBQ RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIVNq RSTBQ RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads, estimated
+Cw_fe   FE   VSS 3f
+Cw_co   CO   VSS 3f
+Cw_vr   VR   VSS 2f
+Cw_outr OUTR VSS 3f
+Cw_plr  PLR  VSS 2f
+Cw_ml   ML   VSS 1f
+Cw_reff REFF VSS 2f
+Cw_vcr  VCR  VSS 5f
+Cw_vdgr VDGR VSS 3f
+Cw_pd   PD   VSS 2f
+Cw_pfr  PFR  VSS 3f
+Cw_mf   MF   VSS 1f
+Cw_vt   VT   VSS 2f
+Cw_st   ST   VSS 2f
+Cw_vfr  VFR  VSS 3f
+Cw_mv   MV   VSS 1f
+Cw_rstbq RSTBQ VSS 2f
+.ends reference_probed
