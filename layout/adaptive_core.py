@@ -11,7 +11,8 @@
 # right, beside the common-centroid degeneration block at the end of its row.
 # Wiring: every device terminal leaves its row on a vertical metal1 strap, up
 # (sources, gates, taps) or down (drains), to a horizontal metal2 track of its
-# net in the channel above or below the row; each net's tracks meet on one
+# net in the channel above or below the row (metal1 for the load's drains,
+# SHORT_DRAINS below); each net's tracks meet on one
 # vertical metal3 spine at the left edge, where the ports are labelled. The
 # capacitor reaches its spines on metal4 straps.
 #
@@ -53,6 +54,17 @@ DEVICES = {
     "XNRB": ("nfet_01v8_lvt", 0.42, 20.0,  1, "NM",  "GN", "B",   "B",   1),
     "XPB":  ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
 }
+# Devices whose drains are contacted at the diffusion's lower end only and
+# run to a metal1 track in the channel below the row. With full-height drain
+# straps beside the L=8 gates and a metal2 drain track, the load had 14.7 fF
+# between OUT and its held gate PL (0.5 fF a finger), which took 2 % off the
+# stage's gain. One contact carries a finger's 1.4 uA.
+SHORT_DRAINS = {"XMP"}
+SHORT_DRAIN_LENGTH = 0.5
+# and their metal1 track lies this much farther below the row than the usual
+# 2 um, away from the gates: 4.7 fF to PL at 2 um, 2.5 fF at 5 um
+SHORT_DRAIN_DROP = 3.0
+
 # Poly resistors, width from the model's name, resistance in kOhm as in the
 # schematic, whose l is (R - 0.96) / 0.995: 0.995 kOhm per um of body and
 # 0.96 kOhm of end resistance at the heads. The drawn body (polyres marker) is that l. A
@@ -185,8 +197,9 @@ def via1(xc, yc):
 # Devices. Each returns (x_right, y_top, terminals); a terminal is
 # (x, y, net, "up" or "down"): a metal1 strap of width STRAP leaves (x, y).
 # ----------------------------------------------------------------------------
-def mos(x0, y0, model, wf, length, nf, drain, gate, source):
-    """nf fingers on one diffusion, gates joined by a poly bar above it."""
+def mos(x0, y0, model, wf, length, nf, drain, gate, source, short_drain=False):
+    """nf fingers on one diffusion, gates joined by a poly bar above it;
+    short_drain: drain columns contacted over their lower end only."""
     pitch = length + SD
     x1 = x0 + nf * pitch + SD
     y1 = y0 + wf
@@ -205,10 +218,14 @@ def mos(x0, y0, model, wf, length, nf, drain, gate, source):
     terms = [(xg, (bar0 + bar1) / 2, gate, "up")]
     for j in range(nf + 1):
         xc = x0 + j * pitch + SD / 2
-        sd_column(xc, y0, y1)
         if j % 2 == 0:
+            sd_column(xc, y0, y1)
             terms.append((xc, y0, source, "up"))
+        elif short_drain:
+            sd_column(xc, y0, y0 + SHORT_DRAIN_LENGTH)
+            terms.append((xc, y0, drain, "down"))
         else:
+            sd_column(xc, y0, y1)
             terms.append((xc, y1, drain, "down"))
     return x1, bar1, terms
 
@@ -368,7 +385,8 @@ def parts(item):
         return [("res", (model, length, (nets[k], nets[k + 1])), length + 2 * 2.08 + 2 * 0.775 + 2.0)]
     model, w, length, nf, d, g, s, _, split = DEVICES[name]
     assert nf % split == 0, f"{name}: {nf} fingers in {split} copies"
-    one = ("mos", (model, w / nf, length, nf // split, d, g, s), nf // split * (length + SD) + SD + 0.75)
+    one = ("mos", (model, w / nf, length, nf // split, d, g, s, name in SHORT_DRAINS),
+           nf // split * (length + SD) + SD + 0.75)
     return [one] * (split if not index else 1)
 
 
@@ -406,7 +424,10 @@ def build():
             tail = sum(width + GAP for _, _, width in drawn[first_cc:])
         # the drains of the row go down, to a channel below it
         down_nets = sorted({args[4] for k, args, _ in drawn if k == "mos"}, key=nets_all.index)
-        base = y + (len(down_nets) * TRACK_PITCH + 2.2 if down_nets else 0.0)
+        low_nets = {DEVICES[item.partition("#")[0]][4] for item in items
+                    if item.partition("#")[0] in SHORT_DRAINS}
+        drop = 2.0 + (SHORT_DRAIN_DROP if low_nets else 0.0)
+        base = y + (len(down_nets) * TRACK_PITCH + drop + 0.2 if down_nets else 0.0)
         if kind != "res":
             base = max(base, y + 1.6)
         terms = []
@@ -442,22 +463,25 @@ def build():
             terms += tt
             row_top = t
         right = max(right, row_right)
-        # channels: one track per net, in the nets' order
+        # channels: one track per net, in the nets' order; the drains of
+        # SHORT_DRAINS devices on metal1
         for direction in ("down", "up"):
             nets = sorted({t[2] for t in terms if t[3] == direction}, key=nets_all.index)
             if direction == "down":
-                ys = {n: base - 2.0 - k * TRACK_PITCH for k, n in enumerate(nets)}
+                ys = {n: base - drop - k * TRACK_PITCH for k, n in enumerate(nets)}
             else:
                 ys = {n: row_top + 1.0 + k * TRACK_PITCH for k, n in enumerate(nets)}
             for net in nets:
                 xs = [t[0] for t in terms if t[2] == net and t[3] == direction]
-                tracks.append((net, ys[net], spine_x[net], max(xs)))
+                layer = M1 if direction == "down" and net in low_nets else M2
+                tracks.append((net, ys[net], spine_x[net], max(xs), layer))
             for xt, yt, net, d in terms:
                 if d != direction:
                     continue
                 rect(M1, xt - STRAP / 2, yt, xt + STRAP / 2,
                      ys[net] + (0.16 if d == "up" else -0.16))
-                via1(xt, ys[net])
+                if not (d == "down" and net in low_nets):
+                    via1(xt, ys[net])
             if direction == "up":
                 y = (max(ys.values()) if ys else row_top) + 1.5 + (2.5 if kind == "dn" else 0.0)
     # capacitor beside the common-centroid column, to the right of the rows
@@ -473,8 +497,14 @@ def build():
             rect(M4, spine_x[net] - 0.3, py - 0.4, px, py + 0.4)
         square(VIA3, spine_x[net], y0, 0.2)
     # tracks and spines
-    for net, yt, x0, x1 in tracks:
-        rect(M2, x0 - 0.25, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
+    for net, yt, x0, x1, layer in tracks:
+        if layer == M1:
+            # a metal2 stub from the spine's via2 to a via1 beside it
+            rect(M1, x0 + 0.6, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
+            rect(M2, x0 - 0.25, yt - TRACK / 2, x0 + 0.76, yt + TRACK / 2)
+            via1(x0 + 0.6, yt)
+        else:
+            rect(M2, x0 - 0.25, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
         square(VIA2, x0, yt, 0.2)
     for net in nets_all:
         ys = [t[1] for t in tracks if t[0] == net] + ([straps[net]] if net in straps else [])
