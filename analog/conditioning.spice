@@ -23,8 +23,8 @@ XRP D S VSS sky130_fd_pr__res_high_po_0p35 l={(112/scale-0.96)/0.995}
 * poly share of the degeneration, linear at any drop; the triode share is
 * held at the same poly's resistance by the reference's VDG loop
 
-* load, 65 kOhm: X at 65 mV for 1 uA, gain 0.31 at 1 uA
-XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(65/scale-0.96)/0.995}
+* load, 70 kOhm: X at 65 mV for 0.92 uA, gain 0.32 at 1 uA (tt)
+XRL X VSS VSS sky130_fd_pr__res_high_po_0p35 l={(70/scale-0.96)/0.995}
 
 * follower, lifts X by one V_SG; its current comes from PF, which the
 * reference sets so that the adaptive stage after CO carries its design

@@ -1,8 +1,10 @@
 * ============================================================================
 * dac_unit.spice  Steered PMOS unit current source of the trim DAC
 * ============================================================================
-* The source is nine W=4 L=4 devices in series, the PB diode's own size and
-* model bin, so the unit tracks its 1 uA at every corner (104 nA simulated).
+* The source is eight W=4 L=4 devices in series, the PB diode's own size and
+* model bin, so the unit tracks its 1 uA at every corner (118 nA at tt). Eight,
+* not nine, for an LSB of 15 to 25 mV on R_out's 143 to 199 kOhm over the
+* crossings.
 * The source never turns off: EN_N steers its current to OUT (EN_N low) or to
 * VSS (EN_N high). A source switched off let its stack fall to Vds = 0, and
 * its channels' charge, drawn from PB at each code step, moved PB by 6 to 9 mV;
@@ -11,7 +13,7 @@
 * scale is kept for the common port list only: a smaller DAC uses fewer units.
 .subckt dac_unit EN_N OUT PB VDD VSS scale=1
 
-* unit source, series stack of nine
+* unit source, series stack of eight
 XMS0 S1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS1 S2 PB S1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 S3 PB S2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,8 +21,7 @@ XMS3 S4 PB S3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMS4 S5 PB S4 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS5 S6 PB S5 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS6 S7 PB S6 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS7 S8 PB S7 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS8 X PB S8 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS7 X PB S7 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * steering pair on one gate, no inverter: the PMOS passes the current to OUT
 * while EN_N is low; the NMOS takes it to VSS while EN_N is high, so the stack
@@ -37,6 +38,5 @@ Cw_s4 S4 VSS 1f
 Cw_s5 S5 VSS 1f
 Cw_s6 S6 VSS 1f
 Cw_s7 S7 VSS 1f
-Cw_s8 S8 VSS 1f
 Cw_x X VSS 2f
 .ends dac_unit

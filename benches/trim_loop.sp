@@ -8,8 +8,8 @@
 .param vdd=1.8
 * OUT's distance from 0.9 V at code 16, before the trim
 .param untrimmed=0.12
-* the adaptive stage stand-in: code 16 of 104 nA units into 150 kOhm
-.param vbase={0.9-16*104n*150k+untrimmed}
+* the adaptive stage stand-in: code 16 of 118 nA units into 150 kOhm
+.param vbase={0.9-16*118n*150k+untrimmed}
 .param trelease=3.2u
 * trel in the control section repeats trelease
 

@@ -62,7 +62,7 @@ DEVICES = {
 # (231.9 against 230.0 kOhm for R_out at tt).
 RESISTORS = {
     # name   model               R (kOhm)  ends          segments
-    "XRO": ("res_high_po_0p35", 230.0, ("OUT", "VSS"), 3),
+    "XRO": ("res_high_po_0p35", 214.0, ("OUT", "VSS"), 3),
     "XRS": ("res_high_po_0p35", 22.0,  ("S1", "VSS"),  1),
 }
 HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995

@@ -78,10 +78,11 @@ STAGE = [
 * 0.94 V against a V_dsat of 0.29 V
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 4.0, 8, 28),
 ]
-R_OUT_KOHM = 230.0
+R_OUT_KOHM = 214.0
 R_OUT_COMMENT = """
-* R_out: 230 kOhm to VSS, 181 / 174 / 168 kOhm with the devices' r_ds; to VSS,
-* not VDD, so that supply ripple does not reach OUT through it.
+* R_out: 214 kOhm to VSS, 172 / 164 / 158 kOhm with the devices' r_ds; at
+* most 199 kOhm at ff_hot_highrc. To VSS, not VDD, so that supply ripple does
+* not reach OUT through it.
 * 0.96 kOhm of end resistance taken out
 """
 STAGE_PORTS = "CO VR OUT PL VF VDD VSS"

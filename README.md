@@ -33,7 +33,7 @@ bypassed in reset.
 | bias | analog/bias.spice | NMOS and PMOS bias rails from IBIAS, and the replica's 250 nA photocurrent |
 | front end | analog/front_end.spice | NMOS common source M1, PMOS current-source load, diode shunt stack, NMOS feedback device Mfb |
 | conditioning | analog/conditioning.spice | weak-inversion PMOS common source hung from the rail VC, degeneration of a triode PMOS (gate VDG) in series with poly, poly load, PMOS follower biased from PF |
-| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device, both in series with a low-Vt device (both gated by VF), 230 kOhm poly to VSS; single fingers typed out by scripts/core_netlist.py, with a half-scale copy for the replica |
+| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device, both in series with a low-Vt device (both gated by VF), 214 kOhm poly to VSS; single fingers typed out by scripts/core_netlist.py, with a half-scale copy for the replica |
 | V_R generator | analog/vr_generator.spice | transfer unit (two inverter-based stages with a segment source) and a pseudo-resistor low-pass on 24 pF; typed out by scripts/core_netlist.py |
 | servo | analog/servo.spice | symmetrical OTA, about 2 uA |
 | reference | analog/reference.spice | replica chain at the trim point (stage at half scale, 8 always-on DAC units), the VC rail and VDG loops (vc_rail), the PL, PF and VF servos and the low-passes to the main chain |
@@ -206,11 +206,11 @@ rail VC through 140 kOhm of degeneration, 112 kOhm of res_high_po in series with
 about 28 kOhm whose gate VDG a replica loop holds at the resistance of a res_high_po resistor. The
 rail sits at the replica's FE plus the input's V_SG plus a drop d0 of 0.14 V, fixed in volts
 because the design current is a voltage from REF over poly. The stage's gain is therefore a ratio
-of poly resistors, 0.32 at 10 nA falling to 0.28 at 10 uA, and within 0.6 dB of its typical value
+of poly resistors, 0.35 at 10 nA falling to 0.29 at 10 uA, and within 0.6 dB of its typical value
 over the corners and crossings.
 
 The adaptive stage runs at about 36 uA. Its load is a long low-threshold PMOS (L=8), and a
-230 kOhm res_high_po resistor from OUT to VSS sets the output resistance (tau_OUT under 0.45 us
+214 kOhm res_high_po resistor from OUT to VSS sets the output resistance (tau_OUT under 0.45 us
 with 2 pF). Its degeneration is a V_R-gated triode device in parallel with a small fixed-gate
 one, both in series with a low-threshold triode device, the last two gated by VF. The stage's
 current is set by CO's level: a replica loop moves the conditioning follower's bias PF until the
