@@ -307,3 +307,51 @@ stage's gain of 28 brings to OUT, then left the DAC short of 0.95 V in 2 of 30 s
 times the area (and a two-finger quarter copy in the rail loop): 4.3 uA, 316 uW (power bench,
 tt), dac_covers_high at least 0.987 V over the 30 samples (levels bench). The VF loop's held capacitor went from 24 to 10 pF at the same time, so that VF is
 5 mV from its final value when a 100 us reset ends at tt (49 mV before).
+## 35. The stage's Gm window, the VF loop's range at 70 C and the supply budget
+
+Attempts on the adaptive stage, each run on the schematic core (single fingers) with the
+adaptive_stage, contrast and vr_pole benches at tt, ss_cold and ff_hot, against the design of
+entry 31 (VF 1.19 / 0.84 / 1.90 V at tt / ss_cold / ff_hot; Gm 116 to 185 uS; amplitude at
+10 nA 11.1 / 8.5 / 12.4 mV):
+
+1. The V_R-gated device widened from 36 to 48 fingers (main and replica), so that the parallel
+   pair reaches the degeneration target at 70 C: VF came to 1.67 V at ff_hot (0.87 V at tt,
+   0.74 V at ss_cold), inside the loop's range, and stage_triode_10n fell to 0.486 at ff_hot
+   (0.404 tt, 0.287 ss_cold), met. But the gain spread over the corners: amplitude at 10 nA
+   7.49 mV at ss_cold (limit 8) and at 1 uA 16.46 mV at ff_hot (limit 16), Gm 81 to 206 uS, and
+   k fell (0.09 at 10 nA, ss_cold). The spread is a ratio of 2.2 against the 2 that 8 to 16 mV
+   allows, so no common gain change recovers both ends.
+2. The degeneration target raised 21 % (R_t 43 to 52 kOhm): VF 1.80 V at ff_hot, 0.95 V at tt,
+   0.77 V at ss_cold; Gm 63 to 183 uS; stage_triode_10n 0.574 at ff_hot and 0.513 at tt; the
+   10 nA level 0.47 V from 0.9 V at tt, the 10 nA amplitude 5.5 mV at tt and 2.8 mV at ss_cold.
+3. The stage's current cut from 36 to 27 uA (the PF loop's sense diode at four fingers instead of
+   three): Gm at tt 53 / 78 / 99 / 116 uS (10 nA to 10 uA), VF 0.99 V at ff_hot (in range), the
+   chain's power 289 uW at tt (supply current 161 uA against the 150 uA budget); but VF at tt
+   0.72 V and ss_cold 0.68 V, the 10 nA level 0.43 V from 0.9 V at tt, amplitudes 1.2 to 12.0 mV.
+
+Cause, as the runs show it: the 10 nA level rests on the balance between the fixed-gate share
+(XMF) and the series device (XMS), which is set by where VF settles at tt. Each change that moves
+VF at tt away from about 1.2 V unbalances the V_R cancellation at 10 nA, and OUT leaves its
+range, well before Gm reaches its window or VF its range at 70 C. The stage's Gm is I/(nU_T + S)
+to first order, and S moves with CO's DC change over light, so the Gm window (a ratio of 1.67)
+and the 10 nA amplitude at ss_cold (8.5 mV, 0.5 mV over its limit) leave no room at 36 uA:
+bringing Gm at 10 uA under 125 uS takes 1.5 times less gain at 10 nA. Not fixed: the design of
+entry 31 stands; stage_gm, stage_triode_10n, vf_loop_range, budget_supply and
+crossing_chain_gain stay in `signoff/pending` with three recorded attempts each (entries 31, 33
+and this one).
+
+## 36. R_out and the trim LSB outside their windows at the resistor crossings
+
+The crossings run of d72e9bb read R_out 207 kOhm and tau_OUT 0.451 us at ff_hot_highrc (high
+poly, limits 200 kOhm and 0.45 us) and an LSB of 14.9 mV at ss_cold_lowrc (low poly, budget 15 to
+25 mV): R_out's poly spreads by 1.42 between the two, inside the LSB window's 1.67 but placed too
+high. Attempts, each run with adaptive_stage, contrast and levels at tt, ss_cold and ff_hot and
+at the two crossings, schematic core:
+
+1. R_out 222 kOhm, the DAC unit's stack of nine cut to eight (104 to 118 nA), and the
+   conditioning load 65 to 68 kOhm to keep the chain's gain: LSB 16.2 to 23.2 mV at the
+   crossings, but R_out 205 kOhm at 10 nA at ff_hot_highrc.
+2. R_out 214 kOhm and the load at 70 kOhm: R_out at most 198.8 kOhm and tau_OUT at most
+   0.419 us at ff_hot_highrc, LSB 15.8 mV at ss_cold_lowrc and 22.6 mV at ff_hot_highrc
+   (19.2 mV at tt), amplitudes at 10 nA 8.94 / 11.27 / 12.40 mV at ss_cold / tt / ff_hot
+   against 8.49 / 11.10 / 12.37 before. Kept; the trim at tt ends at 0.877 V in 9 cycles.
