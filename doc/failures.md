@@ -336,9 +336,10 @@ range, well before Gm reaches its window or VF its range at 70 C. The stage's Gm
 to first order, and S moves with CO's DC change over light, so the Gm window (a ratio of 1.67)
 and the 10 nA amplitude at ss_cold (8.5 mV, 0.5 mV over its limit) leave no room at 36 uA:
 bringing Gm at 10 uA under 125 uS takes 1.5 times less gain at 10 nA. Not fixed: the design of
-entry 31 stands; stage_gm, stage_triode_10n, vf_loop_range, budget_supply and
-crossing_chain_gain stay in `signoff/pending` with three recorded attempts each (entries 31, 33
-and this one).
+entry 31 stands. stage_gm has three recorded attempts (this entry); stage_triode_10n and
+vf_loop_range three (entry 33 and attempts 1 and 2 here); budget_supply one (attempt 3 here).
+crossing_chain_gain, whose cause at ff_hot_lv is VF's range, was not run at the crossings in
+these attempts, since each failed at the three corners first.
 
 ## 36. R_out and the trim LSB outside their windows at the resistor crossings
 
