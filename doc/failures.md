@@ -330,9 +330,10 @@ entry 31 (VF 1.19 / 0.84 / 1.90 V at tt / ss_cold / ff_hot; Gm 116 to 185 uS; am
    0.72 V and ss_cold 0.68 V, the 10 nA level 0.43 V from 0.9 V at tt, amplitudes 1.2 to 12.0 mV.
 
 Cause, as the runs show it: the 10 nA level rests on the balance between the fixed-gate share
-(XMF) and the series device (XMS), which is set by where VF settles at tt. Each change that moves
-VF at tt away from about 1.2 V unbalances the V_R cancellation at 10 nA, and OUT leaves its
-range, well before Gm reaches its window or VF its range at 70 C. The stage's Gm is I/(nU_T + S)
+(XMF) and the series device (XMS), which is set by where VF settles at tt. Attempts 2 and 3 moved
+VF at tt to 0.95 and 0.72 V, which unbalanced the V_R cancellation at 10 nA, and OUT left its
+range before Gm reached its window. Attempt 1 kept the levels but widened the gain's spread
+over corners and light. The stage's Gm is I/(nU_T + S)
 to first order, and S moves with CO's DC change over light, so the Gm window (a ratio of 1.67)
 and the 10 nA amplitude at ss_cold (8.5 mV, 0.5 mV over its limit) leave no room at 36 uA:
 bringing Gm at 10 uA under 125 uS takes 1.5 times less gain at 10 nA. Not fixed: the design of
