@@ -357,3 +357,37 @@ at the two crossings, schematic core:
    0.419 us at ff_hot_highrc, LSB 15.8 mV at ss_cold_lowrc and 22.6 mV at ff_hot_highrc
    (19.2 mV at tt), amplitudes at 10 nA 8.94 / 11.27 / 12.40 mV at ss_cold / tt / ff_hot
    against 8.49 / 11.10 / 12.37 before. Kept; the trim at tt ends at 0.877 V in 9 cycles.
+
+## 37. The load's drain wiring coupled OUT to its held gate
+
+The 2 % gain loss of the extracted core (entry 30) came from 14.7 fF between OUT and PL, and
+nearly all of it lay inside the load's fingers, not between the channel tracks: every drain
+column had li and metal1 over its whole 4 um height beside the L=8 gate poly, and the metal2
+drain track ran 2 um below the gates (3.4 fF for each 7-finger copy, Magic extraction of layout
+variants). PL is held on a capacitor, so OUT fed back onto the load's gate. A metal1 shield on
+the tap strip changed nothing. Fix: the load's drains are contacted over their lowest 0.5 um
+only and run on a metal1 track 5 um below the row, which leaves 2.5 fF. The extracted gain is
+now 0.5 % below the schematic's at tt, ss_cold and ff_hot (adaptive_stage bench, both
+netlists). The extracted supply ripple rose by 0.4 to 1.5 dB, since that coupling had been
+cancelling part of it.
+
+## 38. The VF loop had no margin to read at 70 C
+
+The loop bench now breaks the PL, PF and VF loops at their servos' outputs, through a probed
+copy of the reference that scripts/loop_probes.py types out. At ff_hot the VF loop's gain is
+0.070 at every frequency (0.068 at ff_hot_lv, 0.12 at tt_hot, 0.19 at ss_hot_lv and 0.95 at
+ff_hot_highrc), so it has no crossover. A margin read at a crossing that does not exist would
+have passed, and a meas that found nothing made signoff drop every figure of that corner. Fix: a
+loop whose gain stays below 1 prints 0 degrees, so loop_stability reads it as unmet at ff_hot;
+the crossing search runs only where the gain exceeds 1. Where they regulate, PL has 49.5 to
+62.5, PF 68.1 to 87.5 and VF 68.0 to 92.8 degrees over the corners and crossings, in normal
+mode and in reset. The cause is the VF loop's range (entries 33 and 35).
+
+## 39. Lowering the front end's loop gain cost the 10 uA amplitude
+
+Architecture section 7 asks for a loop gain A of at most 4.7 where the input and FE poles lie
+within a decade. A two-pole fit of the loop bench's sweep puts that from about 0.8 uA up, where
+A is 11.4 to 4.9 at tt (3.4 at 10 uA, met), with margins of 57 to 81 degrees. One attempt:
+doubling the shunt stack brought A to 31 at 10 nA and 1.5 at 10 uA and the 10 uA margin to 90 to
+95 degrees, but amplitude_10u fell to 7.92 mV at ss_cold (contrast bench; limit 8), since the FE
+swing scales as A/(1 + A) and the shunt lowers A at every current together. Reverted.
