@@ -12,6 +12,13 @@ Slavant VR low-pass pole and DC cancellation share k
 .include benches/chain_fixture.inc
 Iph    in    0 dc 1u ac 1n
 
+* k = 1 - H(0.01 Hz)/H(1 kHz), H = OUT/FE: at 0.01 Hz the V_R path passes, at
+* 1 kHz its low-pass has removed it, and OUT/FE is flat from 100 Hz to 10 kHz.
+* Both transfers are real to within 6 degrees there, and their signs are kept:
+* a V_R path that cancels more than the chain's change (k above 1) turns the
+* low-frequency transfer negative, which a ratio of magnitudes would read as
+* 2 - k.
+
 .control
 set num_threads=1
 save v(fe) v(vr) v(out)
@@ -20,7 +27,7 @@ foreach tag 10n 1u 10u
   ac dec 20 0.01 100k
   let hvr = mag(v(vr))/mag(v(fe))
   let rel = hvr/hvr[0]
-  let hout = mag(v(out))/mag(v(fe))
+  let hout = real(v(out)/v(fe))
   meas ac fp when rel=0.70711 fall=1
   meas ac hout_low find hout at=0.01
   meas ac hout_mid find hout at=1k
