@@ -48,7 +48,7 @@ DEVICES = {
     "XPRA": ("pfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "G",  "PM",  "B",   1),
     "XPRB": ("pfet_01v8_lvt", 0.42, 20.0,  1, "PM",  "G",  "B",   "B",   1),
     "XNDN": ("nfet_01v8_lvt", 96.0,  0.5, 24, "GN",  "GN", "B",   "B",   1),
-    "XPSN": ("pfet_01v8_lvt", 0.42, 16.0,  1, "GN",  "PB", "VDD", "VDD", 1),
+    "XPSN": ("pfet_01v8_lvt", 0.55, 16.0,  1, "GN",  "PB", "VDD", "VDD", 1),
     "XNRA": ("nfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "GN", "NM",  "B",   1),
     "XNRB": ("nfet_01v8_lvt", 0.42, 20.0,  1, "NM",  "GN", "B",   "B",   1),
     "XPB":  ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),

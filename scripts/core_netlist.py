@@ -208,14 +208,15 @@ XPRB PM G B B sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1
 """)
     lines += fingers("XNDN", "GN GN B B", "nfet_01v8_lvt", 4.0, 0.5, 24)
     lines += comment("""
-XPSN GN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 27 nA source; GN 0.22 V above B
+XPSN GN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.55 L=16 nf=1
++ ad=0.16 as=0.16 pd=1.68 ps=1.68
+* 38 nA source; GN 0.23 V above B. W=0.55, not 0.42: the NMOS pair sets the
+* pole except at ff, and at ss, 70 C, 1.62 V it gave 0.78 Hz on 27 nA
 XNRA VR GN NM B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNRB NM GN B B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 4.4 GOhm at rest; with the PMOS pair, 3.7 GOhm and a 1.7 Hz pole
+* about 3.0 GOhm at rest; with the PMOS pair, 2.6 GOhm and a 2.3 Hz pole
 
 XC VR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
 * 24 pF of MIM
