@@ -30,7 +30,7 @@ Xsvc CT COS GR PB VDD VSS servo
 XCgr GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * 1 pF compensates the servo, the dominant pole of the rail loop
 
-* replica rail follower: drain to VSS, source VCR, 13 uA from PB. The replica
+* replica rail follower: drain to VSS, source VCR, 13 uA from PBW. The replica
 * rail carries its stage (1 uA) and the VDG loop's two 1 uA branches, 2 uA
 * more than the main rail, so it gets two PB units more and both followers
 * carry the same 10 uA.
@@ -39,28 +39,36 @@ XMVR VSS GR VCR VCR sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=32
 * gm/ID about 17 at 10 uA, 1/gm about 6 kOhm, under a tenth of the 140 kOhm
 * degeneration; body to source; 4.5 um fingers, L=2 and 288 um2 for flicker
 * noise (W=72 L=1 put 2.8 uV rms on VC, 10 Hz to 10 kHz)
-XMVRS VCR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=104 L=8 nf=13
-+ ad=30.16 as=30.16 pd=215.54 ps=215.54
-* thirteen PB units as 8 um fingers at L=8 (W/L of the 4/4 unit), four
-* times its area for flicker noise
+XMVRS VCR PBW VDD VDD sky130_fd_pr__pfet_01v8_lvt W=416 L=8 nf=52
++ ad=120.64 as=120.64 pd=862.16 ps=862.16
+* thirteen units of the rail's diode XPBW (four 8 um fingers at L=8 each,
+* 13 uA), from PBW unfiltered; matched to the main rail's source
 
-* main rail follower, matched to the replica's, 11 uA from PB
+* main rail follower, matched to the replica's, 11 uA from PBW
 XMVM VSS GM VC VC sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=32
 + ad=41.76 as=41.76 pd=306.56 ps=306.56
-XMVMS VC PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=88 L=8 nf=11
-+ ad=25.52 as=25.52 pd=182.38 ps=182.38
-* eleven PB units as 8 um fingers at L=8; its gate is PB filtered, since the bias stacks'
-* noise on PB, passed to VC as (gm of this source)/(gm of the follower),
-* was most of the rail's noise
-XPRe MP MP PB PB sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XMVMS VC PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=352 L=8 nf=44
++ ad=102.08 as=102.08 pd=729.52 ps=729.52
+* eleven units of XPBW, 11.3 uA; its gate is PBW filtered, since the bias
+* stacks' noise on its gate, passed to VC as (gm of this source)/(gm of the
+* follower), was most of the rail's noise. At 0.26 uA a finger it sits in
+* weak inversion, V_dsat 106 mV (tt): at ss, 0 C, 1.62 V VC leaves it 193 mV
+* of V_SD, and a PB-unit source there (V_dsat 151 mV) had a g_ds of 5.3 uS,
+* which moved VC by 0.039 V per volt of VDD; this one has 2.0 uS
+* the rail's own diode: four 8 um fingers at L=8 with one NB unit, 1 uA
+XPBW PBW PBW VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=4
++ ad=9.28 as=9.28 pd=66.32 ps=66.32
+XNBW PBW NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRe MP MP PBW PBW sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPRf MP MP PBF PB sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XPRf MP MP PBF PBW sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCpb PBF VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * 5 pF to VDD, so the source's V_SG holds when VDD ripples
-XSWp PB RSTB PBF PB sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XSWp PBW RSTB PBF PBW sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bypass while RSTB is low; PMOS, since PB sits 0.5 to 0.7 V below VDD
+* bypass while RSTB is low; PMOS, since PBW sits about 0.45 V below VDD
 
 * low-pass from GR to GM, outside the loop: a MOS-bipolar pseudo-resistor
 * (two diode-connected PMOS back to back, about 1 TOhm at zero bias) on 24 pF,
@@ -119,6 +127,7 @@ Cw_mr   MR   VSS 1f
 Cw_mg   MG   VSS 1f
 Cw_mp   MP   VSS 1f
 Cw_pbf  PBF  VSS 2f
+Cw_pbw  PBW  VSS 2f
 Cw_rstbn RSTBN VSS 2f
 .ends vc_rail
 
