@@ -35,13 +35,36 @@ XMF VSS X CO CO sky130_fd_pr__pfet_01v8_lvt W={7.2*scale} L=4 nf={8*scale}
 * bin; L=4, since at L=2 the PF loop ran it at 9.2 uA for the V_SG that the
 * adaptive stage's input needs, and its mismatch reaches OUT at the stage's
 * gain
-XMFS CO PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
+XMFS FN PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={16*scale} L=4 nf={16*scale}
 + ad={4.64*scale} as={4.64*scale} pd={41.28*scale} ps={41.28*scale}
-* 4.3 uA at tt from PF (0.65 V below VDD); the PF loop moves it from 2.5 uA
-* (ss_cold) to 7.5 uA (ff_hot)
+* 4.2 uA at tt from PF (0.65 V below VDD); the PF loop moves it from 2.5 uA
+* (ss_cold) to 7.3 uA (ff_hot)
+* cascode: without it the source's g_ds moved CO by 0.0055 V per volt of
+* VDD, and the adaptive stage's gain of 26 to 29 brought that to OUT as
+* -0.14 to -0.16 V/V. Gate PC follows VDD, so the source's V_SD holds: 0.43 V
+* at tt against a V_dsat of 0.20 V; the cascode itself 0.54 V of V_SD
+XMFC CO PC FN FN sky130_fd_pr__pfet_01v8_lvt W={44*scale} L=1 nf={8*scale}
++ ad={12.76*scale} as={12.76*scale} pd={92.64*scale} ps={92.64*scale}
+* 5.5 um fingers, the input's; near weak inversion, so that its V_SG stays
+* well below the bias diode's
+* cascode bias: an eighth of the source's current (two of its fingers on PF,
+* 0.55 uA at tt), turned by an NMOS mirror, drawn from a diode at four times
+* the source's current density, so PC sits one V_SG of that density below
+* VDD (0.89 V at tt) and the margin tracks the source's V_dsat over the corners
+XCF NC PF VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*scale} L=4 nf={2*scale}
++ ad={0.58*scale} as={0.58*scale} pd={5.16*scale} ps={5.16*scale}
+XNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 W={2*scale} L=4 nf={scale}
++ ad={0.58*scale} as={0.58*scale} pd={4.58*scale} ps={4.58*scale}
+XNB PC NC VSS VSS sky130_fd_pr__nfet_01v8 W={2*scale} L=4 nf={scale}
++ ad={0.58*scale} as={0.58*scale} pd={4.58*scale} ps={4.58*scale}
+XCB PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt W={1*scale} L=8 nf={scale}
++ ad={0.29*scale} as={0.29*scale} pd={2.58*scale} ps={2.58*scale}
 
 * wire loads, estimated
 Cw_x X VSS 3f
 Cw_s S VSS 3f
 Cw_d D VSS 2f
+Cw_fn FN VSS 2f
+Cw_pc PC VSS 2f
+Cw_nc NC VSS 1f
 .ends conditioning

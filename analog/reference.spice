@@ -32,7 +32,7 @@ XCgr GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * replica rail follower: drain to VSS, source VCR, 13 uA from PBW. The replica
 * rail carries its stage (1 uA) and the VDG loop's two 1 uA branches, 2 uA
-* more than the main rail, so it gets two PB units more and both followers
+* more than the main rail, so it gets two units more and both followers
 * carry the same 10 uA.
 XMVR VSS GR VCR VCR sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=32
 + ad=41.76 as=41.76 pd=306.56 ps=306.56
@@ -68,7 +68,7 @@ XCpb PBF VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * 5 pF to VDD, so the source's V_SG holds when VDD ripples
 XSWp PBW RSTB PBF PBW sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bypass while RSTB is low; PMOS, since PBW sits about 0.45 V below VDD
+* bypass while RSTB is low; PMOS, since PBW sits about 0.55 V below VDD
 
 * low-pass from GR to GM, outside the loop: a MOS-bipolar pseudo-resistor
 * (two diode-connected PMOS back to back, about 1 TOhm at zero bias) on 24 pF,
