@@ -9,8 +9,8 @@
 .subckt conditioning FE CO VC VDG PF VDD VSS scale=1
 
 * common source, weak inversion: about 1 uA at the trim point, gm/ID about 20
-XMI X FE S S sky130_fd_pr__pfet_01v8_lvt W={44*scale} L=1 nf={8*scale}
-+ ad={12.76*scale} as={12.76*scale} pd={92.64*scale} ps={92.64*scale}
+XMI X FE S S sky130_fd_pr__pfet_01v8_lvt W={66*scale} L=1 nf={12*scale}
++ ad={19.14*scale} as={19.14*scale} pd={138.96*scale} ps={138.96*scale}
 * 5.5 um fingers, inside the 5 to 7 um bin; body to source in its own well,
 * so V_SG carries no body effect and VC stays 0.19 V below VDD at ss, 0 C
 

@@ -15,8 +15,8 @@
 * its drop d0 = 65 mV x 140/65 = 0.14 V, fixed in volts at every corner. The
 * divider draws 0.5 uA from REF, and with XCt it filters the comparator's
 * kickback on REF.
-XRD1 REF T VSS sky130_fd_pr__res_high_po_0p35 l={(1670-0.96)/0.995}
-XRD2 T VSS VSS sky130_fd_pr__res_high_po_0p35 l={(130-0.96)/0.995}
+XRD1 REF T VSS sky130_fd_pr__res_high_po_0p35 l={(1640-0.96)/0.995}
+XRD2 T VSS VSS sky130_fd_pr__res_high_po_0p35 l={(160-0.96)/0.995}
 XCt  T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * a quarter copy of the conditioning follower, a quarter of its current from
 * PFR, lifts the target as the replica's follower lifts its load, cancelling
