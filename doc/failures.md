@@ -391,3 +391,86 @@ A is 11.4 to 4.9 at tt (3.4 at 10 uA, met), with margins of 57 to 81 degrees. On
 doubling the shunt stack brought A to 31 at 10 nA and 1.5 at 10 uA and the 10 uA margin to 90 to
 95 degrees, but amplitude_10u fell to 7.92 mV at ss_cold (contrast bench; limit 8), since the FE
 swing scales as A/(1 + A) and the shunt lowers A at every current together. Reverted.
+
+## 40. Supply ripple through the rail, the conditioning follower's source and the load
+
+A 1 kHz ripple on VDD reached OUT at -17.5 dB at tt and -6.3 dB at ss_cold at 1 uA (adaptive_stage
+bench, extracted, after entry 37). Split by path with VDD the only AC source (V at OUT per V of
+VDD, 1 uA): the conditioning follower's source XMFS -0.14 to -0.16 at every corner, through CO
+and the stage's gain of 26 to 28; the VC rail -0.42 at ss_cold (-0.02 at tt), where the rail
+source of PB units had 191 mV of V_SD against a V_dsat of 151 mV (g_ds 5.3 uS); FE -0.07; and
+the load's own g_ds +0.10 to +0.15, which cancels part of the rest. PL follows VDD within
+0.012 dB. Attempts, adaptive_stage at tt, ss_cold and ff_hot, extracted:
+
+1. A self-cascode under the load (28 fingers W=4 L=2 lvt on PL between the load and OUT): OUT at
+   10 nA rose to 1.26 V at tt, gain at 10 nA 4.8 at ss_cold, ripple -9.7 to -24.6 dB. The PF
+   loop holds PL at the V_SG of a sense diode of one plain load finger, so the composite load
+   carried less current there and starved the stage. Reverted.
+2. Both rail sources on a diode of their own (XPBW) at a quarter of the current density, in weak
+   inversion: g_ds 2.0 uS at ss_cold, VC's path -0.17; ss_cold -20.2 / -13.2 / -12.6 / -18.6 dB
+   (10n / 100n / 1u / 10u). No single device does better with 190 mV at 0 C (g_ds/I 0.27 /V at
+   L=8, 0.44 /V at L=16 in device sweeps), and a cascode does not fit. Kept: the rail sources
+   had also run 14 % below their unit count, which left the main follower's current off the
+   replica's and OUT 34 to 41 mV below the replica's level.
+3. The follower's source cascoded (XMFC) from a gate that follows VDD (an eighth of its current
+   through a diode at four times its density): its path fell to -0.011 to -0.017. With 2 and 3:
+   tt -27.9 / -54.1 / -79.0 / -24.6 dB, ss_cold -27.2 / -17.1 / -17.1 / -38.1 dB, ff_hot
+   -32.5 / -30.7 / -32.5 / -30.3 dB. Kept, since every met row held (contrast, levels, rail and
+   power at the three corners) and each lowered the ripple; power at tt rose from 316 to
+   329 uW.
+
+Not fixed: what is left is the load's own share (+0.10 to +0.23), FE's (-0.05 to -0.07) and at
+ss_cold the VC rail (-0.17 to -0.20); the tt figures at 100 nA and 1 uA are a cancellation among
+them, not small paths. A regulated rail source was not built.
+
+## 41. The V_R share bench read overcancellation as undercancellation
+
+benches/vr_pole.sp took k from the ratio of |OUT/FE| at 0.01 Hz and 1 kHz, so a V_R path that
+cancelled more than the chain's change read as 2 - k. At 10 nA the transfer at 0.01 Hz has the
+opposite sign (phase 175 to 179 degrees): k was 1.55 at tt and 1.83 at ss_cold, not 0.44 and
+0.15 (ff_hot's 0.67 was right), and 1.02 to 1.12 at 100 nA. Holding V_R still (1 kF on VR) gave
+k of -0.001 to -0.004, so all of k is the V_R path. Fix: the bench keeps the sign, from the real
+parts of OUT/FE.
+
+## 42. The V_R share does not reach 0.75 to 0.8 at every current
+
+k is the V_R generator's gain times the stage's sensitivity to V_R per unit of FE's direct path.
+That sensitivity is 2.2 to 2.4 at 10 nA, 0.89 to 0.97 at 1 uA and 0.67 to 0.73 at 10 uA at the
+three corners. The transfer unit's gain is flat in light (0.69 / 0.86 / 0.84 at tt), and 0.31 at
+ff_hot and 10 nA, where its lvt input is nearly off. Attempts, vr_pole bench at tt, ss_cold and
+ff_hot, signed k at 10n / 1u / 10u:
+
+1. Segment current times three, source resistor 10 kOhm: tt 0.70 / 0.53 / 0.42, ss_cold
+   1.12 / 0.54 / 0.39, ff_hot 0.23 / 0.51 / 0.46. V_R rose 0.18 V and the stage's sensitivity
+   fell with it; the pole fell to 0.88 Hz at ss_cold and 10 uA.
+2. An input stack copying the front end's own two devices (current in proportion to the square
+   root of the photocurrent at every corner) on 60 kOhm: V_R's gain agreed over the corners
+   within 10 %, but k was tt 0.29 / 0.68 / 0.71, ss_cold 0.42 / 0.86 / 0.85, ff_hot
+   0.27 / 0.64 / 0.71, since B no longer followed the corners as the stage needs.
+3. That stack and an lvt branch on 100 kOhm for the level: 1 uA within 2 % at the three corners
+   (0.80 / 0.79 / 0.81), but 10 nA 1.62 / 1.64 / 1.09 and 10 uA 0.62 to 0.64.
+
+A grid of 24 sizes of the second stack did no better than a worst |k - 0.775| of 0.44. Not
+fixed: the transfer unit sees only FE, PB and NB, and the window is +/-3 %; the stage's V_R
+sensitivity falls threefold over light. The transfer unit is as it was.
+
+## 43. The V_R pole fell below 1 Hz at ss, 70 C, 1.62 V
+
+The NMOS pass pair's conductance at ss_hot_lv was half its value at the three corners (0.11
+against 0.21 to 0.24 nS): its short diode and the L=20 pass devices do not track there. The pole
+was 0.78 Hz, and at ss_cold (1.27 Hz) OUT was 412 mV from 0.9 V 200 ms after a step down. Fix:
+the NMOS side's bias source at W=0.55 (38 nA instead of 27 nA). Poles 1.90 to 4.48 Hz at the
+corners and 1.19 to 4.47 Hz at the crossings (vr_pole, schematic); the step-down error at
+ss_cold 296 mV (311 mV extracted). The faster pole lets more of the pass devices' noise past
+10 Hz: the 10 Hz density ratio rose from 6.95 / 7.05 / 10.6 to 7.75 / 7.78 / 11.2 (noise bench,
+tt / ss_cold / ff_hot).
+
+## 44. The 10 Hz noise density is flicker, not the V_R referral
+
+With the V_R pole at 1.2 to 4.5 Hz, the signal gain at 10 Hz equals that at 1 kHz, so the
+1/(1 - k) referral of architecture section 6 does not act there. The 10 Hz input-referred power
+at 10 nA, as a multiple of the whole 1 kHz density squared (tt / ff_hot; 9 would meet the
+budget): the adaptive stage's input flicker 25 / 25, the V_R pass devices' noise above the pole
+10 / 33, the conditioning follower 10 / 11, and at ff_hot the reference's PF servo and diodes 33.
+One run: the V_R capacitor at ten times its area, which removes the V_R path's share, still gave
+6.0 / 6.5 / 8.3 times at tt / ss_cold / ff_hot and broke the pole rows. Not fixed.
