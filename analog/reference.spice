@@ -10,9 +10,10 @@
 .subckt vc_rail REF COS VDGS VCR VDGR VC VDG PFR PB NB RSTB VDD VSS
 
 * ---- rail VC: the replica stage's current ----
-* target: REF through a res_high_po divider to 65 mV, the replica load's
-* voltage at 1 uA, so that the stage's current is 65 mV over a poly load and
-* its drop d0 = 65 mV x 140/65 = 0.14 V, fixed in volts at every corner. The
+* target: REF through a res_high_po divider to 80 mV, the replica load's
+* voltage at 1.2 uA, so that the stage's current is 80 mV over a poly load and
+* its drop d0 = 80 mV x 140/67 = 0.17 V, fixed in volts at every corner. A
+* larger d0 keeps more of the input's current at 10 uA, where FE rises. The
 * divider draws 0.5 uA from REF, and with XCt it filters the comparator's
 * kickback on REF.
 XRD1 REF T VSS sky130_fd_pr__res_high_po_0p35 l={(1640-0.96)/0.995}
