@@ -474,3 +474,43 @@ budget): the adaptive stage's input flicker 25 / 25, the V_R pass devices' noise
 10 / 33, the conditioning follower 10 / 11, and at ff_hot the reference's PF servo and diodes 33.
 One run: the V_R capacitor at ten times its area, which removes the V_R path's share, still gave
 6.0 / 6.5 / 8.3 times at tt / ss_cold / ff_hot and broke the pole rows. Not fixed.
+
+## 45. Conditioning gain at 10 uA, 70 C and 1.62 V
+
+At 10 uA FE rises 0.08 V, and the input device keeps only 63 % of its trim current at ff_hot_lv,
+so the conditioning gain there was 0.57 dB below tt's (chain_gain bench at the crossings; budget
+0.5 dB). The fall is about dFE/(d0 + n U_T), so a larger drop d0 helps, and the rail's headroom
+at ss_cold_lowrc (VDD - VC at least 150 mV) pays for it. Attempts, chain_gain and rail at the
+three corners and the crossings:
+
+1. Rail target 65 to 75 mV (d0 0.159 V): -0.483 dB, but VDD - VC 145 mV at ss_cold_lowrc.
+2. Rail target 70 mV: -0.521 dB.
+3. Target 75 mV and the input at twelve fingers instead of eight, whose lower V_SG gives the
+   headroom back: -0.492 dB, 166 mV, every crossing within 0.5 dB and the loop, headroom,
+   bandwidth, noise, amplitude and THD rows met; the gain rose 3.5 % and amplitude_10u_stretch
+   read 13.67 mV at ff_hot (13.5, a stretch row). Reverted at the time.
+
+Kept, with the changes of entries 36 and 40: the twelve-finger input and a target of 80 mV on a
+67 kOhm load (d0 0.17 V), which also sets the chain's gain for amplitudes of 8.60 to 15.43 mV at
+the three corners (contrast, extracted core). The conditioning gain at 10 uA is -0.45 dB at
+ff_hot and -0.52 dB at ff_hot_lv against tt, with VDD - VC 150.4 mV at ss_cold_lowrc and 10 uA:
+the two budgets meet at this d0 and cannot both hold with margin. Not fixed.
+
+## 46. Supply current above the 150 uA budget
+
+The chain draws 182 uA at tt (328 uW, power bench; the row's 340 uW is met): the adaptive stage
+and its half-scale replica 58 uA, the two rail followers 24 uA, five servos about 16 uA, the two
+V_R transfer units up to 37 uA at 10 uA of light, the rest in the front ends, the conditioning
+followers, the bias and the DAC. Attempts, each against the power bench at tt:
+
+1. The stage at 27 uA instead of 36 (entry 35, attempt 3): 289 uW (161 uA), but the 10 nA level
+   and the amplitudes were lost.
+2. Every servo's bias halved (its tail mirror at half ratio): 305 uW at tt (169 uA), but the
+   power-up bench at ss_cold ended at 0.323 V, the loops not settled when the 100 us reset
+   ended (system bench).
+3. The rail followers at 8 and 10 units instead of 11 and 13: 317 uW at tt (176 uA), VC's
+   impedance 0.062 of the degeneration (budget 0.1), the contrast, noise and THD rows met at tt.
+   Reverted, since it leaves the budget 26 uA short and was not run at the other corners.
+
+Not fixed: reaching 150 uA takes the stage's current or its replica's scale, which entry 35 shows
+the 10 nA level cannot spare.
