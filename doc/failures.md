@@ -498,9 +498,11 @@ the two budgets meet at this d0 and cannot both hold with margin. Not fixed.
 
 ## 46. Supply current above the 150 uA budget
 
-The chain draws 182 uA at tt (328 uW, power bench; the row's 340 uW is met): the adaptive stage
-and its half-scale replica 58 uA, the two rail followers 24 uA, five servos about 16 uA, the two
-V_R transfer units up to 37 uA at 10 uA of light, the rest in the front ends, the conditioning
+The chain draws 182 uA at tt (328 uW, power bench; the row's 340 uW is met). By the load
+currents that the adaptive_stage bench prints and the unit counts and operating points in the
+netlists' comments (not a per-branch measurement): the adaptive stage and its half-scale replica
+about 58 uA, the two rail followers 24 uA, the five servos about 16 uA, the two V_R transfer
+units up to about 37 uA at 10 uA of light, the rest in the front ends, the conditioning
 followers, the bias and the DAC. Attempts, each against the power bench at tt:
 
 1. The stage at 27 uA instead of 36 (entry 35, attempt 3): 289 uW (161 uA), but the 10 nA level
