@@ -3,7 +3,7 @@
 * ============================================================================
 * The source is eight W=4 L=4 devices in series, the PB diode's own size and
 * model bin, so the unit tracks its 1 uA at every corner (118 nA at tt). Eight,
-* not nine, for an LSB of 15 to 25 mV on R_out's 143 to 199 kOhm over the
+* not nine, for an LSB of 15 to 25 mV on R_out's 137 to 199 kOhm over the
 * crossings.
 * The source never turns off: EN_N steers its current to OUT (EN_N low) or to
 * VSS (EN_N high). A source switched off let its stack fall to Vds = 0, and

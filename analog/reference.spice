@@ -53,9 +53,10 @@ XMVMS VC PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=352 L=8 nf=44
 * eleven units of XPBW, 11.3 uA; its gate is PBW filtered, since the bias
 * stacks' noise on its gate, passed to VC as (gm of this source)/(gm of the
 * follower), was most of the rail's noise. At 0.26 uA a finger it sits in
-* weak inversion, V_dsat 106 mV (tt): at ss, 0 C, 1.62 V VC leaves it 193 mV
-* of V_SD, and a PB-unit source there (V_dsat 151 mV) had a g_ds of 5.3 uS,
-* which moved VC by 0.039 V per volt of VDD; this one has 2.0 uS
+* weak inversion, V_dsat 106 mV (tt): at ss, 0 C, 1.62 V VC leaves it 167 to
+* 173 mV of V_SD, and a PB-unit source there (V_dsat 151 mV) had a g_ds of
+* 5.3 uS, which moved VC by 0.039 V per volt of VDD; this one has 3.0 to
+* 3.5 uS (2.0 uS with the rail's drop at 0.14 V)
 * the rail's own diode: four 8 um fingers at L=8 with one NB unit, 1 uA
 XPBW PBW PBW VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=4
 + ad=9.28 as=9.28 pd=66.32 ps=66.32

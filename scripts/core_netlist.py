@@ -80,8 +80,8 @@ STAGE = [
 ]
 R_OUT_KOHM = 214.0
 R_OUT_COMMENT = """
-* R_out: 214 kOhm to VSS, 172 / 164 / 158 kOhm with the devices' r_ds; at
-* most 199 kOhm at ff_hot_highrc. To VSS, not VDD, so that supply ripple does
+* R_out: 214 kOhm to VSS, 171 / 164 / 151 kOhm at 10 nA / 1 uA / 10 uA with
+* the devices' r_ds at tt; at most 199 kOhm at ff_hot_highrc. To VSS, not VDD, so that supply ripple does
 * not reach OUT through it.
 * 0.96 kOhm of end resistance taken out
 """

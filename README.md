@@ -201,13 +201,16 @@ about 43 at 10 nA, where the two poles lie far apart.
 
 ### 5.2 Gain chain
 
-The conditioning stage's input device runs in weak inversion at about 1 uA and hangs from the
+The conditioning stage's input device runs in weak inversion at about 1.2 uA and hangs from the
 rail VC through 140 kOhm of degeneration, 112 kOhm of res_high_po in series with a triode PMOS of
 about 28 kOhm whose gate VDG a replica loop holds at the resistance of a res_high_po resistor. The
-rail sits at the replica's FE plus the input's V_SG plus a drop d0 of 0.14 V, fixed in volts
+rail sits at the replica's FE plus the input's V_SG plus a drop d0 of 0.17 V, fixed in volts
 because the design current is a voltage from REF over poly. The stage's gain is therefore a ratio
-of poly resistors, 0.35 at 10 nA falling to 0.29 at 10 uA, and within 0.6 dB of its typical value
-over the corners and crossings.
+of poly resistors, 0.34 at 10 nA falling to 0.31 at 10 uA, and within 0.52 dB of its typical value
+over the corners and crossings. The rail's current sources run in weak inversion from a diode of
+their own, so that with under 0.2 V across them at 1.62 V and 0 C they still reject supply
+ripple, and the follower after the stage takes its current through a cascode whose gate follows
+VDD, so that CO does not move with the supply.
 
 The adaptive stage runs at about 36 uA. Its load is a long low-threshold PMOS (L=8), and a
 214 kOhm res_high_po resistor from OUT to VSS sets the output resistance (tau_OUT under 0.45 us
