@@ -516,3 +516,41 @@ followers, the bias and the DAC. Attempts, each against the power bench at tt:
 
 Not fixed: reaching 150 uA takes the stage's current or its replica's scale, which entry 35 shows
 the 10 nA level cannot spare.
+
+## 47. The 10 Hz noise density: gate area and the V_R capacitor
+
+The noise bench's 10 nA density ratio (10 Hz over 1 kHz) was 7.57 / 7.65 / 10.90 at tt / ss_cold
+/ ff_hot against a budget of 3. A source of pure 1/f noise alone gives 10, and at tt the
+adaptive stage input's flicker made 42 % of the 1 kHz power, so cutting a flicker source lowers
+the 1 kHz density as well and the ratio moves little. Shares below are a device's 10 Hz
+input-referred power as a multiple of the whole 1 kHz density squared (9 meets the budget), from
+the noise bench's per-device plot. Attempts, noise bench at tt, ss_cold and ff_hot, each on top
+of the one before:
+
+1. The conditioning follower XMF, its source XMFS and the cascode bias mirror at L=8 with twice
+   the fingers (four times the gate area, the same W/L), extracted core: their share fell from
+   8.8 to 2.7 at tt; ratio 7.54 / 7.65 / 11.18.
+2. The stage input XM1 at L=4 with 40 fingers of 1.5 um (four times the gate area), the VF
+   loop's sense diode at two L=4 fingers with it (left at L=2, the chain's gain fell 25 %
+   through the VF loop's target), schematic core: XM1's share fell from 20.7 to 8.8, but the
+   1 kHz density fell 24 % too; ratio 7.99 / 8.11 / 12.40 (noise_10n 0.135 / 0.146 / 0.133 %).
+3. The V_R low-pass at four NMOS and four PMOS pass pairs on 96 pF instead of one pair on 24 pF,
+   the pole held at 2.1 to 4.8 Hz: its share fell from 35 to 10.6 at tt and from 68 to 19.7 at
+   ff_hot; ratio 6.38 / 6.93 / 10.50. With the PF held capacitor at 40 pF as well, 10.37 at
+   ff_hot: the reference's PF-loop share (about 42 at ff_hot) does not reach the stage through
+   the PF low-pass.
+
+Left after attempt 3 at tt (sum 40.7 against 9): the V_R low-pass 10.6, XM1 8.9, the V_R
+transfer unit 6.0, XMR 4.4, the follower 4.2. Meeting 3 needs every flicker source and the V_R
+low-pass cut about five times together, and the 1 kHz floor made mostly white. All three
+reverted; the contrast, levels and power benches were not run on them.
+
+## 48. The V_R noise share read zero on the extracted core
+
+scripts/noise_share.py picked the V_R generator's devices by the instance name xcore.xvr, which
+the extracted core does not have (its devices are numbered), so in every signoff run since the
+core was extracted the noise bench printed vr_share_10n_pct and vr_share_10u_pct as 0. No row
+reads them, but a zero that means "not found" is not a measurement. Fix: the script takes the
+extracted core's devices with a terminal on one of the generator's labelled inner nets (xvr_...)
+from the run's netlist, and fails when a group matches no device; tests with an extracted
+netlist, and with a group that matches nothing.
