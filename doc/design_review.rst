@@ -341,10 +341,11 @@ repairs. The table lists each failing case and its state after the repairs.
      - The VF loop does not regulate at 70 C: loop gain 0.08 at ff_hot and ff_hot_lv, 0.15 at
        tt_hot, VF 63 to 123 mV below VDD.
      - medium
-     - One attempt with a larger fixed-gate device traded it for the 10 nA level
-       (doc/failures.md 33).
-     - scratch Tian probe; adaptive_stage bench
-     - open (``vf_loop_range``)
+     - Three attempts (doc/failures.md 33 and 35) traded it for the 10 nA level or for the
+       gain's spread over the corners. The loop bench now breaks the VF loop and reads a loop
+       with no crossover as 0 degrees (doc/failures.md 38).
+     - loop bench (gain_vf, pm_vf_deg); adaptive_stage bench
+     - open (``vf_loop_range``; ``loop_stability`` at ff_hot)
    * - F3
      - Untrimmed level spread with mismatch doubled at tt (sigma 142 mV); dac_covers_high missed
        in one sample (0.853 V at code 31).
@@ -356,15 +357,16 @@ repairs. The table lists each failing case and its state after the repairs.
    * - F4
      - stage_gm above 125 uS at 100 nA to 10 uA; stage_triode_10n 0.57 at ff_hot.
      - low
-     - The gain needed for 8 mV at 10 nA and ss_cold.
+     - The gain needed for 8 mV at 10 nA and ss_cold; three attempts (doc/failures.md 35).
      - adaptive_stage bench
-     - open, in ``signoff/pending`` with this run's figures
+     - open, in ``signoff/pending``
    * - F5
      - Supply ripple worse at ss_cold (-6.5 to -10 dB against -7 to -21 dB before).
      - low
-     - Through the load's output resistance and CO.
+     - Split by path; the rail sources on a diode of their own and the follower's source
+       cascoded (doc/failures.md 40).
      - adaptive_stage bench
-     - open, in ``signoff/pending``
+     - open, in ``signoff/pending`` (ss_cold -14 to -19 dB at 10 nA to 1 uA)
    * - F6
      - Power 332 uW against 340 uW: the conditioning followers ran at 9.2 uA.
      - medium
@@ -384,3 +386,82 @@ OUTR and VFR, saturation of the load, the input, the follower and the sense diod
 corners and crossings, the noise rows, the levels at the corners without mismatch, and the
 amplitudes at ff_hot_lv and ss_hot_lv. Not run by the review: contrast at the three corners,
 the system bench at the crossings, levels with mismatch away from tt, and the extracted core.
+
+8. Review of the rail, cascode, conditioning and R_out changes
+==============================================================
+
+The VC rail's sources on a diode of their own, the cascode of the conditioning follower's
+source, the conditioning stage's rail target of 80 mV with a twelve-finger input, R_out at
+214 kOhm with a DAC unit of eight devices, the V_R low-pass's NMOS bias at W=0.55 and the load's
+drain wiring in the drawn core were read, with the requirements, by a reviewer who had no part in
+them, at the revision with a 70 kOhm conditioning load. The reviewer ran the headroom bench at
+the three corners and four crossings with operating-point and 1 kHz supply probes of the new
+devices, and the loop, adaptive_stage, rail, trim_dac, vr_pole and system benches at the corners
+or crossings named below. Not run by the review: levels with mismatch, noise, contrast, hold, the
+other trim benches, and DRC and LVS of the new layout (signoff/adaptive_core.toml passed in its
+own runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - R1
+     - The function row at ff_hot read 16.03 mV (limit 16) with the 80 mV target, the
+       twelve-finger input and the 70 kOhm load; 15.22 mV with that change undone.
+     - high
+     - The conditioning load at 67 kOhm (doc/failures.md 45).
+     - system bench, ff_hot
+     - fixed; the whole signoff run's figure is in the README's results table
+   * - R2
+     - The larger d0 costs the rail's headroom and supply rejection: VDD - VC 160 mV at
+       ss_cold_lowrc, the rail source's g_ds 3.3 to 4.0 uS there, CO's ripple about 3 dB worse.
+     - medium
+     - The conditioning gain budget at 10 uA and the headroom budget meet at this d0 and cannot
+       both hold with margin (doc/failures.md 45).
+     - headroom and rail benches, ss_cold and ss_cold_lowrc
+     - open: with the 67 kOhm load VDD - VC is 150.4 mV at ss_cold_lowrc and 10 uA (budget
+       150), and ``budget_conditioning_gain`` stays in ``signoff/pending``
+   * - R3
+     - R_out 196.8 kOhm at ff_hot_highrc and 10 nA (limit 200), LSB 15.9 mV at ss_cold_lowrc
+       (budget 15 to 25).
+     - low
+     - Placed so by doc/failures.md 36; the margins are small.
+     - adaptive_stage and levels benches at the two crossings
+     - met (crossings run 6d25629: 198.5 kOhm, 15.78 mV)
+   * - R4
+     - The cascode XMFC carries the low supply's squeeze at ff_hot_lv: 0.20 V of V_SD against
+       0.107 V of V_dsat at 10 nA; its comment claimed the margin tracked for both devices.
+     - low
+     - Both stay saturated and CO's ripple there is -44.6 dB; the comment now states where
+       the squeeze lands.
+     - headroom bench with an .op probe, ff_hot_lv
+     - fixed (comment)
+   * - R5
+     - ``adaptive_core_wiring`` in ``signoff/pending`` still cited 15 fF; the extraction
+       gives 2.47 fF.
+     - low
+     - Entry removed (doc/failures.md 37).
+     - extraction of the drawn core
+     - fixed
+   * - R6
+     - Operating-point comments (d0, the rail target, X, the follower's and its source's
+       currents, the cascode bias, VC's headroom, the rail source's g_ds, R_out, the DAC's
+       R_out range) disagreed with the .op.
+     - low
+     - Rewritten from the .op at tt, ss_cold and ff_hot of the revision with the 67 kOhm load.
+     - headroom bench with an .op probe
+     - fixed
+
+Held up under the cases tried: the rail sources saturated at every corner and crossing probed
+(at least 160 mV of V_SD against 90 mV of V_dsat), the rail and VDG noise at 1.0 to 1.24 uV rms
+(budget 5), the rail loop's margin at 84 to 88 degrees, the PF loop's margin with the cascode at
+82.8 / 69.1 / 86.0 degrees at tt / ss_cold / ff_hot, power-up and trim at the three corners, the
+input's current at 10 uA at 0.67 to 0.73 of its trim value (budget 0.4), the V_R pole at
+ss_hot_lv (1.15 Hz) and ff_hot_highrc (3.47 Hz), and the OUT to PL coupling of the drawn core
+(2.47 fF). The rail sources' mismatch was estimated from their area, not simulated.
