@@ -554,3 +554,25 @@ reads them, but a zero that means "not found" is not a measurement. Fix: the scr
 extracted core's devices with a terminal on one of the generator's labelled inner nets (xvr_...)
 from the run's netlist, and fails when a group matches no device; tests with an extracted
 netlist, and with a group that matches nothing.
+
+## 49. Chain gain at the low-supply and low-resistor crossings
+
+The crossings run of 6d25629 (schematic) read the chain gain against tt's (6.63 / 8.14 / 9.05 /
+8.73 at 10n / 100n / 1u / 10u, extracted) at -2.2 / -2.3 / -2.0 / -2.2 dB at ff_hot_lv, -1.7 dB
+at 10 nA at ss_hot_lv and -2.4 dB at 10 uA at ss_cold_lowrc (budget +/-1.5 dB). At 70 C the VF
+loop does not regulate (entry 33); at 10 uA and 1.62 V R_out with the devices' r_ds falls to
+117 to 132 kOhm against 151 at tt. Attempts, chain_gain and adaptive_stage at ff_hot_lv,
+ss_cold_lowrc and ss_hot_lv and contrast at the three corners, schematic core:
+
+1. The V_R-gated device at 42 fingers instead of 36: VF 1.53 V at ff_hot_lv; ff_hot_lv -0.7 /
+   -1.3 / -1.4 dB at 10n / 100n / 1u, but -2.6 dB at 10 uA, and ss_cold_lowrc -2.6 dB at
+   10 uA; at the corners amplitude_1u 16.50 mV at ff_hot (limit 16) and amplitude_10n
+   8.06 mV at ss_cold.
+2. The V_R transfer unit's segment source at twelve fingers instead of eight (V_R higher, so
+   the V_R-gated device carries more at 70 C): ff_hot_lv 10 uA fell to 5.32 (-4.3 dB), and at
+   ff_hot the 10 nA gain to 4.0, amplitude_10n 7.44 mV, the 10 nA level 551 mV from 0.9 V.
+3. The load at L=12 with 42 fingers (its sense diode and NB units scaled with it), for more r_ds
+   at 10 uA and 1.62 V: R_out at 10 uA 131.6 kOhm at ff_hot_lv and 116.5 at ss_cold_lowrc,
+   unchanged to 0.5 %; the chain gain unchanged to 1 %. The load's r_ds is not what falls there.
+
+Not fixed: the row stands in `signoff/pending` (crossing_chain_gain).
