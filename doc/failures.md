@@ -392,6 +392,26 @@ doubling the shunt stack brought A to 31 at 10 nA and 1.5 at 10 uA and the 10 uA
 95 degrees, but amplitude_10u fell to 7.92 mV at ss_cold (contrast bench; limit 8), since the FE
 swing scales as A/(1 + A) and the shunt lowers A at every current together. Reverted.
 
+Two more attempts, loop bench at tt, ss_cold and ff_hot, with A and the pole ratio at 1 uA from
+a two-pole fit of the bench's sweep (where the phase is -90 degrees, |T|/A = sqrt(r)/(1 + r);
+10.3 / 9.8 / 10.7 and 7.8 / 7.3 / 8.8 at tt / ss_cold / ff_hot before; the fit holds up to
+about 2 uA, above which Mfb's C_gs feeds FB forward to IN):
+
+2. The shunt stack halved and a regular-threshold NMOS diode (W=4 L=3, four fingers) beside it,
+   whose square-law conductance rises less steeply with light: at tt A was 30.7 at 10 nA, 4.6
+   at 0.8 uA, 4.2 at 1 uA and 1.5 at 10 uA (pole ratio 61 at 1 uA, pm_10u 83.7 degrees), but
+   9.4 at 1 uA at ff_hot, and at ss_cold the loop had no unity-gain crossing at 6.3 uA (A 0.71
+   at 10 uA in a copy of the sweep): FE carries two lvt thresholds and the diode one, so at
+   ss_cold, where FE is 0.11 V higher, the diode took twice its tt current. Reverted.
+3. A 1 pF MIM capacitor from IN to VSS, to move the poles apart: the pole ratio at 1 uA fell to
+   7.3 / 7.0 / 7.9 with A unchanged, pm_10u to 52.7 to 53.2 degrees and bw_10n to 69.6 kHz at
+   ff_hot. At 1 uA the FE pole is the lower one, so a slower input pole brings them closer.
+   Reverted.
+
+Not fixed: a stack of weak-inversion lvt diodes tracks FE over the corners but cannot give
+A at most 4.7 at 0.8 uA while keeping about 10 at 10 nA and 1.5 at 10 uA for the amplitudes at
+ss_cold; a shunt with a threshold of its own has the right shape at tt only.
+
 ## 40. Supply ripple through the rail, the conditioning follower's source and the load
 
 A 1 kHz ripple on VDD reached OUT at -17.5 dB at tt and -6.3 dB at ss_cold at 1 uA (adaptive_stage
