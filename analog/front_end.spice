@@ -25,7 +25,7 @@ XMD2  SH  SH  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={100*scale} L=1 nf={8*scale}
 * eight 12.5 um fingers (the 10 um fingers' bin), a whole count at quarter scale
 * 0.2 uA at 10 nA, 3.5 uA at 10 uA
 * The stack copies M1 plus Mfb, so its conductance grows as the square root of
-* the photocurrent: the loop gain falls from about 40 at 10 nA to about 3.3 at
+* the photocurrent: the loop gain falls from about 43 at 10 nA to about 3.4 at
 * 10 uA, where the input pole meets the FE pole. A diode or resistor to VDD
 * would do the opposite, weakening as FE rises with light.
 
