@@ -4,7 +4,7 @@ Slavant held nodes: leakage, drift over 1 s and OUT's drift
 * ============================================================================
 * Each held node (PL, PF, VF, VDG, the main rail follower's gate GM and the
 * rail source's filtered gate PBF) follows its driven node (PLR, PFR, VFR,
-* VDGR, GR, PB) through a pseudo-resistor of about a TOhm, so over seconds
+* VDGR, GR, PBW) through a pseudo-resistor of about a TOhm, so over seconds
 * it is a capacitor, and whatever leaks from it moves it at I/C. A transient
 * of seconds at 70 C is too long for CI and would resolve no fA, so the bench
 * takes the leakage from operating points, with the kit's junction and
@@ -52,18 +52,18 @@ Ih4 0 vdg dc 0 ac 0
 Vh5 h5 xref.xrail.gr dc 0 ac 0
 Rt5 xref.xrail.gm h5 1e20
 Ih5 0 xref.xrail.gm dc 0 ac 0
-Vh6 h6 pb dc 0 ac 0
+Vh6 h6 xref.xrail.pbw dc 0 ac 0
 Rt6 xref.xrail.pbf h6 1e20
 Ih6 0 xref.xrail.pbf dc 0 ac 0
 
 .control
 set num_threads=1
 save v(out) v(pl) v(xref.plr) v(pf) v(xref.pfr) v(vf) v(xref.vfr) v(vdg)
-+ v(xref.vdgr) v(xref.xrail.gm) v(xref.xrail.gr) v(xref.xrail.pbf) v(pb)
++ v(xref.vdgr) v(xref.xrail.gm) v(xref.xrail.gr) v(xref.xrail.pbf) v(xref.xrail.pbw)
 + i(vh1) i(vh2) i(vh3) i(vh4) i(vh5) i(vh6)
 set names = ( pl pf vf vdg gm pbf )
 set held = ( pl pf vf vdg xref.xrail.gm xref.xrail.pbf )
-set driven = ( xref.plr xref.pfr xref.vfr xref.vdgr xref.xrail.gr pb )
+set driven = ( xref.plr xref.pfr xref.vfr xref.vdgr xref.xrail.gr xref.xrail.pbw )
 
 * ---- 1. ties open: the balance of leakage and pseudo-resistors ----
 op
@@ -95,6 +95,13 @@ if ( v(out) = 0 )
 end
 let x = v(out)
 set out_tied = $&x
+* tied to their own drivers the held nodes move by microvolts and OUT by
+* microvolts; a tie that moves OUT by more than 10 mV is to the wrong node
+let x = abs($out_tied - $out_open)
+if x > 10m
+  echo "hold: closing the ties moved OUT by $&x V"
+  quit 1
+end
 set opplot = $curplot
 foreach k 1 2 3 4 5 6
   set hn = $held[$k]

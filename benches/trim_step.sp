@@ -69,7 +69,7 @@ Vd4 d4 0 PWL(0 {vdd} 85u {vdd} 85.005u 0)
 
 .control
 set num_threads=1
-save v(out) v(pb) v(xdac.xu3_0.s1) v(xdac.xu3_0.s4) v(xdac.xu3_0.s8) v(xdac.xu3_0.x)
+save v(out) v(pb) v(xdac.xu3_0.s1) v(xdac.xu3_0.s4) v(xdac.xu3_0.s7) v(xdac.xu3_0.x)
 tran 10n 125u 0 20n
 * the 8-unit step sets the LSB; each step's error is OUT's distance 2.5 us
 * after the step from its level 35 us after it
@@ -121,7 +121,7 @@ end
 let settle_lsb = worst / lsb_mv
 echo "settle_error_lsb = $&settle_lsb"
 echo "pb_move_mv = $&worst_pb"
-wrdata trim_step.txt v(out) v(pb) v(xdac.xu3_0.s1) v(xdac.xu3_0.s4) v(xdac.xu3_0.s8) v(xdac.xu3_0.x)
+wrdata trim_step.txt v(out) v(pb) v(xdac.xu3_0.s1) v(xdac.xu3_0.s4) v(xdac.xu3_0.s7) v(xdac.xu3_0.x)
 quit 0
 .endc
 .end

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-NAMES = ["out", "pb", "s1", "s4", "s8", "x"]
+NAMES = ["out", "pb", "s1", "s4", "s7", "x"]
 STEPS_US = [5, 45, 85]
 DECISION_US = 2.5
 
@@ -44,7 +44,7 @@ def main(argv):
         middle.plot(time, 1e3 * (waves["pb"] - waves["pb"][start]), label=label)
     for index, (label, time, waves) in enumerate(runs[:2]):
         style = "-" if index == 0 else "--"
-        for node in ("s1", "s4", "s8", "x"):
+        for node in ("s1", "s4", "s7", "x"):
             bottom.plot(time, waves[node], style, label=f"{node.upper()} {label}")
     for axis in (top, middle, bottom):
         for step in STEPS_US:

@@ -596,3 +596,15 @@ ss_cold_lowrc and ss_hot_lv and contrast at the three corners, schematic core:
    unchanged to 0.5 %; the chain gain unchanged to 1 %. The load's r_ds is not what falls there.
 
 Not fixed: the row stands in `signoff/pending` (crossing_chain_gain).
+
+## 50. Two benches named nodes that the changes had renamed
+
+The whole signoff run after the changes of entries 36 and 40 failed two rows that had been met.
+trim_step_settling gave no value: the bench saves the switched unit's stack nodes, and S8 no
+longer exists in a stack of eight (ngspice stopped on the missing vector, so the row failed as
+it should). hold_drift read 12 to 23 mV: the hold bench tied the rail source's filtered gate PBF
+to PB, its driver before the rail got a diode of its own (PBW), and closing that tie moved OUT by
+0.46 to 0.69 V, which the bench took for drift. Fix: the benches name S7 and PBW (trim_step
+settles to 0.033 to 0.035 LSB, hold_drift 0.28 to 0.44 mV at tt, ss_cold and ff_hot), and the
+hold bench now fails when closing the ties moves OUT by more than 10 mV (a scratch run with the
+old tie stopped there, at 0.687 V).
