@@ -8,8 +8,11 @@
 
 Each locked or project row gets its limit, the worst value at each corner (over the mismatch
 samples where the row has any, or the worse bound of mean +/- 3 sigma for a 3sigma row) and the
-netlist it was measured on. A corner with no value in the run, one that the row does not use,
-is printed as '-'; a row with no value at all is left out.
+netlist it was measured on. signoff labels a row "schematic" while any of its blocks is one; a
+row whose bench simulated the drawn core's extraction (its cells.spice says "adaptive_core,
+extracted by Magic") is labelled "extracted core, other blocks schematic". A corner with no
+value in the run, one that the row does not use, is printed as '-'; a row with no value at all
+is left out.
 """
 import csv
 import os
@@ -18,6 +21,8 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
+EXTRACTED_MARK = "adaptive_core, extracted by Magic"
+EXTRACTED_LABEL = "extracted core, other blocks schematic"
 
 
 class TableError(Exception):
@@ -70,7 +75,26 @@ def read_values(path):
     return table
 
 
-def render(rows, values, run_name):
+def extracted_benches(spec_folder):
+    """Benches whose runs simulated the drawn core's extracted netlist."""
+    if not os.path.isdir(spec_folder):
+        raise TableError(f"missing {spec_folder}")
+    found = set()
+    for bench in sorted(os.listdir(spec_folder)):
+        folder = os.path.join(spec_folder, bench)
+        if not os.path.isdir(folder):
+            continue
+        for run in sorted(os.listdir(folder)):
+            path = os.path.join(folder, run, "cells.spice")
+            if os.path.exists(path):
+                with open(path) as handle:
+                    if EXTRACTED_MARK in handle.read():
+                        found.add(bench)
+                break
+    return found
+
+
+def render(rows, values, run_name, extracted=frozenset()):
     lines = ["| row | limit | unit | tt | ss_cold | ff_hot | netlist | run |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -82,6 +106,8 @@ def render(rows, values, run_name):
                 continue
             cells.append(f"{worst(row, [value for value, _ in found]):.4g}")
             netlists.update(netlist for _, netlist in found)
+        if row.get("figure", "").split(".")[0] in extracted:
+            netlists = {EXTRACTED_LABEL if netlist == "schematic" else netlist for netlist in netlists}
         if all(cell == "-" for cell in cells):
             continue
         mark = " (stretch)" if row.get("stretch") else ""
@@ -97,7 +123,7 @@ def main(argv):
     try:
         rows = rows_of([os.path.join(ROOT, "signoff", "slavant.limits.toml"), os.path.join(ROOT, "signoff", "slavant.toml")])
         values = read_values(os.path.join(argv[1], "spec", "values.csv"))
-        print(render(rows, values, argv[2]))
+        print(render(rows, values, argv[2], extracted_benches(os.path.join(argv[1], "spec"))))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

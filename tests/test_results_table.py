@@ -43,3 +43,23 @@ def test_garbled_and_missing_values_fail(tmp_path):
         results_table.read_values(str(path))
     with pytest.raises(results_table.TableError):
         results_table.read_values(str(tmp_path / "absent.csv"))
+
+
+def test_rows_of_benches_on_the_extracted_core_are_labelled(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "trim" / "tt").mkdir(parents=True)
+    (spec / "trim" / "tt" / "cells.spice").write_text("* The cells of bench trim\n* adaptive_core, extracted by Magic\n")
+    (spec / "noise" / "tt").mkdir(parents=True)
+    (spec / "noise" / "tt" / "cells.spice").write_text("* The cells of bench noise\n* bias\n")
+    extracted = results_table.extracted_benches(str(spec))
+    assert extracted == {"trim"}
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "trim_level,tt,0.88,V,schematic\n"
+                    "noise_10n,tt,0.16,%,schematic\n")
+    rows = [dict(WINDOW, figure="trim.level_v"), dict(CEILING, figure="noise.noise_10n_pct")]
+    table = results_table.render(rows, results_table.read_values(str(path)), "run A", extracted)
+    assert "| trim_level | 0.85 to 0.95 | V | 0.88 | - | - | extracted core, other blocks schematic | run A |" in table
+    assert "| noise_10n | <= 0.3 | % | 0.16 | - | - | schematic | run A |" in table
+    with pytest.raises(results_table.TableError):
+        results_table.extracted_benches(str(tmp_path / "absent"))

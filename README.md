@@ -73,8 +73,9 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 The table below was typed out by `scripts/results_table.py` from a whole `signoff run
 signoff/slavant.toml` of commit 09ee99b ("run 09ee99b"), on this machine with eight cores in 18
 minutes. Every bench that uses the adaptive core simulates its Magic-extracted netlist (wiring
-capacitance); the other blocks have no layout and are simulated as schematics, so signoff labels
-each row "schematic". Each value is the worst over that corner's runs, mismatch samples included
+capacitance), and its rows read "extracted core, other blocks schematic"; the other blocks have no
+layout and are simulated as schematics, so a row whose bench has no adaptive core reads
+"schematic". Each value is the worst over that corner's runs, mismatch samples included
 where the row has them (10 for the trim, level and clock-start rows, 30 for the comparator, whose
 figure is the worse bound of mean +/- 3 sigma). A dash marks a corner that the row does not use or
 a run that gave no value. The model and flow rows have no bench yet and are left out. A row not met
@@ -82,81 +83,81 @@ at some corner stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
-| function_typical | 8 to 16 | mV | 14.99 | - | - | schematic | run 09ee99b |
-| function | 8 to 16 | mV | 14.99 | 12.52 | 15.48 | schematic | run 09ee99b |
-| amplitude_10n | 8 to 16 | mV | 10.98 | 8.6 | 12.18 | schematic | run 09ee99b |
-| amplitude_100n | 8 to 16 | mV | 13.82 | 11.48 | 14.3 | schematic | run 09ee99b |
-| amplitude_1u | 8 to 16 | mV | 14.96 | 12.54 | 15.43 | schematic | run 09ee99b |
-| amplitude_10u | 8 to 16 | mV | 13.07 | 10.46 | 13.96 | schematic | run 09ee99b |
-| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 10.98 | 8.6 | 12.18 | schematic | run 09ee99b |
-| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 13.82 | 11.48 | 14.3 | schematic | run 09ee99b |
-| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 14.96 | 12.54 | 15.43 | schematic | run 09ee99b |
-| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 13.07 | 10.46 | 13.96 | schematic | run 09ee99b |
-| trim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8928 | schematic | run 09ee99b |
-| trim_level_mismatch | 0.85 to 0.95 | V | 0.874 | - | - | schematic | run 09ee99b |
-| trim_cycles | <= 20 | cycles | 9 | 9 | 9 | schematic | run 09ee99b |
-| dac_covers_low | <= 0.85 | V | 0.7989 | 0.7666 | 0.7968 | schematic | run 09ee99b |
-| dac_covers_high | >= 0.95 | V | 1.127 | 1.125 | 1.119 | schematic | run 09ee99b |
-| unclipped_10n_mismatch | <= 500 | mV | 285.6 | - | - | schematic | run 09ee99b |
-| unclipped_10u_mismatch | <= 500 | mV | 349.5 | - | - | schematic | run 09ee99b |
+| function_typical | 8 to 16 | mV | 14.99 | - | - | extracted core, other blocks schematic | run 09ee99b |
+| function | 8 to 16 | mV | 14.99 | 12.52 | 15.48 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_10n | 8 to 16 | mV | 10.98 | 8.6 | 12.18 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_100n | 8 to 16 | mV | 13.82 | 11.48 | 14.3 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_1u | 8 to 16 | mV | 14.96 | 12.54 | 15.43 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_10u | 8 to 16 | mV | 13.07 | 10.46 | 13.96 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 10.98 | 8.6 | 12.18 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 13.82 | 11.48 | 14.3 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 14.96 | 12.54 | 15.43 | extracted core, other blocks schematic | run 09ee99b |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 13.07 | 10.46 | 13.96 | extracted core, other blocks schematic | run 09ee99b |
+| trim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8928 | extracted core, other blocks schematic | run 09ee99b |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.874 | - | - | extracted core, other blocks schematic | run 09ee99b |
+| trim_cycles | <= 20 | cycles | 9 | 9 | 9 | extracted core, other blocks schematic | run 09ee99b |
+| dac_covers_low | <= 0.85 | V | 0.7989 | 0.7666 | 0.7968 | extracted core, other blocks schematic | run 09ee99b |
+| dac_covers_high | >= 0.95 | V | 1.127 | 1.125 | 1.119 | extracted core, other blocks schematic | run 09ee99b |
+| unclipped_10n_mismatch | <= 500 | mV | 285.6 | - | - | extracted core, other blocks schematic | run 09ee99b |
+| unclipped_10u_mismatch | <= 500 | mV | 349.5 | - | - | extracted core, other blocks schematic | run 09ee99b |
 | comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run 09ee99b |
-| unclipped_10n | <= 500 | mV | 65.81 | 94.09 | 170.6 | schematic | run 09ee99b |
-| unclipped_100n | <= 500 | mV | 122 | 110.9 | 83.72 | schematic | run 09ee99b |
-| unclipped_10u | <= 500 | mV | 273.9 | 223.4 | 223.2 | schematic | run 09ee99b |
-| noise_10n | <= 0.3 | % | 0.1611 | 0.1752 | 0.155 | schematic | run 09ee99b |
-| noise_10u | <= 0.3 | % | 0.1404 | 0.1513 | 0.1318 | schematic | run 09ee99b |
-| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1611 | 0.1752 | 0.155 | schematic | run 09ee99b |
-| noise_10u_stretch (stretch) | <= 0.15 | % | 0.1404 | 0.1513 | 0.1318 | schematic | run 09ee99b |
-| thd_10n | <= 3 | % | 1.2 | 1.244 | 1.157 | schematic | run 09ee99b |
-| thd_100n | <= 3 | % | 1.236 | 1.245 | 1.237 | schematic | run 09ee99b |
-| thd_1u | <= 3 | % | 1.303 | 1.322 | 1.3 | schematic | run 09ee99b |
-| thd_10u | <= 3 | % | 1.576 | 1.744 | 1.457 | schematic | run 09ee99b |
-| bandwidth_10n | >= 10 | kHz | 83.64 | 92.41 | 71.78 | schematic | run 09ee99b |
+| unclipped_10n | <= 500 | mV | 65.81 | 94.09 | 170.6 | extracted core, other blocks schematic | run 09ee99b |
+| unclipped_100n | <= 500 | mV | 122 | 110.9 | 83.72 | extracted core, other blocks schematic | run 09ee99b |
+| unclipped_10u | <= 500 | mV | 273.9 | 223.4 | 223.2 | extracted core, other blocks schematic | run 09ee99b |
+| noise_10n | <= 0.3 | % | 0.1611 | 0.1752 | 0.155 | extracted core, other blocks schematic | run 09ee99b |
+| noise_10u | <= 0.3 | % | 0.1404 | 0.1513 | 0.1318 | extracted core, other blocks schematic | run 09ee99b |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1611 | 0.1752 | 0.155 | extracted core, other blocks schematic | run 09ee99b |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.1404 | 0.1513 | 0.1318 | extracted core, other blocks schematic | run 09ee99b |
+| thd_10n | <= 3 | % | 1.2 | 1.244 | 1.157 | extracted core, other blocks schematic | run 09ee99b |
+| thd_100n | <= 3 | % | 1.236 | 1.245 | 1.237 | extracted core, other blocks schematic | run 09ee99b |
+| thd_1u | <= 3 | % | 1.303 | 1.322 | 1.3 | extracted core, other blocks schematic | run 09ee99b |
+| thd_10u | <= 3 | % | 1.576 | 1.744 | 1.457 | extracted core, other blocks schematic | run 09ee99b |
+| bandwidth_10n | >= 10 | kHz | 83.64 | 92.41 | 71.78 | extracted core, other blocks schematic | run 09ee99b |
 | phase_margin_10n | >= 45 | deg | 98.4 | 98.53 | 98.56 | schematic | run 09ee99b |
 | phase_margin_10u | >= 45 | deg | 54.76 | 55.17 | 54.76 | schematic | run 09ee99b |
 | loop_stability | >= 45 | deg | 54.76 | 55.17 | 0 | schematic | run 09ee99b |
 | load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run 09ee99b |
-| power | <= 340 | uW | 328 | - | - | schematic | run 09ee99b |
+| power | <= 340 | uW | 328 | - | - | extracted core, other blocks schematic | run 09ee99b |
 | logic_bench | <= 0 |  | 0 | - | - | configured | run 09ee99b |
 | logic_reset | <= 0 |  | 0 | - | - | configured | run 09ee99b |
-| retrim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8929 | schematic | run 09ee99b |
-| retrim_cycles | <= 20 | cycles | 9 | 9 | 9 | schematic | run 09ee99b |
-| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | schematic | run 09ee99b |
-| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | schematic | run 09ee99b |
-| trim_step_settling | <= 0.2 | LSB | 0.03477 | 0.03492 | 0.03321 | schematic | run 09ee99b |
-| hold_drift | <= 10 | mV | 0.3557 | 0.2757 | 0.4386 | schematic | run 09ee99b |
-| vr_pole_10n | 1 to 5 | Hz | 2.175 | 1.827 | 4.264 | schematic | run 09ee99b |
-| vr_pole_1u | 1 to 5 | Hz | 2.192 | 1.836 | 4.254 | schematic | run 09ee99b |
-| vr_pole_10u | 1 to 5 | Hz | 2.2 | 1.829 | 4.252 | schematic | run 09ee99b |
-| stage_gm_10n | 75 to 125 | uS | 114.3 | 94.99 | 121.3 | schematic | run 09ee99b |
-| stage_rout_10n | <= 200 | kOhm | 170.5 | 178.2 | 156.4 | schematic | run 09ee99b |
-| stage_tau_10n | <= 0.45 | us | 0.3763 | 0.395 | 0.34 | schematic | run 09ee99b |
-| stage_load_margin_10n | >= 50 | mV | 555.2 | 388.2 | 900.9 | schematic | run 09ee99b |
-| stage_triode_10n | <= 0.5 |  | 0.4787 | 0.3872 | 0.5653 | schematic | run 09ee99b |
-| supply_ripple_10n | <= -30 | dB | -30.63 | -17.41 | -33.9 | schematic | run 09ee99b |
-| stage_gm_100n | 75 to 125 | uS | 143.4 | 120.5 | 141.9 | schematic | run 09ee99b |
-| stage_rout_100n | <= 200 | kOhm | 166.6 | 179.8 | 155 | schematic | run 09ee99b |
-| stage_tau_100n | <= 0.45 | us | 0.3667 | 0.3981 | 0.3382 | schematic | run 09ee99b |
-| stage_load_margin_100n | >= 50 | mV | 716.7 | 570.2 | 805.9 | schematic | run 09ee99b |
-| stage_triode_100n | <= 0.5 |  | 0.3338 | 0.2812 | 0.4172 | schematic | run 09ee99b |
-| supply_ripple_100n | <= -30 | dB | -43.32 | -12.89 | -31.37 | schematic | run 09ee99b |
-| stage_gm_1u | 75 to 125 | uS | 166.6 | 140.8 | 166.1 | schematic | run 09ee99b |
-| stage_rout_1u | <= 200 | kOhm | 163.5 | 175.2 | 152.5 | schematic | run 09ee99b |
-| stage_tau_1u | <= 0.45 | us | 0.362 | 0.3901 | 0.3368 | schematic | run 09ee99b |
-| stage_load_margin_1u | >= 50 | mV | 620.8 | 489.1 | 731.7 | schematic | run 09ee99b |
-| stage_triode_1u | <= 0.5 |  | 0.2354 | 0.2088 | 0.2846 | schematic | run 09ee99b |
-| supply_ripple_1u | <= -30 | dB | -42.84 | -12.71 | -32.85 | schematic | run 09ee99b |
-| stage_gm_10u | 75 to 125 | uS | 182.4 | 155.4 | 184.9 | schematic | run 09ee99b |
-| stage_rout_10u | <= 200 | kOhm | 152.8 | 151.8 | 149.2 | schematic | run 09ee99b |
-| stage_tau_10u | <= 0.45 | us | 0.3547 | 0.3538 | 0.3412 | schematic | run 09ee99b |
-| stage_load_margin_10u | >= 50 | mV | 344.7 | 254.8 | 514.6 | schematic | run 09ee99b |
-| stage_triode_10u | <= 0.5 |  | 0.1733 | 0.1606 | 0.1996 | schematic | run 09ee99b |
-| supply_ripple_10u | <= -30 | dB | -23.43 | -23.96 | -31.23 | schematic | run 09ee99b |
-| vr_share_10n | 0.75 to 0.8 |  | 1.515 | 1.809 | 0.6336 | schematic | run 09ee99b |
-| vr_share_1u | 0.75 to 0.8 |  | 0.6938 | 0.6839 | 0.7927 | schematic | run 09ee99b |
-| vr_share_10u | 0.75 to 0.8 |  | 0.4894 | 0.4786 | 0.588 | schematic | run 09ee99b |
-| light_step_up | <= 350 | mV | 281.3 | 240.6 | 218.1 | schematic | run 09ee99b |
-| light_step_down | <= 350 | mV | 192.1 | 340.4 | 168.9 | schematic | run 09ee99b |
+| retrim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8929 | extracted core, other blocks schematic | run 09ee99b |
+| retrim_cycles | <= 20 | cycles | 9 | 9 | 9 | extracted core, other blocks schematic | run 09ee99b |
+| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | extracted core, other blocks schematic | run 09ee99b |
+| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | extracted core, other blocks schematic | run 09ee99b |
+| trim_step_settling | <= 0.2 | LSB | 0.03477 | 0.03492 | 0.03321 | extracted core, other blocks schematic | run 09ee99b |
+| hold_drift | <= 10 | mV | 0.3557 | 0.2757 | 0.4386 | extracted core, other blocks schematic | run 09ee99b |
+| vr_pole_10n | 1 to 5 | Hz | 2.175 | 1.827 | 4.264 | extracted core, other blocks schematic | run 09ee99b |
+| vr_pole_1u | 1 to 5 | Hz | 2.192 | 1.836 | 4.254 | extracted core, other blocks schematic | run 09ee99b |
+| vr_pole_10u | 1 to 5 | Hz | 2.2 | 1.829 | 4.252 | extracted core, other blocks schematic | run 09ee99b |
+| stage_gm_10n | 75 to 125 | uS | 114.3 | 94.99 | 121.3 | extracted core, other blocks schematic | run 09ee99b |
+| stage_rout_10n | <= 200 | kOhm | 170.5 | 178.2 | 156.4 | extracted core, other blocks schematic | run 09ee99b |
+| stage_tau_10n | <= 0.45 | us | 0.3763 | 0.395 | 0.34 | extracted core, other blocks schematic | run 09ee99b |
+| stage_load_margin_10n | >= 50 | mV | 555.2 | 388.2 | 900.9 | extracted core, other blocks schematic | run 09ee99b |
+| stage_triode_10n | <= 0.5 |  | 0.4787 | 0.3872 | 0.5653 | extracted core, other blocks schematic | run 09ee99b |
+| supply_ripple_10n | <= -30 | dB | -30.63 | -17.41 | -33.9 | extracted core, other blocks schematic | run 09ee99b |
+| stage_gm_100n | 75 to 125 | uS | 143.4 | 120.5 | 141.9 | extracted core, other blocks schematic | run 09ee99b |
+| stage_rout_100n | <= 200 | kOhm | 166.6 | 179.8 | 155 | extracted core, other blocks schematic | run 09ee99b |
+| stage_tau_100n | <= 0.45 | us | 0.3667 | 0.3981 | 0.3382 | extracted core, other blocks schematic | run 09ee99b |
+| stage_load_margin_100n | >= 50 | mV | 716.7 | 570.2 | 805.9 | extracted core, other blocks schematic | run 09ee99b |
+| stage_triode_100n | <= 0.5 |  | 0.3338 | 0.2812 | 0.4172 | extracted core, other blocks schematic | run 09ee99b |
+| supply_ripple_100n | <= -30 | dB | -43.32 | -12.89 | -31.37 | extracted core, other blocks schematic | run 09ee99b |
+| stage_gm_1u | 75 to 125 | uS | 166.6 | 140.8 | 166.1 | extracted core, other blocks schematic | run 09ee99b |
+| stage_rout_1u | <= 200 | kOhm | 163.5 | 175.2 | 152.5 | extracted core, other blocks schematic | run 09ee99b |
+| stage_tau_1u | <= 0.45 | us | 0.362 | 0.3901 | 0.3368 | extracted core, other blocks schematic | run 09ee99b |
+| stage_load_margin_1u | >= 50 | mV | 620.8 | 489.1 | 731.7 | extracted core, other blocks schematic | run 09ee99b |
+| stage_triode_1u | <= 0.5 |  | 0.2354 | 0.2088 | 0.2846 | extracted core, other blocks schematic | run 09ee99b |
+| supply_ripple_1u | <= -30 | dB | -42.84 | -12.71 | -32.85 | extracted core, other blocks schematic | run 09ee99b |
+| stage_gm_10u | 75 to 125 | uS | 182.4 | 155.4 | 184.9 | extracted core, other blocks schematic | run 09ee99b |
+| stage_rout_10u | <= 200 | kOhm | 152.8 | 151.8 | 149.2 | extracted core, other blocks schematic | run 09ee99b |
+| stage_tau_10u | <= 0.45 | us | 0.3547 | 0.3538 | 0.3412 | extracted core, other blocks schematic | run 09ee99b |
+| stage_load_margin_10u | >= 50 | mV | 344.7 | 254.8 | 514.6 | extracted core, other blocks schematic | run 09ee99b |
+| stage_triode_10u | <= 0.5 |  | 0.1733 | 0.1606 | 0.1996 | extracted core, other blocks schematic | run 09ee99b |
+| supply_ripple_10u | <= -30 | dB | -23.43 | -23.96 | -31.23 | extracted core, other blocks schematic | run 09ee99b |
+| vr_share_10n | 0.75 to 0.8 |  | 1.515 | 1.809 | 0.6336 | extracted core, other blocks schematic | run 09ee99b |
+| vr_share_1u | 0.75 to 0.8 |  | 0.6938 | 0.6839 | 0.7927 | extracted core, other blocks schematic | run 09ee99b |
+| vr_share_10u | 0.75 to 0.8 |  | 0.4894 | 0.4786 | 0.588 | extracted core, other blocks schematic | run 09ee99b |
+| light_step_up | <= 350 | mV | 281.3 | 240.6 | 218.1 | extracted core, other blocks schematic | run 09ee99b |
+| light_step_down | <= 350 | mV | 192.1 | 340.4 | 168.9 | extracted core, other blocks schematic | run 09ee99b |
 
 The drawn core alone (`signoff run signoff/adaptive_core.toml`, same commit) ends SIGNOFF PASS:
 zero DRC errors in KLayout's deck and Magic's rules, an LVS match, capacitance extraction, the
