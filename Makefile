@@ -1,15 +1,29 @@
 # ============================================================================
 # Makefile  Slavant build, unit tests and sign-off
 # ============================================================================
-PYTHON  ?= python3
+# the project's own Python: a virtual environment under build/ with the
+# pinned packages of requirements.txt, made by the first target that needs it
+BASE_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  ?= $(VENV)/bin/python
 # a Python with the klayout module, for the layout's picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist core-netlist loop-probes clean
+.PHONY: all venv rtl layout layout-png gmid test unit signoff typical crossings logic trim-dac-netlist core-netlist loop-probes clean
 
-all: rtl layout
+all: venv rtl layout
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Build from source
@@ -24,7 +38,7 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 # wire loads (Cw) left out, since the drawn wires replace them
 layout: build/gds/adaptive_core.gds build/lvs/adaptive_core.spice
 
-build/gds/adaptive_core.gds: layout/adaptive_core.py
+build/gds/adaptive_core.gds: layout/adaptive_core.py $(VENV)/installed
 	$(PYTHON) layout/adaptive_core.py $@
 
 build/lvs/adaptive_core.spice: analog/adaptive_core.spice analog/adaptive_gain.spice analog/vr_generator.spice
@@ -36,7 +50,7 @@ layout-png: doc/adaptive_core.png
 doc/adaptive_core.png: build/gds/adaptive_core.gds layout/adaptive_core_png.py
 	$(KLAYOUT_PYTHON) layout/adaptive_core_png.py $< $@
 
-gmid:
+gmid: venv
 	$(PYTHON) sizing/gmid.py build --corner tt --temp 27
 
 # ----------------------------------------------------------------------------
@@ -44,7 +58,7 @@ gmid:
 # ----------------------------------------------------------------------------
 test: unit signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -59,22 +73,23 @@ typical: all
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 4
 
-logic:
+logic: venv
 	$(PYTHON) scripts/logic_bench.py
 
+# keeps the virtual environment, which only requirements.txt changes
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
-trim-dac-netlist:
+trim-dac-netlist: venv
 	$(PYTHON) scripts/trim_dac_netlist.py
 	git diff --exit-code analog/trim_dac.spice
 
 # the core's two netlists, every multi-finger device typed out as single fingers
-core-netlist:
+core-netlist: venv
 	$(PYTHON) scripts/core_netlist.py
 	git diff --exit-code analog/adaptive_gain.spice analog/vr_generator.spice
 
 # the loop bench's copy of the reference, its PL, PF and VF servos' outputs brought out
-loop-probes:
+loop-probes: venv
 	$(PYTHON) scripts/loop_probes.py
 	git diff --exit-code benches/reference_probed.inc
