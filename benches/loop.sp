@@ -102,7 +102,7 @@ Ips    0     sout dc 0 ac 0
 set num_threads=1
 save v(fe) v(fb) i(vpm) v(fer) v(fbr) i(vpr) v(sout) v(inn) i(vps) v(vdd)
 + v(cor) v(cos) i(vpc) v(vdgs) v(vdgr) i(vpd)
-+ v(plrs) v(plr) i(vpl) v(pfrs) v(pfr) i(vpf) v(vfrs) v(vfr) i(vpv)
++ v(plrs) v(plr) i(vpl) v(pfrs) v(pfr) i(vpf) v(vfrs) v(vfr) i(vpv) v(xrail.gr)
 op
 let vddn = v(vdd)
 set vddv = $&vddn
@@ -115,11 +115,32 @@ let gain_10n = -1
 let gain_10u = -1
 let gain_max = 0
 
+* every loop's output, its least distance from either rail over the runs, in
+* mV: the front end's FE at 10 nA and 10 uA, the replica's FE, and each servo's
+* output in normal mode and reset. A servo at its rail is an open loop, whatever
+* its margin reads.
+let rail_fe = 1e9
+let rail_rep = 1e9
+let rail_gr = 1e9
+let rail_vdgs = 1e9
+let rail_plr = 1e9
+let rail_pfr = 1e9
+let rail_vfr = 1e9
+
 * ---- main front end, ten currents a decade ----
 let k = 0
 while k <= 30
   let ival = 1e-8*10^(k/10)
   alter iph dc = $&ival
+  if (k = 0) | (k = 30)
+    op
+    let lv = min(v(fe), v(vdd) - v(fe))*1000
+    set lvv = $&lv
+    setplot const
+    if $lvv < rail_fe
+      let rail_fe = $lvv
+    end
+  end
   alter vpm acmag = 1
   alter ipm acmag = 0
   ac dec 40 10 10g
@@ -172,6 +193,11 @@ alter iph dc = 10n
 alter ipm acmag = 0
 
 * ---- replica at 250 nA ----
+op
+let lv = min(v(fer), v(vdd) - v(fer))*1000
+set lvv = $&lv
+setplot const
+let rail_rep = $lvv
 alter vpr acmag = 1
 alter ipr acmag = 0
 ac dec 40 10 10g
@@ -256,9 +282,23 @@ end
 * ---- rail VC loop and VDG loop, normal mode and reset (RSTB low) ----
 let rail_least = 1000
 let vdg_least = 1000
+let gain_rail = 1e9
+let gain_vdg = 1e9
 foreach mode 1 0
   if $mode = 0
     alter vrstl dc = 0
+  end
+  op
+  let lg = min(v(xrail.gr), v(vdd) - v(xrail.gr))*1000
+  let ld = min(v(vdgs), v(vdd) - v(vdgs))*1000
+  set lgv = $&lg
+  set ldv = $&ld
+  setplot const
+  if $lgv < rail_gr
+    let rail_gr = $lgv
+  end
+  if $ldv < rail_vdgs
+    let rail_vdgs = $ldv
   end
   foreach li 1 2
     if $li = 1
@@ -310,9 +350,15 @@ foreach mode 1 0
       if $pmv < rail_least
         let rail_least = $pmv
       end
+      if $g0v < gain_rail
+        let gain_rail = $g0v
+      end
     else
       if $pmv < vdg_least
         let vdg_least = $pmv
+      end
+      if $g0v < gain_vdg
+        let gain_vdg = $g0v
       end
     end
   end
@@ -340,6 +386,23 @@ let gain_vf = 1e9
 foreach mode 1 0
   if $mode = 0
     alter vrstb dc = 0
+  end
+  op
+  let ll = min(v(plrs), v(vdd) - v(plrs))*1000
+  let lf = min(v(pfrs), v(vdd) - v(pfrs))*1000
+  let lw = min(v(vfrs), v(vdd) - v(vfrs))*1000
+  set llv = $&ll
+  set lfv = $&lf
+  set lwv = $&lw
+  setplot const
+  if $llv < rail_plr
+    let rail_plr = $llv
+  end
+  if $lfv < rail_pfr
+    let rail_pfr = $lfv
+  end
+  if $lwv < rail_vfr
+    let rail_vfr = $lwv
   end
   foreach li 1 2 3
     if $li = 1
@@ -447,6 +510,13 @@ if (pm_10n < 0) | (pm_10u < 0) | (gain_10n < 0) | (gain_10u < 0) | (servo_least 
   echo "loop: a loop was not measured"
   quit 1
 end
+if (rail_fe > 1e8) | (rail_rep > 1e8) | (rail_gr > 1e8) | (rail_vdgs > 1e8) | (rail_plr > 1e8) | (rail_pfr > 1e8) | (rail_vfr > 1e8) | (gain_rail > 1e8) | (gain_vdg > 1e8)
+  echo "loop: a loop's level or dc gain was not measured"
+  quit 1
+end
+let rail_servo = min(min(rail_gr, rail_vdgs), min(rail_plr, min(rail_pfr, rail_vfr)))
+let rail_min = min(rail_servo, min(rail_fe, rail_rep))
+let gain_servo = min(min(gain_rail, gain_vdg), min(gain_pl, min(gain_pf, gain_vf)))
 let pm_min = min(min(min(pm_least, pm_replica), servo_least), min(rail_least, vdg_least))
 let pm_min = min(pm_min, min(pl_least, min(pf_least, vf_least)))
 echo "pm_10n_deg = $&pm_10n"
@@ -465,5 +535,16 @@ echo "gain_replica = $&gain_replica"
 echo "gain_pl = $&gain_pl"
 echo "gain_pf = $&gain_pf"
 echo "gain_vf = $&gain_vf"
+echo "gain_rail = $&gain_rail"
+echo "gain_vdg = $&gain_vdg"
+echo "gain_servo_min = $&gain_servo"
+echo "rail_fe_mv = $&rail_fe"
+echo "rail_replica_mv = $&rail_rep"
+echo "rail_vc_servo_mv = $&rail_gr"
+echo "rail_vdg_servo_mv = $&rail_vdgs"
+echo "rail_pl_servo_mv = $&rail_plr"
+echo "rail_pf_servo_mv = $&rail_pfr"
+echo "rail_vf_servo_mv = $&rail_vfr"
+echo "rail_min_mv = $&rail_min"
 .endc
 .end
