@@ -170,7 +170,10 @@ The project needs the sign-off command `signoff`, which runs the benches at each
 every figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also
 needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with NumPy, pytest, gdstk and Matplotlib (`requirements.txt`), and GNU make.
+`$PDK_ROOT`, Python 3.11 with its venv module, and GNU make. The Python packages (NumPy, pytest,
+gdstk and Matplotlib, at the versions pinned in `requirements.txt`) are installed by make itself,
+on first use, into a virtual environment under `build/venv`, which every target and bench script
+runs from and `make clean` keeps; the machine's own Python needs none of them.
 
 The whole circuit at typical (power-up from 0 V, reset, trim and 5 % contrast at 1 uA, then the
 trim from the operating point), with its figures printed:
