@@ -1,123 +1,228 @@
 # ============================================================================
-# adaptive_core.py  Layout of adaptive_core (adaptive gain stage and V_R generator)
+# adaptive_core.py  Layout of adaptive_core: adaptive gain stage and V_R generator
 # ============================================================================
-# Draws build/gds/adaptive_core.gds with gdstk, from the sizes in DEVICES below
-# (analog/adaptive_gain.spice and analog/vr_generator.spice).
-#
-# Floorplan: device rows on the left (PMOS rows each in an n-well of its own,
-# on VDD or on B; NMOS rows on the substrate or, for the low-pass devices whose
-# body is B, in an isolated p-well in a deep n-well; the poly resistors in rows
-# of their own), each row with a tap strip under it; the MIM capacitor on the
-# right, beside the common-centroid degeneration block at the end of its row.
-# Wiring: every device terminal leaves its row on a vertical metal1 strap, up
-# (sources, gates, taps) or down (drains), to a horizontal metal2 track of its
-# net in the channel above or below the row (metal1 for the load's drains,
-# SHORT_DRAINS below); each net's tracks meet on one
-# vertical metal3 spine at the left edge, where the ports are labelled. The
-# capacitor reaches its spines on metal4 straps.
-#
-# The VR-gated device XMR and the fixed-gate device XMF are columns of
-# single-finger units in the order of CC_COLUMNS, symmetric about the block's
-# centre (common centroid), with a shorted dummy at each end of each column;
-# the series device XMS stands beside them in their row, between their drain
-# D and the input's source S.
+import math
 import pathlib
+import re
 import sys
 
 import gdstk
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
 # ----------------------------------------------------------------------------
-# Device sizes: one table, as in the schematic (W total, L, fingers).
-# split: the device is drawn as that many parallel copies of nf/split fingers,
-# named NAME#0, NAME#1, ... in ROWS (LVS merges parallel fingers back into the
-# schematic's nf). XMR and XMF are drawn in CC_COLUMNS, not in ROWS.
+# Devices, read from the netlists: each device's model, finger W, L, finger
+# count and nets come from its typed-out fingers NAME_1 ... NAME_n
 # ----------------------------------------------------------------------------
-DEVICES = {
-    # name   model            W      L     nf  drain gate  source body  split
-    "XM1":  ("nfet_01v8",     30.0,  2.0, 20, "OUT", "CO", "S",   "VSS", 1),
-    "XMR":  ("nfet_01v8",     32.4,  8.0, 36, "D",   "VR", "VSS", "VSS", 1),
-    "XMF":  ("nfet_01v8",     5.4,  10.0,  6, "D",   "VF", "VSS", "VSS", 1),
-    "XMS":  ("nfet_01v8_lvt", 32.0,  2.0,  8, "S",   "VF", "D",   "VSS", 1),
-    "XMP":  ("pfet_01v8_lvt", 112.0, 8.0, 28, "OUT", "PL", "VDD", "VDD", 4),
-    "XN1":  ("nfet_01v8_lvt", 2.8,   2.0,  4, "A",   "FE", "S1",  "VSS", 1),
-    "XP1":  ("pfet_01v8_lvt", 16.0,  4.0,  4, "A",   "A",  "VDD", "VDD", 1),
-    "XP2":  ("pfet_01v8_lvt", 32.0,  4.0,  8, "B",   "A",  "VDD", "VDD", 1),
-    "XN2":  ("nfet_01v8",     4.5,   8.0,  5, "B",   "B",  "VSS", "VSS", 1),
-    "XPS":  ("pfet_01v8_lvt", 12.0,  4.0,  8, "B",   "PB", "VDD", "VDD", 1),
-    "XPD":  ("pfet_01v8_lvt", 96.0,  0.5, 24, "G",   "G",  "B",   "B",   1),
-    "XND":  ("nfet_01v8",     0.42, 16.0,  1, "G",   "NB", "VSS", "VSS", 1),
-    "XPRA": ("pfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "G",  "PM",  "B",   1),
-    "XPRB": ("pfet_01v8_lvt", 0.42, 20.0,  1, "PM",  "G",  "B",   "B",   1),
-    "XNDN": ("nfet_01v8_lvt", 96.0,  0.5, 24, "GN",  "GN", "B",   "B",   1),
-    "XPSN": ("pfet_01v8_lvt", 0.55, 16.0,  1, "GN",  "PB", "VDD", "VDD", 1),
-    "XNRA": ("nfet_01v8_lvt", 0.42, 20.0,  1, "VR",  "GN", "NM",  "B",   1),
-    "XNRB": ("nfet_01v8_lvt", 0.42, 20.0,  1, "NM",  "GN", "B",   "B",   1),
-    "XPB":  ("pfet_01v8_lvt", 1.0,   0.35, 1, "VR",  "RSTB", "B", "VDD", 1),
-}
-# Devices whose drains are contacted at the diffusion's lower end only and
-# run to a metal1 track in the channel below the row. With full-height drain
-# straps beside the L=8 gates and a metal2 drain track, the load had 14.7 fF
-# between OUT and its held gate PL (0.5 fF a finger), which took 2 % off the
-# stage's gain. One contact carries a finger's 1.4 uA.
+NETLISTS = ["analog/adaptive_core.spice", "analog/adaptive_gain.spice", "analog/vr_generator.spice"]
+TOP_CELL = "adaptive_core"
+
+
+def read_subckts(paths):
+    """Every .subckt of the files: {name: (ports, [instance lines as words])}."""
+    subckts, current = {}, None
+    for path in paths:
+        lines = []
+        for raw in (ROOT / path).read_text().splitlines():
+            if not raw.strip() or raw.lstrip().startswith("*"):
+                continue
+            if raw.startswith("+"):
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subckts[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                current[1].append(words)
+    return subckts
+
+
+def flatten(subckts, cell, nets, out, owner):
+    """Kit instances of `cell`, its inner nets by their own names; `owner`
+    keeps each inner name to one subcircuit."""
+    ports, lines = subckts[cell]
+    local = dict(zip(ports, nets))
+    for words in lines:
+        if words[0][0] in "Cc":
+            continue                    # estimated wire loads: the drawing replaces them
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        child, pins = nodes[-1], nodes[:-1]
+        for pin in pins:
+            if pin not in local:
+                assert owner.setdefault(pin, cell) == cell, f"{pin} is inner to {owner[pin]} and {cell}"
+        pins = [local.get(pin, pin) for pin in pins]
+        if child in subckts:
+            flatten(subckts, child, pins, out, owner)
+        else:
+            out.append((words[0], child.replace("sky130_fd_pr__", ""), pins, params))
+
+
+def read_devices():
+    """MOSFETs {name: (model, finger W, L, count, drain, gate, source, body)},
+    resistors {name: (model, R kOhm, (a, b))}, capacitor units (name, model,
+    W, L, count, top net, bottom net)."""
+    subckts = read_subckts(NETLISTS)
+    flat = []
+    flatten(subckts, TOP_CELL, subckts[TOP_CELL][0], flat, {})
+    mos, res, caps = {}, {}, {}
+    for inst, model, pins, params in flat:
+        name = re.sub(r"_\d+$", "", inst)
+        if "fet" in model:
+            key = (model, float(params["W"]), float(params["L"]), *pins)
+            assert int(params.get("nf", 1)) == 1, f"{inst}: drawn fingers are typed out, nf=1"
+            if name in mos:
+                assert mos[name][0] == key, f"{inst} differs from {name}'s other fingers"
+                mos[name][1] += 1
+            else:
+                mos[name] = [key, 1]
+        elif model.startswith("res_"):
+            length = eval(params["l"].strip("{}"), {})          # l={(R-0.96)/0.995}
+            res[name] = (model, length * KOHM_PER_UM + HEADS_KOHM, tuple(pins[:2]))
+        elif model.startswith("cap_mim"):
+            key = (model, float(params["W"]), float(params["L"]), *pins)
+            caps.setdefault(name, [key, 0])[1] += 1
+        else:
+            raise SystemExit(f"{inst}: no drawing for {model}")
+    devices = {n: (k[0], k[1], k[2], count, *k[3:]) for n, (k, count) in mos.items()}
+    assert len(caps) == 1, f"one capacitor array is drawn, not {sorted(caps)}"
+    (cname, (ckey, ccount)), = caps.items()
+    return devices, res, (cname, ckey[0], ckey[1], ckey[2], ccount, ckey[3], ckey[4])
+
+
+# Poly resistors: 0.995 kOhm per um of body and 0.96 kOhm at the heads, as in
+# the schematic's l = (R - 0.96) / 0.995. A resistor of n segments is n
+# bodies in series, each drawn for R/n with heads of its own.
+HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
+DEVICES, RESISTORS, CAPACITOR = read_devices()
+
+# ----------------------------------------------------------------------------
+# Placement. Rows bottom to top: (name, KIND:NET, items). n: NMOS on the
+# substrate, taps to NET; dn: NMOS in an isolated p-well (taps to NET) in a
+# deep n-well tied to VDD; p: PMOS in an n-well tapped to NET; res: poly
+# resistors. NAME#k is copy k of a device split into SPLIT[NAME] copies (or
+# segment k of a resistor), "CC" the common-centroid block of XMR and XMF.
+# Row "stage" is drawn against its right end, beside the capacitor.
+# ----------------------------------------------------------------------------
+SPLIT = {"XMP": 4, "XRO": 3}
+ROWS = [
+    ("r0", "res", ["XRO#0", "XRS"]),
+    ("r1", "res", ["XRO#1", "XRO#2"]),
+    ("vrt", "n:VSS", ["tap", "XN2", "XND", "XN1", "tap"]),
+    ("stage", "n:VSS", ["tap", "XM1", "XMS", "CC", "tap"]),
+    ("lpn", "dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
+    ("lpp", "p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
+    ("load0", "p:VDD", ["tap", "XMP#0", "XMP#1", "tap"]),
+    ("load1", "p:VDD", ["tap", "XMP#2", "XMP#3", "tap"]),
+    ("vrp", "p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
+]
+# XM1 is drawn with its source S on the drain columns, which leave the row
+# downward beside XMS's drains: S then joins the two on one short strap below
+# the row, and D joins XMS and the block on one above it.
+SWAPPED = {"XM1"}
+# The load's drains are contacted at the diffusion's lower end only and run
+# on metal1 this far below the row: with full-height drain straps and a
+# metal2 track, OUT had 14.7 fF to the load's gate PL; one contact carries a
+# finger's current.
 SHORT_DRAINS = {"XMP"}
 SHORT_DRAIN_LENGTH = 0.5
-# and their metal1 track lies this much farther below the row than the usual
-# 2 um, away from the gates: 4.7 fF to PL at 2 um, 2.5 fF at 5 um
 SHORT_DRAIN_DROP = 3.0
 
-# Poly resistors, width from the model's name, resistance in kOhm as in the
-# schematic, whose l is (R - 0.96) / 0.995: 0.995 kOhm per um of body and
-# 0.96 kOhm of end resistance at the heads. The drawn body (polyres marker) is that l. A
-# resistor of n segments is n bodies in series (LVS merges them), named
-# NAME#0 ... in ROWS, with joints NAME_1 ...; every segment has heads of its
-# own, so each is drawn for R/n: n bodies of l/n would add (n - 1) x 0.96 kOhm
-# (231.9 against 230.0 kOhm for R_out at tt).
-RESISTORS = {
-    # name   model               R (kOhm)  ends          segments
-    "XRO": ("res_high_po_0p35", 214.0, ("OUT", "VSS"), 3),
-    "XRS": ("res_high_po_0p35", 22.0,  ("S1", "VSS"),  1),
+# ----------------------------------------------------------------------------
+# Routes. Each row's terminals leave it on vertical metal1 straps, drains
+# down and the rest up, to horizontal tracks: CHANNELS gives each channel's
+# nets in order from the row outward. A net with tracks in one channel only
+# is local (the track spans its terminals); the others meet on a vertical
+# metal3 spine at the left edge, in the order of SPINES, where the ports are
+# labelled. VSS runs between OUT and VR wherever they run side by side.
+# ----------------------------------------------------------------------------
+CHANNELS = {
+    "r0": {"up": ["OUT", "XRO_1", "S1", "VSS"]},
+    "r1": {"up": ["XRO_1", "XRO_2", "VSS"]},
+    "vrt": {"down": ["B", "A", "G"], "up": ["VSS", "NB", "FE", "B", "S1"]},
+    "stage": {"down": ["S"], "up": ["D", "OUT", "VSS", "VR", "VF", "CO"]},
+    "lpn": {"down": ["VR", "GN", "NM"], "up": ["VDD", "B", "GN", "NM"]},
+    "lpp": {"down": ["VR", "G", "PM"], "up": ["PM", "B", "G"]},
+    "load0": {"down": ["OUT"], "up": ["VDD", "PL"]},
+    "load1": {"down": ["OUT"], "up": ["VDD", "PL"]},
+    "vrp": {"down": ["A", "B", "GN", "VR"], "up": ["VDD", "A", "B", "PB", "RSTB"]},
 }
-HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
-
-
-def segment_length(r_kohm, segments):
-    """Drawn body of each of `segments` equal segments that add up to r_kohm."""
-    return (r_kohm / segments - HEADS_KOHM) / KOHM_PER_UM
-
-
-# MIM capacitor: W and L in um, top plate first
-CAPACITOR = ("XC", 110.0, 110.0, "VR", "VSS")
-
-# Common-centroid block of XMR and XMF: columns side by side, each bottom to
-# top. R is one XMR finger, F one XMF finger, D a dummy (XMR's size, every
-# terminal on VSS); the second field is the net of the finger's gate. Every
-# column is a palindrome and the outer two are alike, so both devices'
-# centroids lie at the block's centre: 12 R + 2 F in each column. Each
-# finger's gate is centred on a diffusion drawn for the longer L (XMF's 10
-# um), so the two devices' centroids agree across the columns too.
-_R, _F, _D = ("R", "VR"), ("F", "VF"), ("D", "VSS")
-CC_COLUMNS = [
-    [_D, _R, _R, _R, _F, _R, _R, _R, _R, _R, _R, _F, _R, _R, _R, _D],
-    [_D, _R, _R, _R, _R, _R, _R, _F, _F, _R, _R, _R, _R, _R, _R, _D],
-    [_D, _R, _R, _R, _F, _R, _R, _R, _R, _R, _R, _F, _R, _R, _R, _D],
-]
-
-# Rows, bottom to top, as KIND:NET. n: NMOS on the substrate (taps to NET);
-# dn: NMOS in an isolated p-well (taps to NET) in a deep n-well whose ring is
-# tied to VDD; p: PMOS in an n-well tapped to NET; res: resistors.
-# "tap" is a tap cell, CC#i column i of the common-centroid block.
-ROWS = [
-    ("res", ["XRO#0", "XRS#0"]),
-    ("res", ["XRO#1", "XRO#2"]),
-    ("n:VSS", ["tap", "XM1", "XN2", "XND", "XN1", "tap"]),
-    ("n:VSS", ["tap", "XMS", "CC#0", "CC#1", "CC#2", "tap"]),
-    ("dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
-    ("p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
-    ("p:VDD", ["tap", "XMP#0", "XMP#1", "tap"]),
-    ("p:VDD", ["tap", "XMP#2", "XMP#3", "tap"]),
-    ("p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
-]
+SPINES = ["CO", "FE", "OUT", "VSS", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD",
+          "XRO_1", "S1", "A", "B", "G", "GN", "PM", "NM"]
 PORTS = ["CO", "FE", "OUT", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD", "VSS"]
+# track widths, 0.3 um unless given: the degeneration's straps D and S and
+# the stage's ground wide, as their resistance adds to the degeneration's
+WIDE = {("stage", "D"): 3.0, ("stage", "S"): 3.0, ("stage", "VSS"): 3.0}
+SPINE_WIDTH = {"VSS": 2.0}
+# the capacitor's top plate reaches the VR spine on metal4 at this height
+# within the stage row's devices, where no OUT track runs beneath it
+CAP_STRAP_ROW = "stage"
+
+# ----------------------------------------------------------------------------
+# Common-centroid block of XMR and XMF: columns of single fingers, each a
+# palindrome with a dummy (XMR's size, every terminal on VSS) at each end;
+# the columns mirror about the centre one, so both devices' centroids lie at
+# the block's centre. Each finger's gate is centred on a diffusion drawn for
+# the longer L, so the centroids agree across the columns too.
+# ----------------------------------------------------------------------------
+CC_DEVICES = ("XMR", "XMF")
+CC_COLUMN_COUNT = 3
+
+
+def half_column(length, count, inner):
+    """`length` slots, `count` of them F: evenly spread, or packed at the
+    inner end; listed from the column's end toward its middle."""
+    slots = ["R"] * length
+    for k in range(count):
+        at = length - 1 - k if inner else int((k + 0.5) * length / count)
+        slots[at] = "F"
+    return slots
+
+
+def palindrome(r, f, inner):
+    """A column of r R and f F fingers that reads the same both ways."""
+    assert (r % 2) + (f % 2) <= 1, f"no palindrome of {r} R and {f} F"
+    half = half_column((r + f) // 2, f // 2, inner)
+    middle = ["R"] * (r % 2) + ["F"] * (f % 2)
+    return half + middle + half[::-1]
+
+
+def cc_columns(n_r, n_f, columns=CC_COLUMN_COUNT):
+    """Columns for n_r R and n_f F fingers; outer pairs alike, the most even heights."""
+    pairs, centre = columns // 2, columns % 2
+    best = None
+    for r_c in range(n_r + 1) if centre else [0]:
+        for f_c in range(n_f + 1) if centre else [0]:
+            if (n_r - r_c) % (2 * pairs) or (n_f - f_c) % (2 * pairs):
+                continue
+            r_o, f_o = (n_r - r_c) // (2 * pairs), (n_f - f_c) // (2 * pairs)
+            if (r_o % 2) + (f_o % 2) > 1 or (centre and (r_c % 2) + (f_c % 2) > 1):
+                continue
+            if centre and (r_c + f_c - r_o - f_o) % 2:
+                continue                # heights must differ by whole dummy pairs
+            spread = (abs(r_c + f_c - r_o - f_o), abs(f_c - f_o)) if centre else (0, 0)
+            if best is None or spread < best[0]:
+                best = (spread, r_o, f_o, r_c, f_c)
+    assert best is not None, f"no common centroid of {n_r} R and {n_f} F in {columns} columns"
+    _, r_o, f_o, r_c, f_c = best
+    outer = palindrome(r_o, f_o, False)
+    cols = [outer] * pairs + ([palindrome(r_c, f_c, True)] if centre else []) + [outer] * pairs
+    height = max(len(c) for c in cols)
+    net = {"R": "VR", "F": "VF", "D": "VSS"}
+    out = []
+    for col in cols:
+        pad = (height - len(col)) // 2
+        kinds = ["D"] * (pad + 1) + col + ["D"] * (pad + 1)
+        out.append([(k, DEVICES[CC_DEVICES[0]][5] if k == "R" else
+                     DEVICES[CC_DEVICES[1]][5] if k == "F" else net[k]) for k in kinds])
+    return out
+
+
+CC_COLUMNS = cc_columns(DEVICES["XMR"][3], DEVICES["XMF"][3])
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the rules used below, in um
@@ -128,17 +233,30 @@ M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 DNWELL = (64, 18)
 RPM, URPM, POLYRES, BOUNDARY = (86, 20), (79, 20), (66, 13), (235, 4)
-M3_LABEL, M3_PIN = (70, 5), (70, 16)
+M3_LABEL, M3_PIN, M4_LABEL, M4_PIN = (70, 5), (70, 16), (71, 5), (71, 16)
 
 SD = 0.29           # source/drain column: licon 0.17 + 2 x 0.06 to the gate
 CUT = 0.17          # licon and mcon
 STRAP = 0.26        # vertical metal1 strap
 TRACK = 0.30        # metal2 track width
-TRACK_PITCH = 0.80
+TRACK_GAP = 0.50    # between tracks, edge to edge
 SPINE = 0.40        # metal3 spine width
-SPINE_PITCH = 1.20
+SPINE_GAP = 0.80
 GAP = 2.0           # between devices in a row
+CAP_GAP = 2.0       # between MIM units
 GRID = 0.005
+
+# sheet resistance (Ohm/square) of the metals, from the kit's typical corner
+KIT_RC = pathlib.Path("sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice")
+
+
+def sheet_resistance():
+    import os
+    text = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_RC).read_text()
+    values = dict(re.findall(r"\b(rm[1-4])\s*=\s*([0-9.eE+-]+)", text))
+    return {M1: float(values["rm1"]), M2: float(values["rm2"]),
+            M3: float(values["rm3"]), M4: float(values["rm4"])}
+
 
 TOP = gdstk.Cell("adaptive_core")
 
@@ -147,10 +265,10 @@ def snap(v):
     return round(round(v / GRID) * GRID, 3)
 
 
-def rect(layer, x0, y0, x1, y1):
-    TOP.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                            (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
+def rect(layer, x0, y0, x1, y1, cell=None):
+    (cell or TOP).add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
 
 
 def square(layer, xc, yc, size):
@@ -286,20 +404,25 @@ def deep_nwell(x0, y0, x1, y1):
 
 def cc_length():
     """Channel drawn for each finger of the common-centroid block: the longer L."""
-    return max(DEVICES["XMR"][2], DEVICES["XMF"][2])
+    return max(DEVICES[name][2] for name in CC_DEVICES)
+
+
+CC_D_BAR = 1.2      # metal2 over each column's drain contacts
 
 
 def common_centroid(x0, y0, column):
-    """One column of XMR and XMF single fingers, bottom to top as `column`."""
-    _, wr, lr, nfr, _, _, _, _, _ = DEVICES["XMR"]
-    _, wfx, lfx, nff, _, _, _, _, _ = DEVICES["XMF"]
-    width = {"R": wr / nfr, "F": wfx / nff, "D": wr / nfr}
-    length = {"R": lr, "F": lfx, "D": lr}
+    """One column of XMR and XMF single fingers, bottom to top as `column`.
+    Its drain contacts are joined by a metal2 bar that runs up into the D
+    strap (returned as a terminal "bar" for the caller to extend)."""
+    r, f = (DEVICES[name] for name in CC_DEVICES)
+    width = {"R": r[1], "F": f[1], "D": r[1]}
+    length = {"R": r[2], "F": f[2], "D": r[2]}
     lc = cc_length()                    # the channel drawn for every finger
+    assert lc >= 6.0, "the gate buses need 6 um of channel between the contacts"
     xl = x0 + 1.0                       # diffusion's left edge, after the tap
     xr = xl + SD + lc + SD              # right edge, the same for every finger
     x_vr, x_vf = xl + SD + lc / 2 - 2.0, xl + SD + lc / 2 + 2.0
-    bus_x = {"VR": x_vr, "VF": x_vf}
+    bus_x = {r[5]: x_vr, f[5]: x_vf}
     slot = max(width.values()) + 0.95
     top = y0 + len(column) * slot
     # substrate tap column and the VSS bar on the left contacts
@@ -308,8 +431,9 @@ def common_centroid(x0, y0, column):
     sd_column(x0 + 0.25, y0, top - 0.95)
     rect(NSDM, xl - 0.125, y0 - 0.125, xr + 0.125, top - 0.825)
     rect(M1, x0 + 0.25 - STRAP / 2, y0 - 0.06, xl + SD / 2 + STRAP / 2, top)
-    gate_pads = {"VR": [], "VF": []}
+    gate_pads = {net: [] for net in bus_x}
     s_slots = []
+    xs = xr - SD / 2
     for i, (kind, net) in enumerate(column):
         d0 = y0 + i * slot
         d1 = d0 + width[kind]
@@ -317,7 +441,7 @@ def common_centroid(x0, y0, column):
         g0 = xl + SD + (lc - length[kind]) / 2
         rect(POLY, g0, d0 - 0.13, g0 + length[kind], d1 + 0.45)
         sd_column(xl + SD / 2, d0, d1)
-        sd_column(xr - SD / 2, d0, d1)
+        sd_column(xs, d0, d1)
         if kind == "D":
             # dummy: gate and right contact strapped to the VSS bar
             poly_contact(g0 + 0.7, d1 + 0.285)
@@ -329,117 +453,169 @@ def common_centroid(x0, y0, column):
             square(VIA1, bus_x[net], d1 + 0.285, 0.15)
             square(M2, bus_x[net], d1 + 0.285, 0.32)
             gate_pads[net].append(d1 + 0.285)
-    # D bar on the right contacts of the active fingers, then metal2 past the dummy
+            via1(xs, (d0 + d1) / 2)
+    # D: metal1 over the active fingers' right contacts, metal2 bar above it
     s0, s1 = s_slots[0][0], s_slots[-1][1]
-    xs = xr - SD / 2
     rect(M1, xs - STRAP / 2, s0 - 0.03, xs + STRAP / 2, s1 + 0.45)
-    via1(xs, s1 + 0.3)
-    rect(M2, xs - 0.16, s1 + 0.3, xs + 0.16, top)
-    via1(xs, top)
+    rect(M2, xs - CC_D_BAR / 2, s0, xs + CC_D_BAR / 2, top)
     # a second substrate tap column on the right, within 15 um of every finger
     xt = xr + 0.5
     rect(TAP, xt, y0 - 0.9, xt + 0.5, top - 0.95)
     rect(PSDM, xt - 0.125, y0 - 1.025, xt + 0.625, top - 0.825)
     sd_column(xt + 0.25, y0, top - 0.95)
     rect(M1, xt + 0.25 - STRAP / 2, top - 1.0, xt + 0.25 + STRAP / 2, top)
-    terms = [(xs, top, "D", "up"), (x0 + 0.25, top, "VSS", "up"), (xt + 0.25, top, "VSS", "up")]
+    terms = [(xs, top, "D", "bar"), (x0 + 0.25, top, "VSS", "up"), (xt + 0.25, top, "VSS", "up")]
     for net, pads in gate_pads.items():
+        if not pads:
+            continue
         rect(M2, bus_x[net] - 0.16, min(pads) - 0.16, bus_x[net] + 0.16, top)
         via1(bus_x[net], top)
         terms.append((bus_x[net], top, net, "up"))
-    return xt + 0.625, top, terms
+    return xt + 0.625, top, terms, (s1 - s0)
 
 
-def capacitor(x0, y0):
-    """MIM capacitor: capm on a metal3 bottom plate, metal4 top plate over
-    via3; the bottom plate's own via3 row lies under a metal4 strip below it."""
-    name, w, l, top_net, bottom_net = CAPACITOR
-    rect(CAPM, x0, y0, x0 + w, y0 + l)
-    rect(M3, x0 - 0.2, y0 - 2.0, x0 + w + 0.2, y0 + l + 0.2)
-    rect(M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    for yc in cuts(y0 + 0.5, y0 + l - 0.5, 2.0, 0.2):
-        for xc in cuts(x0 + 0.5, x0 + w - 0.5, 2.0, 0.2):
-            square(VIA3, xc, yc, 0.2)
-    for xc in cuts(x0 + 0.5, x0 + w - 0.5, 0.8, 0.2):
-        square(VIA3, xc, y0 - 1.2, 0.2)
-    rect(M4, x0 - 0.2, y0 - 1.6, x0 + w + 0.2, y0 - 0.8)
-    return {top_net: (x0 + 0.195, y0 + l / 2), bottom_net: (x0 + w / 2, y0 - 1.2)}
+def capacitor_array(x0, y0, cell=None):
+    """MIM units in a grid: capm on one metal3 bottom plate, each unit's
+    metal4 top plate over via3, the plates joined by metal4 across the gaps;
+    the bottom plate's via3 row lies under a metal4 strip below the grid.
+    Returns the top plate's and the strip's metal4 boxes and the grid's size."""
+    name, model, w, l, count, top_net, bottom_net = CAPACITOR
+    assert 2.0 <= w <= 30.0 and 2.0 <= l <= 30.0, f"{name}: {w} x {l} um, the kit's cell is 2 to 30 um"
+    cols = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / cols)
+    px, py = w + CAP_GAP, l + CAP_GAP
+    width, height = cols * w + (cols - 1) * CAP_GAP, rows * l + (rows - 1) * CAP_GAP
+    rect(M3, x0 - 0.2, y0 - 2.0, x0 + width + 0.2, y0 + height + 0.2, cell)
+    for k in range(count):
+        i, j = k % cols, k // cols
+        ux, uy = x0 + i * px, y0 + j * py
+        rect(CAPM, ux, uy, ux + w, uy + l, cell)
+        rect(M4, ux + 0.195, uy + 0.195, ux + w - 0.195, uy + l - 0.195, cell)
+        for yc in cuts(uy + 0.5, uy + l - 0.5, 2.0, 0.2):
+            for xc in cuts(ux + 0.5, ux + w - 0.5, 2.0, 0.2):
+                square_in(cell, VIA3, xc, yc, 0.2)
+        if i + 1 < cols and k + 1 < count:
+            rect(M4, ux + w - 0.2, uy + l / 2 - 0.5, ux + px + 0.2, uy + l / 2 + 0.5, cell)
+        if k + cols < count:
+            rect(M4, ux + w / 2 - 0.5, uy + l - 0.2, ux + w / 2 + 0.5, uy + py + 0.2, cell)
+    for xc in cuts(x0 + 0.5, x0 + width - 0.5, 0.8, 0.2):
+        square_in(cell, VIA3, xc, y0 - 1.2, 0.2)
+    strip = (x0 - 0.2, y0 - 1.6, x0 + width + 0.2, y0 - 0.8)
+    rect(M4, *strip, cell=cell)
+    plate = (x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    return plate, strip, width, height
+
+
+def square_in(cell, layer, xc, yc, size):
+    xc, yc = snap(xc), snap(yc)
+    rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, cell)
 
 
 # ----------------------------------------------------------------------------
 # Rows, channels and spines
 # ----------------------------------------------------------------------------
+def copies(name):
+    """The finger counts of a device's SPLIT copies, as even as they go."""
+    nf, n = DEVICES[name][3], SPLIT.get(name, 1)
+    return [nf // n + (k < nf % n) for k in range(n)]
+
+
 def parts(item):
     """What a ROWS item draws: a list of (kind, arguments, width)."""
     name, _, index = item.partition("#")
     if name == "tap":
         return [("tap", (), 0.5)]
     if name == "CC":
-        column = CC_COLUMNS[int(index)]
-        return [("cc", (column,), 1.0 + 2 * SD + cc_length() + 1.125)]
+        return [("cc", (column,), 1.0 + 2 * SD + cc_length() + 1.125) for column in CC_COLUMNS]
     if name in RESISTORS:
-        model, r_kohm, (a, b), n = RESISTORS[name]
+        model, r_kohm, (a, b) = RESISTORS[name]
+        n = SPLIT.get(name, 1)
         nets = [a] + [f"{name}_{k}" for k in range(1, n)] + [b]
         k = int(index or 0)
-        length = segment_length(r_kohm, n)
+        length = (r_kohm / n - HEADS_KOHM) / KOHM_PER_UM
         return [("res", (model, length, (nets[k], nets[k + 1])), length + 2 * 2.08 + 2 * 0.775 + 2.0)]
-    model, w, length, nf, d, g, s, _, split = DEVICES[name]
-    assert nf % split == 0, f"{name}: {nf} fingers in {split} copies"
-    one = ("mos", (model, w / nf, length, nf // split, d, g, s, name in SHORT_DRAINS),
-           nf // split * (length + SD) + SD + 0.75)
-    return [one] * (split if not index else 1)
+    model, wf, length, _, d, g, s, _ = DEVICES[name]
+    if name in SWAPPED:
+        d, s = s, d
+    nf = copies(name)[int(index or 0)]
+    return [("mos", (model, wf, length, nf, d, g, s, name in SHORT_DRAINS),
+             nf * (length + SD) + SD + 0.75)]
 
 
-def all_nets():
-    """Ports first, then the inner nets in the order the tables give them."""
-    nets = list(PORTS)
-    for _, items in ROWS:
-        for item in items:
-            for kind, args, _ in parts(item):
-                more = {"mos": args[4:7], "res": args[2] if kind == "res" else (),
-                        "cc": ("D",)}.get(kind, ())
-                nets += [n for n in more if n not in nets]
-    return nets
+def check_placement():
+    """Every device of the netlists is drawn once, each copy once."""
+    placed = [item for _, _, items in ROWS for item in items if item not in ("tap", "CC")]
+    want = [f"{n}#{k}" if SPLIT.get(n, 1) > 1 else n
+            for n in list(DEVICES) + list(RESISTORS) if n not in CC_DEVICES
+            for k in range(SPLIT.get(n, 1))]
+    assert sorted(placed) == sorted(want), f"placed {sorted(set(placed) ^ set(want))} wrongly"
+    kinds = [kind for column in CC_COLUMNS for kind, _ in column]
+    assert kinds.count("R") == DEVICES["XMR"][3] and kinds.count("F") == DEVICES["XMF"][3]
+    shape = [[kind for kind, _ in column] for column in CC_COLUMNS]
+    for column in shape:
+        assert column == column[::-1] and column[0] == column[-1] == "D"
+    assert shape == shape[::-1]
+
+
+def track_offsets(row, direction, nets):
+    """Centre offsets of a channel's tracks from its inner edge, and widths."""
+    offsets, widths, at = {}, {}, 0.0
+    for net in nets:
+        w = WIDE.get((row, net), TRACK)
+        offsets[net] = at + w / 2
+        widths[net] = w
+        at += w + TRACK_GAP
+    return offsets, widths, at - TRACK_GAP
 
 
 def build():
-    kinds = [kind for column in CC_COLUMNS for kind, _ in column]
-    assert kinds.count("R") == DEVICES["XMR"][3] and kinds.count("F") == DEVICES["XMF"][3]
-    nets_all = all_nets()
-    spine_x = {net: 1.0 + i * SPINE_PITCH for i, net in enumerate(nets_all)}
-    x_start = spine_x[nets_all[-1]] + 3.0
-    tracks = []          # (net, y, x_min, x_max)
+    check_placement()
+    wires = []          # (net, layer, x0, y0, x1, y1): the long runs, for the checks
+    straps = {}         # net: (layer, length, width) of the degeneration's straps
+    spine_x, at = {}, 1.0
+    for net in SPINES:
+        w = SPINE_WIDTH.get(net, SPINE)
+        spine_x[net] = at + w / 2
+        at += w + SPINE_GAP
+    x_start = at + 2.0
+    widest = max(sum(width + GAP for item in items for _, _, width in parts(item)) for _, _, items in ROWS)
+    channel_nets = {}
+    for row, _, _ in ROWS:
+        for direction, nets in CHANNELS.get(row, {}).items():
+            for net in nets:
+                channel_nets.setdefault(net, []).append((row, direction))
+    local = {net for net, where in channel_nets.items() if len(where) == 1 and net not in PORTS}
+    assert not local & set(SPINES), f"local nets with a spine: {local & set(SPINES)}"
+    tracks = []         # (net, y, x_min, x_max, layer, width)
     y = 0.0
     right = x_start
-    widest = max(sum(width + GAP for item in items for _, _, width in parts(item)) for _, items in ROWS)
-    for row_kind, items in ROWS:
+    row_span = {}
+    cc_rows = []
+    for row, row_kind, items in ROWS:
         kind, _, well = row_kind.partition(":")
         drawn = [p for item in items for p in parts(item)]
+        channels = CHANNELS.get(row, {})
         if kind == "dn":
             y += 2.5            # deep n-well to n-wells below: 4.5 um
-        # the common-centroid block and what follows it go to the right end of
-        # its row, next to the capacitor
-        first_cc = next((i for i, p in enumerate(drawn) if p[0] == "cc"), None)
-        if first_cc is not None:
-            tail = sum(width + GAP for _, _, width in drawn[first_cc:])
-        # the drains of the row go down, to a channel below it
-        down_nets = sorted({args[4] for k, args, _ in drawn if k == "mos"}, key=nets_all.index)
-        low_nets = {DEVICES[item.partition("#")[0]][4] for item in items
-                    if item.partition("#")[0] in SHORT_DRAINS}
-        drop = 2.0 + (SHORT_DRAIN_DROP if low_nets else 0.0)
-        base = y + (len(down_nets) * TRACK_PITCH + drop + 0.2 if down_nets else 0.0)
+        down = channels.get("down", [])
+        low = {DEVICES[i.partition("#")[0]][4] for i in items if i.partition("#")[0] in SHORT_DRAINS}
+        drop = 2.0 + (SHORT_DRAIN_DROP if low else 0.0)
+        down_off, down_w, down_depth = track_offsets(row, "down", down)
+        base = y + (down_depth + drop + 0.2 if down else 0.0)
         if kind != "res":
             base = max(base, y + 1.6)
         terms = []
         row_top = base
         x = x_start
         for i, (what, args, width) in enumerate(drawn):
-            if i == first_cc:
-                x = max(x, x_start + widest - tail)
+            if row == "stage" and i == 1:
+                # after its tap cell, the row's devices go to its right end
+                x = max(x, x_start + widest - sum(w + GAP for _, _, w in drawn[1:]))
             if what == "tap":
                 x1, t, tt = tap(x, base - 0.9, "p" if kind == "p" else "n", well)
             elif what == "cc":
-                x1, t, tt = common_centroid(x, base, *args)
+                x1, t, tt, active = common_centroid(x, base, *args)
+                cc_rows.append(active)
             elif what == "res":
                 x1, t, tt = resistor(x + 0.775, base, *args)
             else:
@@ -463,73 +639,167 @@ def build():
             terms += tt
             row_top = t
         right = max(right, row_right)
-        # channels: one track per net, in the nets' order; the drains of
-        # SHORT_DRAINS devices on metal1
+        row_span[row] = (base, row_top)
+        # the row's channels, nets in the order CHANNELS gives
         for direction in ("down", "up"):
-            nets = sorted({t[2] for t in terms if t[3] == direction}, key=nets_all.index)
+            nets = channels.get(direction, [])
+            found = {t[2] for t in terms if t[3] == direction or (t[3] == "bar" and direction == "up")}
+            assert found == set(nets), f"row {row} {direction}: terminals on {sorted(found)}, channel {nets}"
+            offsets, widths, depth = track_offsets(row, direction, nets)
             if direction == "down":
-                ys = {n: base - drop - k * TRACK_PITCH for k, n in enumerate(nets)}
+                ys = {n: base - drop - offsets[n] + TRACK / 2 for n in nets}
             else:
-                ys = {n: row_top + 1.0 + k * TRACK_PITCH for k, n in enumerate(nets)}
+                ys = {n: row_top + 1.0 + offsets[n] - TRACK / 2 for n in nets}
             for net in nets:
-                xs = [t[0] for t in terms if t[2] == net and t[3] == direction]
-                layer = M1 if direction == "down" and net in low_nets else M2
-                tracks.append((net, ys[net], spine_x[net], max(xs), layer))
+                xs = [t[0] for t in terms if t[2] == net and t[3] in (direction, "bar")]
+                layer = M1 if direction == "down" and net in low else M2
+                x0 = min(xs) - 0.6 if net in local else spine_x[net]
+                tracks.append((net, ys[net], x0, max(xs) + 0.6 if net in local else max(xs), layer, widths[net]))
+                if net in local and widths[net] > TRACK:
+                    rsh = sheet_resistance()[layer]
+                    straps[net] = (layer, max(xs) - min(xs) + 1.2, widths[net])
             for xt, yt, net, d in terms:
+                if d == "bar" and direction == "up":
+                    # the column's metal2 drain bar runs on into its strap
+                    rect(M2, xt - CC_D_BAR / 2, yt, xt + CC_D_BAR / 2, ys[net])
+                    continue
                 if d != direction:
                     continue
-                rect(M1, xt - STRAP / 2, yt, xt + STRAP / 2,
-                     ys[net] + (0.16 if d == "up" else -0.16))
-                if not (d == "down" and net in low_nets):
-                    via1(xt, ys[net])
+                half = widths[net] / 2
+                far = ys[net] + (half - 0.14 if d == "up" else -(half - 0.14))
+                rect(M1, xt - STRAP / 2, yt, xt + STRAP / 2, far + (0.02 if d == "up" else -0.02))
+                if d == "down" and net in low:
+                    continue
+                vias = cuts(ys[net] - half + 0.1, ys[net] + half - 0.1, 0.5, 0.15) if half > 0.3 else [ys[net]]
+                for yv in vias:
+                    via1(xt, yv)
             if direction == "up":
-                y = (max(ys.values()) if ys else row_top) + 1.5 + (2.5 if kind == "dn" else 0.0)
-    # capacitor beside the common-centroid column, to the right of the rows
+                top = (max(ys[n] + widths[n] / 2 for n in nets) if nets else row_top)
+                y = top + 1.35 + (2.5 if kind == "dn" else 0.0)
+    # capacitor array beside the stage row, to the right of the rows
     cap_x, cap_y = right + 5.0, 2.5
-    plates = capacitor(cap_x, cap_y)
-    straps = {}
-    for net, (px, py) in plates.items():
-        y0 = py if net != CAPACITOR[3] else 2.5 + CAPACITOR[2] / 2
-        straps[net] = y0
-        if net == CAPACITOR[3]:
-            rect(M4, spine_x[net] - 0.3, y0 - 0.5, px + 1.0, y0 + 0.5)
-        else:
-            rect(M4, spine_x[net] - 0.3, py - 0.4, px, py + 0.4)
-        square(VIA3, spine_x[net], y0, 0.2)
+    plate, strip, cap_w, cap_h = capacitor_array(cap_x, cap_y)
+    top_net, bottom_net = CAPACITOR[5], CAPACITOR[6]
+    base, row_top = row_span[CAP_STRAP_ROW]
+    yv = min(max((base + row_top) / 2, plate[1] + 0.6), plate[3] - 0.6)
+    rect(M4, spine_x[top_net] - 0.3, yv - 0.5, plate[0] + 1.0, yv + 0.5)
+    square(VIA3, spine_x[top_net], yv, 0.2)
+    ys_bottom = (strip[1] + strip[3]) / 2
+    rect(M4, spine_x[bottom_net] - 0.3, strip[1], strip[0] + 1.0, strip[3])
+    square(VIA3, spine_x[bottom_net], ys_bottom, 0.2)
+    plate_y = {top_net: yv, bottom_net: ys_bottom}
     # tracks and spines
-    for net, yt, x0, x1, layer in tracks:
-        if layer == M1:
+    for net, yt, x0, x1, layer, width in tracks:
+        h = width / 2
+        if net in local:
+            rect(layer, x0, yt - h, x1, yt + h)
+        elif layer == M1:
             # a metal2 stub from the spine's via2 to a via1 beside it
-            rect(M1, x0 + 0.6, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
-            rect(M2, x0 - 0.25, yt - TRACK / 2, x0 + 0.76, yt + TRACK / 2)
+            rect(M1, x0 + 0.6, yt - h, x1 + 0.3, yt + h)
+            rect(M2, x0 - 0.25, yt - h, x0 + 0.76, yt + h)
             via1(x0 + 0.6, yt)
         else:
-            rect(M2, x0 - 0.25, yt - TRACK / 2, x1 + 0.3, yt + TRACK / 2)
-        square(VIA2, x0, yt, 0.2)
-    for net in nets_all:
-        ys = [t[1] for t in tracks if t[0] == net] + ([straps[net]] if net in straps else [])
-        lo, hi = min(ys) - 0.3, max(ys) + 0.3
+            rect(M2, x0 - 0.25, yt - h, x1 + 0.3, yt + h)
+        if net not in local:
+            for yv2 in (cuts(yt - h + 0.05, yt + h - 0.05, 0.6, 0.2) if h > 0.3 else [yt]):
+                square(VIA2, x0, yv2, 0.2)
+        wires.append((net, "h", yt, min(x0, x1), max(x0, x1), h))
+    spans = {}
+    for net in SPINES:
+        ys = [t[1] for t in tracks if t[0] == net] + ([plate_y[net]] if net in plate_y else [])
+        spans[net] = [min(ys) - 0.3, max(ys) + 0.3]
+    # the VSS spine covers every stretch where the OUT and VR spines run side by side
+    shield = spans["VSS"]
+    shield[0] = min(shield[0], max(spans["OUT"][0], spans["VR"][0]))
+    shield[1] = max(shield[1], min(spans["OUT"][1], spans["VR"][1]))
+    for net in SPINES:
+        lo, hi = spans[net]
         if net in PORTS:
             hi = max(hi, lo + 4.0)
         hi = max(hi, lo + 2.0)
-        rect(M3, spine_x[net] - SPINE / 2, lo, spine_x[net] + SPINE / 2, hi)
+        w = SPINE_WIDTH.get(net, SPINE)
+        rect(M3, spine_x[net] - w / 2, lo, spine_x[net] + w / 2, hi)
+        wires.append((net, "v", spine_x[net], lo, hi, w / 2))
         if net in PORTS:
-            rect(M3_PIN, spine_x[net] - SPINE / 2, hi - 1.0, spine_x[net] + SPINE / 2, hi)
+            rect(M3_PIN, spine_x[net] - w / 2, hi - 1.0, spine_x[net] + w / 2, hi)
             TOP.add(gdstk.Label(net, (spine_x[net], hi - 0.5), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
-    x_min, y_min, x_max, y_max = *TOP.bounding_box()[0], *TOP.bounding_box()[1]
-    rect(BOUNDARY, x_min, y_min, x_max, y_max)
+    # the degeneration's straps: its column bars and the stage's ground run
+    (r_dx0, r_dy0), (r_dx1, r_dy1) = TOP.bounding_box()
+    rect(BOUNDARY, r_dx0, r_dy0, r_dx1, r_dy1)
+    column = max(cc_rows)
+    straps["D (each column's bar)"] = (M2, column, CC_D_BAR)
+    vss = [t for t in tracks if t[0] == "VSS" and (t[5] > TRACK)]
+    for net, yt, x0, x1, layer, width in vss:
+        straps["VSS (stage row to its spine)"] = (layer, x1 - x0, width)
+    return straps, wires
 
 
-def main(out):
-    build()
+def side_by_side(wires, a="OUT", b="VR", reach=3.0):
+    """Length over which nets a and b run parallel within `reach` um, edge to
+    edge, with no VSS run between them."""
+    total = 0.0
+    for na, da, ca, lo_a, hi_a, ha in wires:
+        if na != a:
+            continue
+        for nb, db, cb, lo_b, hi_b, hb in wires:
+            if nb != b or db != da:
+                continue
+            gap = abs(ca - cb) - ha - hb
+            lo, hi = max(lo_a, lo_b), min(hi_a, hi_b)
+            if gap > reach or hi <= lo:
+                continue
+            shielded = any(n == "VSS" and d == da and min(ca, cb) < c < max(ca, cb)
+                           and l0 <= lo and h0 >= hi for n, d, c, l0, h0, _ in wires)
+            if not shielded:
+                total += hi - lo
+    return total
+
+
+def capacitor_alone(out):
+    """The capacitor array by itself, its plates labelled on metal4, and its
+    schematic: the units of the core's netlist."""
+    cell = gdstk.Cell("vr_capacitor")
+    plate, strip, _, _ = capacitor_array(0.0, 2.5, cell)
+    for net, box in ((CAPACITOR[5], plate), (CAPACITOR[6], strip)):
+        xc, yc = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        rect(M4_PIN, xc - 0.3, yc - 0.3, xc + 0.3, yc + 0.3, cell)
+        cell.add(gdstk.Label(net, (xc, yc), layer=M4_LABEL[0], texttype=M4_LABEL[1]))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    name, model, w, l, count, top_net, bottom_net = CAPACITOR
+    spice = ROOT / "build/lvs/vr_capacitor.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f".subckt vr_capacitor {top_net} {bottom_net}"]
+    lines += [f"{name}_{k} {top_net} {bottom_net} sky130_fd_pr__{model} W={w:g} L={l:g}"
+              for k in range(1, count + 1)]
+    spice.write_text("\n".join(lines + [".ends vr_capacitor", ""]))
+    print(f"{out}, {spice}: {count} units of {w:g} x {l:g} um")
+
+
+def main(argv):
+    if argv[1:2] == ["--capacitor"]:
+        return capacitor_alone(argv[2] if len(argv) > 2 else "build/gds/vr_capacitor.gds")
+    out = pathlib.Path(argv[1] if len(argv) > 1 else "build/gds/adaptive_core.gds")
+    straps, wires = build()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(TOP)
-    out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
     (x0, y0), (x1, y1) = TOP.bounding_box()
     print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    rsh = sheet_resistance()
+    names = {M1: "metal1", M2: "metal2", M3: "metal3", M4: "metal4"}
+    for net, (layer, length, width) in straps.items():
+        print(f"  strap {net}: {length:.1f} um of {width:.1f} um {names[layer]}, "
+              f"{rsh[layer] * 1000:.0f} mOhm/sq: {rsh[layer] * length / width:.2f} Ohm")
+    print(f"  OUT beside VR with no VSS between: {side_by_side(wires):.1f} um")
+    r, f = (DEVICES[n][3] for n in CC_DEVICES)
+    print(f"  common centroid: {r} XMR and {f} XMF fingers in {len(CC_COLUMNS)} columns of "
+          f"{len(CC_COLUMNS[0])}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/adaptive_core.gds")
+    main(sys.argv)

@@ -32,6 +32,12 @@ def fingers(name, nodes, model, width, length, count):
             f"ad={ad} as={ad} pd={pd} ps={pd}" for k in range(1, count + 1)]
 
 
+def units(name, nodes, model, width, length, count):
+    """count repeated instances of a two-terminal kit device, W and L in um."""
+    return [f"{name}_{k} {nodes} sky130_fd_pr__{model} W={num(width)} L={num(length)}"
+            for k in range(1, count + 1)]
+
+
 def comment(text):
     return [line.rstrip() for line in text.strip("\n").splitlines()]
 
@@ -219,9 +225,11 @@ XNRB NM GN B B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 3.0 GOhm at rest; with the PMOS pair, 2.6 GOhm and a 2.3 Hz pole
 
-XC VR VSS sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-* 24 pF of MIM
-
+* 24 pF of MIM as units within the kit cell's 30 um a side: 25 of 21.85 um
+* square, 24.29 pF with their edges, as one 110 um plate had
+""")
+    lines += units("XC", "VR VSS", "cap_mim_m3_1", 21.85, 21.85, 25)
+    lines += [""] + comment("""
 * bypass while RSTB is low
 XPB VR RSTB B VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
