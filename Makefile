@@ -38,10 +38,13 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 # wire loads (Cw) left out, since the drawn wires replace them
 layout: build/gds/adaptive_core.gds build/lvs/adaptive_core.spice
 
-build/gds/adaptive_core.gds: layout/adaptive_core.py $(VENV)/installed
+# the script reads each device from the three netlists
+CORE_NETLISTS := analog/adaptive_core.spice analog/adaptive_gain.spice analog/vr_generator.spice
+
+build/gds/adaptive_core.gds: layout/adaptive_core.py $(CORE_NETLISTS) $(VENV)/installed
 	$(PYTHON) layout/adaptive_core.py $@
 
-build/lvs/adaptive_core.spice: analog/adaptive_core.spice analog/adaptive_gain.spice analog/vr_generator.spice
+build/lvs/adaptive_core.spice: $(CORE_NETLISTS)
 	mkdir -p build/lvs
 	sed '/^Cw/d' $^ > $@
 
