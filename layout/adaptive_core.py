@@ -11,6 +11,28 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype) and the rules used below, in um
+# ----------------------------------------------------------------------------
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+DNWELL = (64, 18)
+RPM, URPM, POLYRES, BOUNDARY = (86, 20), (79, 20), (66, 13), (235, 4)
+M3_LABEL, M3_PIN, M4_LABEL, M4_PIN = (70, 5), (70, 16), (71, 5), (71, 16)
+
+SD = 0.29           # source/drain column: licon 0.17 + 2 x 0.06 to the gate
+CUT = 0.17          # licon and mcon
+STRAP = 0.26        # vertical metal1 strap
+TRACK = 0.30        # metal2 track width
+TRACK_GAP = 0.50    # between tracks, edge to edge
+SPINE = 0.40        # metal3 spine width
+SPINE_GAP = 0.80
+GAP = 2.0           # between devices in a row
+CAP_GAP = 2.0       # between MIM units
+GRID = 0.005
+
+# ----------------------------------------------------------------------------
 # Devices, read from the netlists: each device's model, finger W, L, finger
 # count and nets come from its typed-out fingers NAME_1 ... NAME_n
 # ----------------------------------------------------------------------------
@@ -66,7 +88,7 @@ def read_devices():
     """MOSFETs {name: (model, finger W, L, count, drain, gate, source, body)},
     resistors {name: (model, R kOhm, (a, b))}, capacitor units (name, model,
     W, L, count, top net, bottom net)."""
-    subckts = read_subckts(NETLISTS)
+    subckts = SUBCKTS
     flat = []
     flatten(subckts, TOP_CELL, subckts[TOP_CELL][0], flat, {})
     mos, res, caps = {}, {}, {}
@@ -98,6 +120,7 @@ def read_devices():
 # the schematic's l = (R - 0.96) / 0.995. A resistor of n segments is n
 # bodies in series, each drawn for R/n with heads of its own.
 HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
+SUBCKTS = read_subckts(NETLISTS)
 DEVICES, RESISTORS, CAPACITOR = read_devices()
 
 # ----------------------------------------------------------------------------
@@ -105,24 +128,28 @@ DEVICES, RESISTORS, CAPACITOR = read_devices()
 # substrate, taps to NET; dn: NMOS in an isolated p-well (taps to NET) in a
 # deep n-well tied to VDD; p: PMOS in an n-well tapped to NET; res: poly
 # resistors. NAME#k is copy k of a device split into SPLIT[NAME] copies (or
-# segment k of a resistor), "CC" the common-centroid block of XMR and XMF.
+# segment k of a resistor), NAME? a device drawn if the netlists have it,
+# NAME* a device spread over as many rows of this name as it needs, one copy
+# a row, each row no wider than the widest of the others; "CC" the
+# common-centroid block of XMR and XMF.
 # Row "stage" is drawn against its right end, beside the capacitor.
 # ----------------------------------------------------------------------------
-SPLIT = {"XMP": 4, "XRO": 3}
+SPLIT = {"XRO": 3}
 ROWS = [
     ("r0", "res", ["XRO#0", "XRS"]),
     ("r1", "res", ["XRO#1", "XRO#2"]),
     ("vrt", "n:VSS", ["tap", "XN2", "XND", "XN1", "tap"]),
-    ("stage", "n:VSS", ["tap", "XM1", "XMS", "CC", "tap"]),
+    ("stage", "n:VSS", ["tap", "XMC?", "XM1", "XMS", "CC", "tap"]),
     ("lpn", "dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
     ("lpp", "p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
-    ("load0", "p:VDD", ["tap", "XMP#0", "XMP#1", "tap"]),
-    ("load1", "p:VDD", ["tap", "XMP#2", "XMP#3", "tap"]),
+    ("load", "p:VDD", ["tap", "XMP*", "tap"]),
     ("vrp", "p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
 ]
 # XM1 is drawn with its source S on the drain columns, which leave the row
 # downward beside XMS's drains: S then joins the two on one short strap below
-# the row, and D joins XMS and the block on one above it.
+# the row, and D joins XMS and the block on one above it. An input cascode
+# XMC, if the netlist has one, stands left of XM1: its drains (OUT) leave
+# downward, its sources join XM1's drains (DI) above the row.
 SWAPPED = {"XM1"}
 # The load's drains are contacted at the diffusion's lower end only and run
 # on metal1 this far below the row: with full-height drain straps and a
@@ -133,34 +160,49 @@ SHORT_DRAIN_LENGTH = 0.5
 SHORT_DRAIN_DROP = 3.0
 
 # ----------------------------------------------------------------------------
-# Routes. Each row's terminals leave it on vertical metal1 straps, drains
-# down and the rest up, to horizontal tracks: CHANNELS gives each channel's
-# nets in order from the row outward. A net with tracks in one channel only
-# is local (the track spans its terminals); the others meet on a vertical
-# metal3 spine at the left edge, in the order of SPINES, where the ports are
-# labelled. VSS runs between OUT and VR wherever they run side by side.
+# Routes, net by net. A row's terminals leave it on vertical metal1 straps,
+# drains down and the rest up, to horizontal metal2 tracks above and below
+# it. ROUTES gives each net's tracks as (row, side, slot[, width]): slot 0
+# lies nearest the row, and a slot whose net has no terminal in that row is
+# left out; widths are TRACK unless given. A net with a spine width meets on
+# a vertical metal3 spine at the left edge, the spines in the table's order,
+# where the ports are labelled; a net without (None) is local, its one track
+# spanning its terminals. VSS runs between OUT and VR wherever they run side
+# by side. The degeneration's tracks D and S and the stage's ground are wide,
+# as their resistance adds to the degeneration's. Both OUT tracks of the
+# stage are listed: up from XM1's drains, or down from the cascode's.
 # ----------------------------------------------------------------------------
-CHANNELS = {
-    "r0": {"up": ["OUT", "XRO_1", "S1", "VSS"]},
-    "r1": {"up": ["XRO_1", "XRO_2", "VSS"]},
-    "vrt": {"down": ["B", "A", "G"], "up": ["VSS", "NB", "FE", "B", "S1"]},
-    "stage": {"down": ["S"], "up": ["D", "OUT", "VSS", "VR", "VF", "CO"]},
-    "lpn": {"down": ["VR", "GN", "NM"], "up": ["VDD", "B", "GN", "NM"]},
-    "lpp": {"down": ["VR", "G", "PM"], "up": ["PM", "B", "G"]},
-    "load0": {"down": ["OUT"], "up": ["VDD", "PL"]},
-    "load1": {"down": ["OUT"], "up": ["VDD", "PL"]},
-    "vrp": {"down": ["A", "B", "GN", "VR"], "up": ["VDD", "A", "B", "PB", "RSTB"]},
+ROUTES = {
+    "CO": (SPINE, [("stage", "up", 6)]),
+    "FE": (SPINE, [("vrt", "up", 2)]),
+    "OUT": (SPINE, [("r0", "up", 0), ("stage", "down", 1), ("stage", "up", 2), ("load", "down", 0)]),
+    "VSS": (2.0, [("r0", "up", 3), ("r1", "up", 2), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
+    "VR": (SPINE, [("stage", "up", 4), ("lpn", "down", 0), ("lpp", "down", 0), ("vrp", "down", 3)]),
+    "PL": (SPINE, [("load", "up", 1)]),
+    "VF": (SPINE, [("stage", "up", 5)]),
+    "RSTB": (SPINE, [("vrp", "up", 4)]),
+    "PB": (SPINE, [("vrp", "up", 3)]),
+    "NB": (SPINE, [("vrt", "up", 1)]),
+    "VDD": (SPINE, [("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
+    "XRO_1": (SPINE, [("r0", "up", 1), ("r1", "up", 0)]),
+    "S1": (SPINE, [("r0", "up", 2), ("vrt", "up", 4)]),
+    "A": (SPINE, [("vrt", "down", 1), ("vrp", "down", 0), ("vrp", "up", 1)]),
+    "B": (SPINE, [("vrt", "down", 0), ("vrt", "up", 3), ("lpn", "up", 1), ("lpp", "up", 1),
+                  ("vrp", "down", 1), ("vrp", "up", 2)]),
+    "G": (SPINE, [("vrt", "down", 2), ("lpp", "down", 1), ("lpp", "up", 2)]),
+    "GN": (SPINE, [("lpn", "down", 1), ("lpn", "up", 2), ("vrp", "down", 2)]),
+    "PM": (SPINE, [("lpp", "down", 2), ("lpp", "up", 0)]),
+    "NM": (SPINE, [("lpn", "down", 2), ("lpn", "up", 3)]),
+    "XRO_2": (None, [("r1", "up", 1)]),
+    "D": (None, [("stage", "up", 0, 3.0)]),
+    "DI": (None, [("stage", "up", 1)]),
+    "S": (None, [("stage", "down", 0, 3.0)]),
 }
-SPINES = ["CO", "FE", "OUT", "VSS", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD",
-          "XRO_1", "S1", "A", "B", "G", "GN", "PM", "NM"]
-PORTS = ["CO", "FE", "OUT", "VR", "PL", "VF", "RSTB", "PB", "NB", "VDD", "VSS"]
-# track widths, 0.3 um unless given: the degeneration's straps D and S and
-# the stage's ground wide, as their resistance adds to the degeneration's
-WIDE = {("stage", "D"): 3.0, ("stage", "S"): 3.0, ("stage", "VSS"): 3.0}
-SPINE_WIDTH = {"VSS": 2.0}
+PORTS = SUBCKTS[TOP_CELL][0]
 # the capacitor's top plate reaches the VR spine on metal4 at this height
 # within the stage row's devices, where no OUT track runs beneath it
 CAP_STRAP_ROW = "stage"
+
 
 # ----------------------------------------------------------------------------
 # Common-centroid block of XMR and XMF: columns of single fingers, each a
@@ -224,27 +266,6 @@ def cc_columns(n_r, n_f, columns=CC_COLUMN_COUNT):
 
 CC_COLUMNS = cc_columns(DEVICES["XMR"][3], DEVICES["XMF"][3])
 
-# ----------------------------------------------------------------------------
-# Layers (GDS layer, datatype) and the rules used below, in um
-# ----------------------------------------------------------------------------
-NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
-DNWELL = (64, 18)
-RPM, URPM, POLYRES, BOUNDARY = (86, 20), (79, 20), (66, 13), (235, 4)
-M3_LABEL, M3_PIN, M4_LABEL, M4_PIN = (70, 5), (70, 16), (71, 5), (71, 16)
-
-SD = 0.29           # source/drain column: licon 0.17 + 2 x 0.06 to the gate
-CUT = 0.17          # licon and mcon
-STRAP = 0.26        # vertical metal1 strap
-TRACK = 0.30        # metal2 track width
-TRACK_GAP = 0.50    # between tracks, edge to edge
-SPINE = 0.40        # metal3 spine width
-SPINE_GAP = 0.80
-GAP = 2.0           # between devices in a row
-CAP_GAP = 2.0       # between MIM units
-GRID = 0.005
 
 # sheet resistance (Ohm/square) of the metals, from the kit's typical corner
 KIT_RC = pathlib.Path("sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice")
@@ -259,6 +280,7 @@ def sheet_resistance():
 
 
 TOP = gdstk.Cell("adaptive_core")
+CANVAS = TOP        # the cell drawn into unless one is given
 
 
 def snap(v):
@@ -266,7 +288,7 @@ def snap(v):
 
 
 def rect(layer, x0, y0, x1, y1, cell=None):
-    (cell or TOP).add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+    (CANVAS if cell is None else cell).add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
                                       (snap(max(x0, x1)), snap(max(y0, y1))),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -512,8 +534,12 @@ def square_in(cell, layer, xc, yc, size):
 
 
 # ----------------------------------------------------------------------------
-# Rows, channels and spines
+# Rows, tracks and spines
 # ----------------------------------------------------------------------------
+def device_name(item):
+    return item.partition("#")[0].rstrip("?*")
+
+
 def copies(name):
     """The finger counts of a device's SPLIT copies, as even as they go."""
     nf, n = DEVICES[name][3], SPLIT.get(name, 1)
@@ -527,6 +553,10 @@ def parts(item):
         return [("tap", (), 0.5)]
     if name == "CC":
         return [("cc", (column,), 1.0 + 2 * SD + cc_length() + 1.125) for column in CC_COLUMNS]
+    if name.endswith("?"):
+        name = name[:-1]
+        if name not in DEVICES:
+            return []
     if name in RESISTORS:
         model, r_kohm, (a, b) = RESISTORS[name]
         n = SPLIT.get(name, 1)
@@ -542,9 +572,39 @@ def parts(item):
              nf * (length + SD) + SD + 0.75)]
 
 
+def row_width(items):
+    return sum(width + GAP for item in items for _, _, width in parts(item))
+
+
+def expand_rows(rows):
+    """ROWS as (row, group, KIND:NET, items), each NAME* device spread over
+    rows of its group, as few as keep them within the widest other row."""
+    widest = max(row_width(items) for _, _, items in rows if not any(i.endswith("*") for i in items))
+    out = []
+    for group, kind, items in rows:
+        spread = [i for i in items if i.endswith("*")]
+        if not spread:
+            out.append((group, group, kind, items))
+            continue
+        item, = spread
+        name = item[:-1]
+        _, _, length, nf = DEVICES[name][:4]
+        room = widest - row_width([i for i in items if i != item]) - (SD + 0.75 + GAP)
+        per_row = max(1, int(room / (length + SD)))
+        SPLIT[name] = -(-nf // per_row)
+        for k in range(SPLIT[name]):
+            out.append((f"{group}{k}", group, kind, [f"{name}#{k}" if i == item else i for i in items]))
+    return out
+
+
+PLACED_ROWS = expand_rows(ROWS)
+
+
 def check_placement():
-    """Every device of the netlists is drawn once, each copy once."""
-    placed = [item for _, _, items in ROWS for item in items if item not in ("tap", "CC")]
+    """Every device of the netlists is drawn once, each copy once; every net
+    drawn is routed, and a local net has one track."""
+    placed = [item.rstrip("?") for _, _, _, items in PLACED_ROWS for item in items
+              if item not in ("tap", "CC") and (not item.endswith("?") or item[:-1] in DEVICES)]
     want = [f"{n}#{k}" if SPLIT.get(n, 1) > 1 else n
             for n in list(DEVICES) + list(RESISTORS) if n not in CC_DEVICES
             for k in range(SPLIT.get(n, 1))]
@@ -555,132 +615,142 @@ def check_placement():
     for column in shape:
         assert column == column[::-1] and column[0] == column[-1] == "D"
     assert shape == shape[::-1]
+    for net in PORTS:
+        assert ROUTES[net][0] is not None, f"port {net} has no spine"
 
 
-def track_offsets(row, direction, nets):
-    """Centre offsets of a channel's tracks from its inner edge, and widths."""
-    offsets, widths, at = {}, {}, 0.0
-    for net in nets:
-        w = WIDE.get((row, net), TRACK)
-        offsets[net] = at + w / 2
-        widths[net] = w
-        at += w + TRACK_GAP
-    return offsets, widths, at - TRACK_GAP
+def channel(group, side, present):
+    """The nets of a row's channel on `side` that have terminals there, from
+    the row outward, with their widths."""
+    slots = sorted((slot, net, (width or [TRACK])[0]) for net, (_, tracks) in ROUTES.items()
+                   for g, s, slot, *width in tracks if g == group and s == side and net in present)
+    nets = [net for _, net, _ in slots]
+    assert set(nets) == set(present), f"row {group} {side}: no track for {sorted(set(present) - set(nets))}"
+    assert len(set(slot for slot, _, _ in slots)) == len(slots), f"row {group} {side}: slots shared"
+    return [(net, width) for _, net, width in slots]
+
+
+def channel_offsets(nets):
+    """Centre offsets of a channel's tracks from its inner edge, and its depth."""
+    offsets, at = {}, 0.0
+    for net, width in nets:
+        offsets[net] = at + width / 2
+        at += width + TRACK_GAP
+    return offsets, at - TRACK_GAP
+
+
+def draw_row(kind, well, drawn, x_start, base, right_end):
+    """A row's devices, taps and wells from x_start at height base; the
+    stage row's devices against right_end. Returns terminals, top and right."""
+    terms, row_top, x, cc = [], base, x_start, []
+    for i, (what, args, width) in enumerate(drawn):
+        if right_end is not None and i == 1:
+            # after its tap cell, the row's devices go to its right end
+            x = max(x, right_end - sum(w + GAP for _, _, w in drawn[1:]))
+        if what == "tap":
+            x1, t, tt = tap(x, base - 0.9, "p" if kind == "p" else "n", well)
+        elif what == "cc":
+            x1, t, tt, active = common_centroid(x, base, *args)
+            cc.append(active)
+        elif what == "res":
+            x1, t, tt = resistor(x + 0.775, base, *args)
+        else:
+            x1, t, tt = mos(x + 0.75, base, *args)
+        terms += tt
+        row_top = max(row_top, t)
+        x = x1 + GAP
+    row_right = x - GAP
+    if kind != "res":
+        # tap strip under the whole row, joined to the tap cells at its ends
+        rect(TAP, x_start, base - 0.9, row_right, base - 0.45)
+        rect(PSDM if kind != "p" else NSDM, x_start - 0.125, base - 1.025, row_right + 0.125, base - 0.325)
+        rect(LI, x_start, base - 0.84, row_right, base - 0.51)
+        for xc in cuts(x_start + 1.0, row_right - 1.0, 0.34):
+            square(LICON, xc, base - 0.675, CUT)
+    if kind == "p":
+        rect(NWELL, x_start - 0.6, base - 1.3, row_right + 0.6,
+             max(base + 1.0, *(base + args[1] for k, args, _ in drawn if k == "mos")) + 0.6)
+    if kind == "dn":
+        t, tt = deep_nwell(x_start - 0.125, base - 1.025, row_right + 0.125, row_top)
+        terms += tt
+        row_top = t
+    return terms, row_top, row_right, cc
+
+
+def side_nets(terms, side):
+    return {t[2] for t in terms if t[3] == side or (t[3] == "bar" and side == "up")}
+
+
+def place_rows(x_start):
+    """Every row and its channels' track heights, bottom to top: a list of
+    (row, group, base, top, terminals, {(side, net): (y, width, layer)})."""
+    global CANVAS
+    right_end = x_start + max(row_width(items) for _, _, _, items in PLACED_ROWS)
+    placed, y = [], 0.0
+    for row, group, row_kind, items in PLACED_ROWS:
+        kind, _, well = row_kind.partition(":")
+        drawn = [p for item in items for p in parts(item)]
+        align = right_end if group == CAP_STRAP_ROW else None
+        # the channels' nets, from the row drawn once aside
+        CANVAS = gdstk.Cell("scratch")
+        probe = draw_row(kind, well, drawn, x_start, 0.0, align)[0]
+        CANVAS = TOP
+        down = channel(group, "down", side_nets(probe, "down"))
+        up = channel(group, "up", side_nets(probe, "up"))
+        if kind == "dn":
+            y += 2.5            # deep n-well to n-wells below: 4.5 um
+        low = {DEVICES[device_name(i)][4] for i in items if device_name(i) in SHORT_DRAINS}
+        drop = 2.0 + (SHORT_DRAIN_DROP if low else 0.0)
+        down_off, down_depth = channel_offsets(down)
+        base = snap(y + (down_depth + drop + 0.2 if down else 0.0))
+        if kind != "res":
+            base = max(base, snap(y + 1.6))
+        terms, row_top, row_right, cc = draw_row(kind, well, drawn, x_start, base, align)
+        tracks = {}
+        for net, width in down:
+            tracks["down", net] = (base - drop - down_off[net] + TRACK / 2, width, M1 if net in low else M2)
+        up_off, _ = channel_offsets(up)
+        for net, width in up:
+            tracks["up", net] = (row_top + 1.0 + up_off[net] - TRACK / 2, width, M2)
+        top = max([y_ + w / 2 for y_, w, _ in tracks.values()] + [row_top])
+        y = top + 1.35 + (2.5 if kind == "dn" else 0.0)
+        placed.append((row, group, base, row_top, row_right, terms, tracks, cc))
+    return placed
+
+
+def draw_straps(terms, side, net, yt, width, layer):
+    """Each terminal of `net` on `side` to its track at yt: a metal1 strap and
+    via1s, or the common-centroid column's metal2 drain bar run on."""
+    half = width / 2
+    for xt, y0, n, d in terms:
+        if n != net:
+            continue
+        if d == "bar" and side == "up":
+            rect(M2, xt - CC_D_BAR / 2, y0, xt + CC_D_BAR / 2, yt)
+            continue
+        if d != side:
+            continue
+        far = yt + (half - 0.14 if d == "up" else -(half - 0.14))
+        rect(M1, xt - STRAP / 2, y0, xt + STRAP / 2, far + (0.02 if d == "up" else -0.02))
+        if layer == M1:
+            continue
+        for yv in cuts(yt - half + 0.1, yt + half - 0.1, 0.5, 0.15) if half > 0.3 else [yt]:
+            via1(xt, yv)
 
 
 def build():
     check_placement()
-    wires = []          # (net, layer, x0, y0, x1, y1): the long runs, for the checks
-    straps = {}         # net: (layer, length, width) of the degeneration's straps
     spine_x, at = {}, 1.0
-    for net in SPINES:
-        w = SPINE_WIDTH.get(net, SPINE)
-        spine_x[net] = at + w / 2
-        at += w + SPINE_GAP
-    x_start = at + 2.0
-    widest = max(sum(width + GAP for item in items for _, _, width in parts(item)) for _, _, items in ROWS)
-    channel_nets = {}
-    for row, _, _ in ROWS:
-        for direction, nets in CHANNELS.get(row, {}).items():
-            for net in nets:
-                channel_nets.setdefault(net, []).append((row, direction))
-    local = {net for net, where in channel_nets.items() if len(where) == 1 and net not in PORTS}
-    assert not local & set(SPINES), f"local nets with a spine: {local & set(SPINES)}"
-    tracks = []         # (net, y, x_min, x_max, layer, width)
-    y = 0.0
-    right = x_start
-    row_span = {}
-    cc_rows = []
-    for row, row_kind, items in ROWS:
-        kind, _, well = row_kind.partition(":")
-        drawn = [p for item in items for p in parts(item)]
-        channels = CHANNELS.get(row, {})
-        if kind == "dn":
-            y += 2.5            # deep n-well to n-wells below: 4.5 um
-        down = channels.get("down", [])
-        low = {DEVICES[i.partition("#")[0]][4] for i in items if i.partition("#")[0] in SHORT_DRAINS}
-        drop = 2.0 + (SHORT_DRAIN_DROP if low else 0.0)
-        down_off, down_w, down_depth = track_offsets(row, "down", down)
-        base = y + (down_depth + drop + 0.2 if down else 0.0)
-        if kind != "res":
-            base = max(base, y + 1.6)
-        terms = []
-        row_top = base
-        x = x_start
-        for i, (what, args, width) in enumerate(drawn):
-            if row == "stage" and i == 1:
-                # after its tap cell, the row's devices go to its right end
-                x = max(x, x_start + widest - sum(w + GAP for _, _, w in drawn[1:]))
-            if what == "tap":
-                x1, t, tt = tap(x, base - 0.9, "p" if kind == "p" else "n", well)
-            elif what == "cc":
-                x1, t, tt, active = common_centroid(x, base, *args)
-                cc_rows.append(active)
-            elif what == "res":
-                x1, t, tt = resistor(x + 0.775, base, *args)
-            else:
-                x1, t, tt = mos(x + 0.75, base, *args)
-            terms += tt
-            row_top = max(row_top, t)
-            x = x1 + GAP
-        row_right = x - GAP
-        if kind != "res":
-            # tap strip under the whole row, joined to the tap cells at its ends
-            rect(TAP, x_start, base - 0.9, row_right, base - 0.45)
-            rect(PSDM if kind != "p" else NSDM, x_start - 0.125, base - 1.025, row_right + 0.125, base - 0.325)
-            rect(LI, x_start, base - 0.84, row_right, base - 0.51)
-            for xc in cuts(x_start + 1.0, row_right - 1.0, 0.34):
-                square(LICON, xc, base - 0.675, CUT)
-        if kind == "p":
-            rect(NWELL, x_start - 0.6, base - 1.3, row_right + 0.6,
-                 max(base + 1.0, *(base + args[1] for k, args, _ in drawn if k == "mos")) + 0.6)
-        if kind == "dn":
-            t, tt = deep_nwell(x_start - 0.125, base - 1.025, row_right + 0.125, row_top)
-            terms += tt
-            row_top = t
-        right = max(right, row_right)
-        row_span[row] = (base, row_top)
-        # the row's channels, nets in the order CHANNELS gives
-        for direction in ("down", "up"):
-            nets = channels.get(direction, [])
-            found = {t[2] for t in terms if t[3] == direction or (t[3] == "bar" and direction == "up")}
-            assert found == set(nets), f"row {row} {direction}: terminals on {sorted(found)}, channel {nets}"
-            offsets, widths, depth = track_offsets(row, direction, nets)
-            if direction == "down":
-                ys = {n: base - drop - offsets[n] + TRACK / 2 for n in nets}
-            else:
-                ys = {n: row_top + 1.0 + offsets[n] - TRACK / 2 for n in nets}
-            for net in nets:
-                xs = [t[0] for t in terms if t[2] == net and t[3] in (direction, "bar")]
-                layer = M1 if direction == "down" and net in low else M2
-                x0 = min(xs) - 0.6 if net in local else spine_x[net]
-                tracks.append((net, ys[net], x0, max(xs) + 0.6 if net in local else max(xs), layer, widths[net]))
-                if net in local and widths[net] > TRACK:
-                    rsh = sheet_resistance()[layer]
-                    straps[net] = (layer, max(xs) - min(xs) + 1.2, widths[net])
-            for xt, yt, net, d in terms:
-                if d == "bar" and direction == "up":
-                    # the column's metal2 drain bar runs on into its strap
-                    rect(M2, xt - CC_D_BAR / 2, yt, xt + CC_D_BAR / 2, ys[net])
-                    continue
-                if d != direction:
-                    continue
-                half = widths[net] / 2
-                far = ys[net] + (half - 0.14 if d == "up" else -(half - 0.14))
-                rect(M1, xt - STRAP / 2, yt, xt + STRAP / 2, far + (0.02 if d == "up" else -0.02))
-                if d == "down" and net in low:
-                    continue
-                vias = cuts(ys[net] - half + 0.1, ys[net] + half - 0.1, 0.5, 0.15) if half > 0.3 else [ys[net]]
-                for yv in vias:
-                    via1(xt, yv)
-            if direction == "up":
-                top = (max(ys[n] + widths[n] / 2 for n in nets) if nets else row_top)
-                y = top + 1.35 + (2.5 if kind == "dn" else 0.0)
+    for net, (width, _) in ROUTES.items():
+        if width is not None:
+            spine_x[net] = at + width / 2
+            at += width + SPINE_GAP
+    rows = place_rows(at + 2.0)
+    right = max(r[4] for r in rows)
     # capacitor array beside the stage row, to the right of the rows
-    cap_x, cap_y = right + 5.0, 2.5
-    plate, strip, cap_w, cap_h = capacitor_array(cap_x, cap_y)
+    plate, strip, cap_w, cap_h = capacitor_array(right + 5.0, 2.5)
     top_net, bottom_net = CAPACITOR[5], CAPACITOR[6]
-    base, row_top = row_span[CAP_STRAP_ROW]
+    base, row_top = [(r[2], r[3]) for r in rows if r[1] == CAP_STRAP_ROW][0]
     yv = min(max((base + row_top) / 2, plate[1] + 0.6), plate[3] - 0.6)
     rect(M4, spine_x[top_net] - 0.3, yv - 0.5, plate[0] + 1.0, yv + 0.5)
     square(VIA3, spine_x[top_net], yv, 0.2)
@@ -688,51 +758,63 @@ def build():
     rect(M4, spine_x[bottom_net] - 0.3, strip[1], strip[0] + 1.0, strip[3])
     square(VIA3, spine_x[bottom_net], ys_bottom, 0.2)
     plate_y = {top_net: yv, bottom_net: ys_bottom}
-    # tracks and spines
-    for net, yt, x0, x1, layer, width in tracks:
-        h = width / 2
-        if net in local:
-            rect(layer, x0, yt - h, x1, yt + h)
-        elif layer == M1:
-            # a metal2 stub from the spine's via2 to a via1 beside it
-            rect(M1, x0 + 0.6, yt - h, x1 + 0.3, yt + h)
-            rect(M2, x0 - 0.25, yt - h, x0 + 0.76, yt + h)
-            via1(x0 + 0.6, yt)
-        else:
-            rect(M2, x0 - 0.25, yt - h, x1 + 0.3, yt + h)
-        if net not in local:
-            for yv2 in (cuts(yt - h + 0.05, yt + h - 0.05, 0.6, 0.2) if h > 0.3 else [yt]):
-                square(VIA2, x0, yv2, 0.2)
-        wires.append((net, "h", yt, min(x0, x1), max(x0, x1), h))
+
+    # each net: its straps and tracks row by row, then its spine
+    wires = []          # (net, "h" or "v", centre, lo, hi, half width), for the checks
+    straps = {}         # net: (layer, length, width) of the degeneration's straps
     spans = {}
-    for net in SPINES:
-        ys = [t[1] for t in tracks if t[0] == net] + ([plate_y[net]] if net in plate_y else [])
-        spans[net] = [min(ys) - 0.3, max(ys) + 0.3]
+    for net, (spine_w, _) in ROUTES.items():
+        for row, group, base, row_top, _, terms, tracks, _ in rows:
+            for (side, n), (yt, width, layer) in tracks.items():
+                if n != net:
+                    continue
+                draw_straps(terms, side, net, yt, width, layer)
+                xs = [t[0] for t in terms if t[2] == net and t[3] in (side, "bar")]
+                h = width / 2
+                if spine_w is None:
+                    x0, x1 = min(xs) - 0.6, max(xs) + 0.6
+                    rect(layer, x0, yt - h, x1, yt + h)
+                    if width > TRACK:
+                        straps[net] = (layer, x1 - x0, width)
+                else:
+                    x0, x1 = spine_x[net], max(xs)
+                    if layer == M1:
+                        # a metal2 stub from the spine's via2 to a via1 beside it
+                        rect(M1, x0 + 0.6, yt - h, x1 + 0.3, yt + h)
+                        rect(M2, x0 - 0.25, yt - h, x0 + 0.76, yt + h)
+                        via1(x0 + 0.6, yt)
+                    else:
+                        rect(M2, x0 - 0.25, yt - h, x1 + 0.3, yt + h)
+                    for yv2 in (cuts(yt - h + 0.05, yt + h - 0.05, 0.6, 0.2) if h > 0.3 else [yt]):
+                        square(VIA2, x0, yv2, 0.2)
+                    spans.setdefault(net, []).append(yt)
+                    if group == CAP_STRAP_ROW and net == "VSS" and width > TRACK:
+                        straps["VSS (stage row to its spine)"] = (layer, x1 - x0, width)
+                wires.append((net, "h", yt, min(x0, x1), max(x0, x1), h))
+    for net, y in plate_y.items():
+        spans.setdefault(net, []).append(y)
+    spans = {net: [min(ys) - 0.3, max(ys) + 0.3] for net, ys in spans.items()}
     # the VSS spine covers every stretch where the OUT and VR spines run side by side
     shield = spans["VSS"]
     shield[0] = min(shield[0], max(spans["OUT"][0], spans["VR"][0]))
     shield[1] = max(shield[1], min(spans["OUT"][1], spans["VR"][1]))
-    for net in SPINES:
+    for net, x in spine_x.items():
+        assert net in spans, f"{net} has a spine and no track"
         lo, hi = spans[net]
         if net in PORTS:
             hi = max(hi, lo + 4.0)
         hi = max(hi, lo + 2.0)
-        w = SPINE_WIDTH.get(net, SPINE)
-        rect(M3, spine_x[net] - w / 2, lo, spine_x[net] + w / 2, hi)
-        wires.append((net, "v", spine_x[net], lo, hi, w / 2))
+        w = ROUTES[net][0]
+        rect(M3, x - w / 2, lo, x + w / 2, hi)
+        wires.append((net, "v", x, lo, hi, w / 2))
         if net in PORTS:
-            rect(M3_PIN, spine_x[net] - w / 2, hi - 1.0, spine_x[net] + w / 2, hi)
-            TOP.add(gdstk.Label(net, (spine_x[net], hi - 0.5), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
-    # the degeneration's straps: its column bars and the stage's ground run
+            rect(M3_PIN, x - w / 2, hi - 1.0, x + w / 2, hi)
+            TOP.add(gdstk.Label(net, (x, hi - 0.5), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
     (r_dx0, r_dy0), (r_dx1, r_dy1) = TOP.bounding_box()
     rect(BOUNDARY, r_dx0, r_dy0, r_dx1, r_dy1)
-    column = max(cc_rows)
-    straps["D (each column's bar)"] = (M2, column, CC_D_BAR)
-    vss = [t for t in tracks if t[0] == "VSS" and (t[5] > TRACK)]
-    for net, yt, x0, x1, layer, width in vss:
-        straps["VSS (stage row to its spine)"] = (layer, x1 - x0, width)
+    # the degeneration's straps: its column bars and the stage's ground run
+    straps["D (each column's bar)"] = (M2, max(c for r in rows for c in r[7]), CC_D_BAR)
     return straps, wires
-
 
 def side_by_side(wires, a="OUT", b="VR", reach=3.0):
     """Length over which nets a and b run parallel within `reach` um, edge to
