@@ -86,7 +86,7 @@ def flatten(subckts, cell, nets, out, owner):
 
 def read_devices():
     """MOSFETs {name: (model, finger W, L, count, drain, gate, source, body)},
-    resistors {name: (model, R kOhm, (a, b))}, capacitor units (name, model,
+    resistors {name: (model, body length l in um, (a, b))}, capacitor units (name, model,
     W, L, count, top net, bottom net)."""
     subckts = SUBCKTS
     flat = []
@@ -104,7 +104,7 @@ def read_devices():
                 mos[name] = [key, 1]
         elif model.startswith("res_"):
             length = eval(params["l"].strip("{}"), {})          # l={(R-0.96)/0.995}
-            res[name] = (model, length * KOHM_PER_UM + HEADS_KOHM, tuple(pins[:2]))
+            res[name] = (model, length, tuple(pins[:2]))
         elif model.startswith("cap_mim"):
             key = (model, float(params["W"]), float(params["L"]), *pins)
             caps.setdefault(name, [key, 0])[1] += 1
@@ -116,10 +116,10 @@ def read_devices():
     return devices, res, (cname, ckey[0], ckey[1], ckey[2], ccount, ckey[3], ckey[4])
 
 
-# Poly resistors: 0.995 kOhm per um of body and 0.96 kOhm at the heads, as in
-# the schematic's l = (R - 0.96) / 0.995. A resistor of n segments is n
-# bodies in series, each drawn for R/n with heads of its own.
-HEADS_KOHM, KOHM_PER_UM = 0.96, 0.995
+# Poly resistors: a resistor of n segments is n bodies in series, each l/n
+# of the schematic's l = (R - 0.96) / 0.995 um: LVS merges them into one of
+# length l, as it compares sizes to 1 %. Each segment has heads of its own,
+# so the drawn resistor is (n - 1) x 0.96 kOhm above the schematic's R.
 SUBCKTS = read_subckts(NETLISTS)
 DEVICES, RESISTORS, CAPACITOR = read_devices()
 
@@ -558,11 +558,11 @@ def parts(item):
         if name not in DEVICES:
             return []
     if name in RESISTORS:
-        model, r_kohm, (a, b) = RESISTORS[name]
+        model, body, (a, b) = RESISTORS[name]
         n = SPLIT.get(name, 1)
         nets = [a] + [f"{name}_{k}" for k in range(1, n)] + [b]
         k = int(index or 0)
-        length = (r_kohm / n - HEADS_KOHM) / KOHM_PER_UM
+        length = body / n
         return [("res", (model, length, (nets[k], nets[k + 1])), length + 2 * 2.08 + 2 * 0.775 + 2.0)]
     model, wf, length, _, d, g, s, _ = DEVICES[name]
     if name in SWAPPED:
