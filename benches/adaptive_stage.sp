@@ -6,7 +6,9 @@ Slavant adaptive stage: R_out, Gm, tau_OUT, device margins and supply ripple
 * from the corner of OUT's impedance with the 2 pF load, the load's saturation
 * margin (V_SD - V_dsat, budget 50 mV), the VR-gated device's V_DS/V_dsat
 * (budget 0.5), the series device's V_DS/V_dsat, and a 1 kHz ripple on VDD
-* against OUT (budget -30 dB).
+* against OUT (budget -30 dB). The load's r_ds and the input's, XM1 under its
+* cascode XMC (r_ds1 + r_dsC + gm_C r_dsC r_ds1), each over R_out (budget 10),
+* and XM1's and XMC's V_DS less their V_dsat.
 * V_SD and V_DS are the core's node voltages; V_dsat, the currents and gm/ID
 * come from sense fingers (below), since the extracted core's devices are
 * renumbered fingers with no schematic name.
@@ -25,8 +27,9 @@ Itest  0     out   dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Sense fingers: one drawn finger each of the load XMP (28 of W=4 L=8), the
 * VR-gated XMR (36 of W=0.9 L=8, D to VSS), the fixed-gate XMF (6 of W=0.9
-* L=10, D to VSS), the series XMS (8 of W=4 L=2 lvt, S to D) and the input
-* XM1 (20 of W=1.5 L=2), as in analog/adaptive_gain.spice, on sources of
+* L=10, D to VSS), the series XMS (8 of W=4 L=2 lvt, S to D), the input XM1
+* (20 of W=1.5 L=2, S to DI) and its cascode XMC (40 of W=1.5 L=0.5 lvt, DI
+* to OUT, body on DI), as in analog/adaptive_gain.spice, on sources of
 * their own that the control section sets to the core's terminal voltages
 * after each operating point: they see the core's bias and load no node of
 * the chain
@@ -39,6 +42,7 @@ Vsvf   svf   0 0
 Vsco   sco   0 0
 Vsvs   svs   0 0
 Vsvd   svd   0 0
+Vsdi   sdi   0 0
 Xsp    sout spl sdd sdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsr    svd  svr 0   0   sky130_fd_pr__nfet_01v8 W=0.9 L=8 nf=1
@@ -47,7 +51,9 @@ Xsf    svd  svf 0   0   sky130_fd_pr__nfet_01v8 W=0.9 L=10 nf=1
 + ad=0.261 as=0.261 pd=2.38 ps=2.38
 Xss    svs  svf svd 0   sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs1    sout sco svs 0   sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
+Xs1    sdi  sco svs 0   sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsc    sout sco sdi sdi sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
@@ -69,6 +75,7 @@ foreach tag 10n 100n 1u 10u
   let vg = v(vr)
   let vfg = v(vf)
   let vc = v(co)
+  let vdi = v(xcore.xgain.di)
   alter vsout dc = $&vo
   alter vspl dc = $&vl
   alter vsvr dc = $&vg
@@ -76,6 +83,7 @@ foreach tag 10n 100n 1u 10u
   alter vsco dc = $&vc
   alter vsvs dc = $&vs
   alter vsvd dc = $&vd
+  alter vsdi dc = $&vdi
   op
   let vs = v(xcore.xgain.s)
   let vd = v(xcore.xgain.d)
@@ -91,6 +99,18 @@ foreach tag 10n 100n 1u 10u
   let gmid1 = @m.xs1.msky130_fd_pr__nfet_01v8[gm]/@m.xs1.msky130_fd_pr__nfet_01v8[id]
   let idr = 36*@m.xsr.msky130_fd_pr__nfet_01v8[id]*1e6
   let idf = 6*@m.xsf.msky130_fd_pr__nfet_01v8[id]*1e6
+  let rdsl = 1/(28*@m.xsp.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let rdsi = 1/(20*@m.xs1.msky130_fd_pr__nfet_01v8[gds])
+  let rdsc = 1/(40*@m.xsc.msky130_fd_pr__nfet_01v8_lvt[gds])
+  let gmc = 40*@m.xsc.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let rds1 = rdsi + rdsc + gmc*rdsc*rdsi
+  let vdi = v(xcore.xgain.di)
+  let imargin = (vdi - vs - @m.xs1.msky130_fd_pr__nfet_01v8[vdsat])*1000
+  let cmargin = (v(out) - vdi - @m.xsc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+  echo "input_margin_{$tag}_mv = $&imargin"
+  echo "cascode_margin_{$tag}_mv = $&cmargin"
+  set rdsl_s = "$&rdsl"
+  set rds1_s = "$&rds1"
   echo "out_{$tag}_v = $&v(out)"
   echo "load_margin_{$tag}_mv = $&margin"
   echo "triode_ratio_{$tag} = $&ratio"
@@ -132,6 +152,10 @@ foreach tag 10n 100n 1u 10u
   echo "r_out_{$tag}_kohm = $&rout"
   echo "gm_{$tag}_us = $&gm"
   echo "tau_out_{$tag}_us = $&tau"
+  let lratio = $rdsl_s/r0
+  let iratio = $rds1_s/r0
+  echo "rds_load_ratio_{$tag} = $&lratio"
+  echo "rds_input_ratio_{$tag} = $&iratio"
   alter @itest[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 1k 1k

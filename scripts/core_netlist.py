@@ -51,38 +51,47 @@ def generated():
 # ----------------------------------------------------------------------------
 STAGE = [
     ("""
-* input, 1.5 um fingers, L=2 for gain; 36.4 / 36.7 / 35.3 uA at gm/ID 12.7
-* to 12.9 (the PF loop sets the current, not CO's level)
-""", "XM1", "OUT CO S VSS", "nfet_01v8", 1.5, 2, 20),
+* input, 1.5 um fingers, L=2 for gain; 35.9 / 35.9 / 34.1 uA at gm/ID 12.4
+* to 12.7 (the PF loop sets the current, not CO's level)
+""", "XM1", "DI CO S VSS", "nfet_01v8", 1.5, 2, 20),
+    ("""
+* cascode, gate on CO, so that XM1's r_ds no longer shunts R_out. XM1's V_DS
+* is then the two devices' V_GS difference: low-Vt, twice XM1's width and its
+* body on DI (p-well in deep n-well), which leaves XM1 64 to 72 mV above its
+* V_dsat (47 mV at ss_hot_lv); with the body on VSS and 20 fingers it sat
+* 3 to 7 mV below
+""", "XMC", "OUT CO DI DI", "nfet_01v8_lvt", 1.5, 0.5, 40),
     ("""
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
 * series with a loop-gated one.
 * VR-gated, the VR generator's diode finger (0.9 um) and L, so it follows
-* that diode's current; triode, 27.5 / 30.5 / 30.0 uA, V_DS/V_dsat 0.48 /
-* 0.24 / 0.17 at VR 0.85 / 0.98 / 1.04 V. Wide enough that at 70 C, where its
+* that diode's current; triode, 27.1 / 29.8 / 29.0 uA, V_DS/V_dsat 0.47 /
+* 0.23 / 0.17 at VR 0.85 / 0.98 / 1.04 V. Wide enough that at 70 C, where its
 * mobility is lowest, the VF loop still reaches the degeneration's target.
 """, "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 36),
     ("""
-* fixed-gate share on VF (1.18 V at tt), 8.9 / 6.2 / 5.3 uA; L=10 for a share
+* fixed-gate share on VF (1.19 V at tt), 8.8 / 6.1 / 5.1 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.8 V at ss_cold to 1.9 V at ff_hot); V_DS 14 mV against a
-* V_dsat of 0.45 V, 0.38 kOhm at 1 uA; 4 um fingers
+* VF's range (0.8 V at ss_cold to 1.9 V at ff_hot); V_DS 13 mV against a
+* V_dsat of 0.46 V, 0.37 kOhm at 1 uA; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
-* load, long for low flicker noise, 4 um fingers; 39.0 uA, V_SD 0.63 to
-* 1.00 V against a V_dsat of 0.29 V
+* load, long for low flicker noise, 4 um fingers; 39.0 uA, V_SD 0.62 to
+* 1.03 V against a V_dsat of 0.29 V. The finger is the PF loop's sense
+* diode's in analog/reference.spice: the two change together.
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 4.0, 8, 28),
 ]
-R_OUT_KOHM = 214.0
+R_OUT_KOHM = 178.0
 R_OUT_COMMENT = """
-* R_out: 214 kOhm to VSS, 171 / 164 / 153 kOhm at 10 nA / 1 uA / 10 uA with
-* the devices' r_ds at tt; at most 199 kOhm at ff_hot_highrc. To VSS, not
-* VDD, so that supply ripple does not reach OUT through it.
+* R_out: 178 kOhm to VSS, 163 / 162 / 150 kOhm at 10 nA / 1 uA / 10 uA with
+* the devices' r_ds at tt; at most 197 kOhm and tau_OUT 0.42 us at
+* ff_hot_highrc, where the poly alone is about 223 kOhm. To VSS, not VDD, so
+* that supply ripple does not reach OUT through it.
 * 0.96 kOhm of end resistance taken out
 """
 STAGE_PORTS = "CO VR OUT PL VF VDD VSS"
