@@ -12,6 +12,9 @@ Slavant chain gain from FE to OUT at four photocurrents
 .include benches/chain_fixture.inc
 Iph    in    0 dc 1u ac 1n
 
+* FE's signal for 5 % contrast is 0.05 I times FE's response to the AC part
+* at 1 kHz, in mV peak; times the gain it estimates the output amplitude.
+
 .control
 set num_threads=1
 save v(fe) v(co) v(out) v(vr) v(vdg) v(pl)
@@ -34,11 +37,13 @@ foreach tag 10n 100n 1u 10u
   let gain = mag(v(out))/mag(v(fe))
   let cond = mag(v(co))/mag(v(fe))
   let stage = mag(v(out))/mag(v(co))
+  let fe_signal = 0.05*@iph[dc]*mag(v(fe))/@iph[acmag]*1000
   echo "fe_{$tag}_v = $fe_s"
   echo "out_{$tag}_v = $out_s"
   echo "co_{$tag}_v = $co_s"
   echo "vr_{$tag}_v = $vr_s"
   echo "gain_{$tag} = $&gain"
+  echo "fe_signal_{$tag}_mv = $&fe_signal"
   echo "cond_gain_{$tag} = $&cond"
   echo "stage_gain_{$tag} = $&stage"
 end
