@@ -11,8 +11,16 @@ Every figure that a bench prints as 'name = number' (its run.log and post.log) a
 crossing goes into the table. A bench that
 printed nothing at some crossing is marked 'no figures' and makes the script exit 1
 after the document is written, so a failed run is recorded and still fails.
+
+Beside the chain gain, the document gives the amplitude estimate at each crossing and
+current: FE's signal for 5 % contrast (chain_gain's fe_signal_*_mv, from the front end's
+own transfer at 1 kHz) times the chain gain from FE to OUT (gain_*), against the budget of
+8.5 to 15 mV, with each case's margin to the nearer limit. A chain_gain run that lacks
+either figure at some current, or prints one that is not a positive number, makes the
+script exit 1 as well.
 """
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -37,6 +45,10 @@ BENCHES = (
     ("trim_comparator", "comparator"),
 )
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+CURRENTS = ("10n", "100n", "1u", "10u")
+CURRENT_NAMES = {"10n": "10 nA", "100n": "100 nA", "1u": "1 uA", "10u": "10 uA"}
+AMPLITUDE_MIN_MV = 8.5
+AMPLITUDE_MAX_MV = 15.0
 
 
 class CrossingsError(Exception):
@@ -72,6 +84,90 @@ def read_runs(folder, benches, corners):
             if values:
                 figures[(bench, corner)] = values
     return figures
+
+
+def amplitudes(values):
+    """Amplitude estimate by current from one chain_gain run: (gain, FE's signal in mV,
+    amplitude in mV), the amplitude being FE's 5 % signal times the chain gain."""
+    cases = {}
+    for current in CURRENTS:
+        pair = []
+        for name in (f"gain_{current}", f"fe_signal_{current}_mv"):
+            if name not in values:
+                raise CrossingsError(f"chain_gain printed no {name}")
+            value = values[name]
+            if not math.isfinite(value) or value <= 0:
+                raise CrossingsError(f"chain_gain printed {name} = {value}, not a positive number")
+            pair.append(value)
+        gain, signal = pair
+        cases[current] = (gain, signal, gain * signal)
+    return cases
+
+
+def margin(amplitude):
+    """mV from the amplitude to the nearer limit of the budget, negative outside it."""
+    return min(amplitude - AMPLITUDE_MIN_MV, AMPLITUDE_MAX_MV - amplitude)
+
+
+def amplitude_table(figures, corners):
+    """Amplitude cases by (corner, current) from the chain_gain runs that exist, and a
+    problem line for each run whose figures do not give them."""
+    cases, problems = {}, []
+    for corner in corners:
+        values = figures.get(("chain_gain", corner))
+        if values is None:
+            continue
+        try:
+            for current, case in amplitudes(values).items():
+                cases[(corner, current)] = case
+        except CrossingsError as error:
+            problems.append(f"{corner}: {error}")
+    return cases, problems
+
+
+def extremes(cases):
+    """The cases with the least margin, the lowest amplitude and the highest, each as
+    ((corner, current), amplitude); None for no cases."""
+    if not cases:
+        return None
+    items = [(key, case[2]) for key, case in cases.items()]
+    return (min(items, key=lambda item: margin(item[1])),
+            min(items, key=lambda item: item[1]),
+            max(items, key=lambda item: item[1]))
+
+
+def render_amplitudes(cases, problems, corners, number):
+    lines = ["", f"## {number}. Amplitude estimate", ""]
+    lines.append("The amplitude estimate is FE's signal for 5 % contrast, from the front end's own")
+    lines.append("transfer at 1 kHz, times the chain gain from FE to OUT, both from the chain_gain")
+    lines.append(f"bench. The budget is {AMPLITUDE_MIN_MV:g} to {AMPLITUDE_MAX_MV:g} mV peak, and the margin is the")
+    lines.append("distance to the nearer limit, negative outside the budget. The table below gives")
+    lines.append("each crossing and current.")
+    lines.append("")
+    lines.append("| crossing | current | chain gain | FE signal (mV) | amplitude (mV) | margin (mV) |")
+    lines.append("|---|---|---|---|---|---|")
+    for corner in corners:
+        for current in CURRENTS:
+            case = cases.get((corner, current))
+            if case is None:
+                lines.append(f"| {corner} | {CURRENT_NAMES[current]} | no figures | - | - | - |")
+                continue
+            gain, signal, amplitude = case
+            lines.append(f"| {corner} | {CURRENT_NAMES[current]} | {gain:.4g} | {signal:.4g} | "
+                         f"{amplitude:.4g} | {margin(amplitude):.3g} |")
+    found = extremes(cases)
+    if found:
+        (least, least_mv), (low, low_mv), (high, high_mv) = found
+        state = "inside" if margin(least_mv) >= 0 else "outside"
+        lines.append("")
+        lines.append(f"The least margin is {margin(least_mv):.3g} mV ({least_mv:.4g} mV at {least[0]}, "
+                     f"{CURRENT_NAMES[least[1]]}), {state} the budget. The lowest estimate is "
+                     f"{low_mv:.4g} mV ({low[0]}, {CURRENT_NAMES[low[1]]}) and the highest "
+                     f"{high_mv:.4g} mV ({high[0]}, {CURRENT_NAMES[high[1]]}).")
+    for problem in problems:
+        lines.append("")
+        lines.append(f"No estimate at {problem}.")
+    return lines
 
 
 def missing(figures, benches, corners):
@@ -123,6 +219,8 @@ def render(figures, benches, corners, run_name):
                 else:
                     cells.append("-")
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    cases, problems = amplitude_table(figures, corners)
+    lines += render_amplitudes(cases, problems, corners, len(benches) + 1)
     return "\n".join(lines) + "\n"
 
 
@@ -159,7 +257,10 @@ def main(argv=None):
     gaps = missing(figures, benches, CROSSINGS)
     for bench, corner in gaps:
         print(f"crossings: {bench} printed no figures at {corner}", file=sys.stderr)
-    if gaps or result.returncode != 0:
+    _, problems = amplitude_table(figures, CROSSINGS)
+    for problem in problems:
+        print(f"crossings: no amplitude estimate at {problem}", file=sys.stderr)
+    if gaps or problems or result.returncode != 0:
         return 1
     return 0
 

@@ -57,3 +57,72 @@ def test_garbled_value_fails():
 def test_empty_folder_gives_every_pair_missing(tmp_path):
     figures = crossings.read_runs(str(tmp_path), ["loop"], ["tt_cold"])
     assert crossings.missing(figures, ["loop"], ["tt_cold"]) == [("loop", "tt_cold")]
+
+
+# ----------------------------------------------------------------------------
+# Amplitude estimate
+# ----------------------------------------------------------------------------
+def chain_log(gains, signals):
+    lines = []
+    for current, gain, signal in zip(crossings.CURRENTS, gains, signals):
+        lines += [f"gain_{current} = {gain}", f"fe_signal_{current}_mv = {signal}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_amplitude_known_answer():
+    values = crossings.parse_log(chain_log([6.5, 8.0, 9.0, 8.5], [1.6, 1.5, 1.4, 1.2]))
+    cases = crossings.amplitudes(values)
+    assert cases["10n"] == pytest.approx((6.5, 1.6, 10.4))
+    assert cases["1u"][2] == pytest.approx(12.6)
+    assert crossings.margin(10.4) == pytest.approx(1.9)
+    assert crossings.margin(14.0) == pytest.approx(1.0)
+    assert crossings.margin(7.5) == pytest.approx(-1.0)
+    assert crossings.margin(16.0) == pytest.approx(-1.0)
+
+
+def test_extremes_in_both_orders():
+    first = {("tt_cold", "1u"): (8.0, 1.5, 12.0), ("tt_hot", "10n"): (6.0, 1.5, 9.0),
+             ("ff_hot_highrc", "1u"): (9.125, 1.6, 14.6)}
+    for cases in (first, dict(reversed(list(first.items())))):
+        least, low, high = crossings.extremes(cases)
+        assert least == (("ff_hot_highrc", "1u"), 14.6)
+        assert low == (("tt_hot", "10n"), 9.0)
+        assert high == (("ff_hot_highrc", "1u"), 14.6)
+    second = {("tt_hot", "10n"): (5.0, 1.6, 8.0), ("ff_hot_highrc", "1u"): (9.125, 1.6, 14.6)}
+    for cases in (second, dict(reversed(list(second.items())))):
+        assert crossings.extremes(cases)[0] == (("tt_hot", "10n"), 8.0)
+    assert crossings.extremes({}) is None
+
+
+def test_missing_figure_fails():
+    values = crossings.parse_log(chain_log([6.5, 8.0, 9.0, 8.5], [1.6, 1.5, 1.4, 1.2]))
+    del values["fe_signal_10u_mv"]
+    with pytest.raises(crossings.CrossingsError, match="fe_signal_10u_mv"):
+        crossings.amplitudes(values)
+    values = crossings.parse_log(chain_log([6.5, 8.0, 9.0, 8.5], [1.6, 1.5, 1.4, 1.2]))
+    del values["gain_100n"]
+    with pytest.raises(crossings.CrossingsError, match="gain_100n"):
+        crossings.amplitudes(values)
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "-1.2", "0"])
+def test_garbled_figure_fails(bad):
+    values = crossings.parse_log(chain_log([6.5, 8.0, bad, 8.5], [1.6, 1.5, 1.4, 1.2]))
+    with pytest.raises(crossings.CrossingsError, match="gain_1u"):
+        crossings.amplitudes(values)
+
+
+def test_amplitude_rows_and_problems(tmp_path):
+    write_run(tmp_path, "chain_gain", "tt_hot", chain_log([6.5, 8.0, 9.0, 8.5], [1.6, 1.5, 1.4, 1.2]))
+    write_run(tmp_path, "chain_gain", "ss_cold_hv", "gain_1u = 6.5\n")
+    corners = ["tt_hot", "ss_cold_hv", "ff_hot_lv"]
+    figures = crossings.read_runs(str(tmp_path), ["chain_gain"], corners)
+    cases, problems = crossings.amplitude_table(figures, corners)
+    assert sorted(cases) == [("tt_hot", current) for current in sorted(crossings.CURRENTS)]
+    assert problems == ["ss_cold_hv: chain_gain printed no gain_10n"]
+    text = crossings.render(figures, [("chain_gain", "chain")], corners, "run abc")
+    assert "| tt_hot | 10 nA | 6.5 | 1.6 | 10.4 | 1.9 |" in text
+    assert "| tt_hot | 10 uA | 8.5 | 1.2 | 10.2 | 1.7 |" in text
+    assert "| ff_hot_lv | 1 uA | no figures | - | - | - |" in text
+    assert "No estimate at ss_cold_hv: chain_gain printed no gain_10n." in text
+    assert "The least margin is 1.7 mV (10.2 mV at tt_hot, 10 uA)" in text
