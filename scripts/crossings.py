@@ -140,9 +140,9 @@ def render_amplitudes(cases, problems, corners, number):
     lines = ["", f"## {number}. Amplitude estimate", ""]
     lines.append("The amplitude estimate is FE's signal for 5 % contrast, from the front end's own")
     lines.append("transfer at 1 kHz, times the chain gain from FE to OUT, both from the chain_gain")
-    lines.append(f"bench. The budget is {AMPLITUDE_MIN_MV:g} to {AMPLITUDE_MAX_MV:g} mV peak, and the margin is the")
-    lines.append("distance to the nearer limit, negative outside the budget. The table below gives")
-    lines.append("each crossing and current.")
+    lines.append(f"bench. The budget is {AMPLITUDE_MIN_MV:g} to {AMPLITUDE_MAX_MV:g} mV peak. The margin is the distance")
+    lines.append("to the nearer limit, negative outside the budget. The table below gives each")
+    lines.append("crossing and current.")
     lines.append("")
     lines.append("| crossing | current | chain gain | FE signal (mV) | amplitude (mV) | margin (mV) |")
     lines.append("|---|---|---|---|---|---|")
