@@ -58,8 +58,8 @@ STAGE = [
 * cascode, gate on CO, so that XM1's r_ds no longer shunts R_out. XM1's V_DS
 * is then the two devices' V_GS difference: low-Vt, twice XM1's width and its
 * body on DI (p-well in deep n-well), which leaves XM1 64 to 72 mV above its
-* V_dsat (47 mV at ss_hot_lv); with the body on VSS and 20 fingers it sat
-* 3 to 7 mV below
+* V_dsat (46 mV at ss_hot_lv); with the body on VSS and 20 fingers it sat
+* 2 to 7 mV below
 """, "XMC", "OUT CO DI DI", "nfet_01v8_lvt", 1.5, 0.5, 40),
     ("""
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
