@@ -18,6 +18,16 @@ own transfer at 1 kHz) times the chain gain from FE to OUT (gain_*), against the
 8.5 to 15 mV, with each case's margin to the nearer limit. A chain_gain run that lacks
 either figure at some current, or prints one that is not a positive number, makes the
 script exit 1 as well.
+
+chain_gain also runs at tt, the reference of two more tables: the temperature law (the
+amplitude estimate at tt_cold and tt_hot against tt's, in dB, budget +/-0.3 dB at each
+current) and k, the share of the chain's DC change that the V_R path cancels, from the DC
+levels at 10 nA and 10 uA against 1 uA:
+
+    k_I = 1 - (OUT_I - OUT_1u) / (G_mean (FE_I - FE_1u)),  G_mean = (gain_I + gain_1u) / 2
+
+with the chain gain's trapezoid mean standing for the chain's DC transfer between the two
+currents.
 """
 import argparse
 import math
@@ -49,6 +59,10 @@ CURRENTS = ("10n", "100n", "1u", "10u")
 CURRENT_NAMES = {"10n": "10 nA", "100n": "100 nA", "1u": "1 uA", "10u": "10 uA"}
 AMPLITUDE_MIN_MV = 8.5
 AMPLITUDE_MAX_MV = 15.0
+REFERENCE = "tt"
+LAW_CORNERS = ("tt_cold", "tt_hot")
+LAW_BUDGET_DB = 0.3
+K_CURRENTS = ("10n", "10u")
 
 
 class CrossingsError(Exception):
@@ -170,6 +184,80 @@ def render_amplitudes(cases, problems, corners, number):
     return lines
 
 
+def law(reference, cases):
+    """dB of each current's amplitude estimate against the reference's; both are
+    amplitudes() results."""
+    return {current: 20 * math.log10(cases[current][2] / reference[current][2])
+            for current in CURRENTS}
+
+
+def figure(values, name):
+    if name not in values:
+        raise CrossingsError(f"chain_gain printed no {name}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise CrossingsError(f"chain_gain printed {name} = {value}, not a number")
+    return value
+
+
+def dc_share(values):
+    """k at 10 nA and 10 uA from one chain_gain run's DC levels against 1 uA."""
+    shares = {}
+    fe_1u, out_1u = figure(values, "fe_1u_v"), figure(values, "out_1u_v")
+    gain_1u = amplitudes(values)["1u"][0]
+    for current in K_CURRENTS:
+        step = figure(values, f"fe_{current}_v") - fe_1u
+        if step == 0:
+            raise CrossingsError(f"chain_gain printed the same FE level at {current} and 1u")
+        mean = (amplitudes(values)[current][0] + gain_1u) / 2
+        shares[current] = 1 - (figure(values, f"out_{current}_v") - out_1u) / (mean * step)
+    return shares
+
+
+def render_law(figures, corners, number):
+    """The temperature law and k tables; their problem lines come back too."""
+    lines, problems = ["", f"## {number}. Temperature law and k", ""], []
+    lines.append(f"The amplitude estimate at {' and '.join(LAW_CORNERS)} against its value at {REFERENCE}, in dB;")
+    lines.append(f"the budget is +/-{LAW_BUDGET_DB:g} dB at each current. Then k at each crossing, from the DC")
+    lines.append("levels of the chain_gain bench at 10 nA and 10 uA against 1 uA.")
+    lines.append("")
+    lines.append("| crossing | " + " | ".join(CURRENT_NAMES[c] for c in CURRENTS) + " | state |")
+    lines.append("|---|" + "---|" * (len(CURRENTS) + 1))
+    reference = None
+    try:
+        reference = amplitudes(figures.get(("chain_gain", REFERENCE), {}))
+    except CrossingsError as error:
+        problems.append(f"{REFERENCE}: {error}")
+    for corner in LAW_CORNERS:
+        try:
+            cases = amplitudes(figures.get(("chain_gain", corner), {}))
+        except CrossingsError as error:
+            problems.append(f"{corner}: {error}")
+            cases = None
+        if reference is None or cases is None:
+            lines.append(f"| {corner} | " + " | ".join("no figures" for _ in CURRENTS) + " | - |")
+            continue
+        steps = law(reference, cases)
+        state = "met" if all(abs(v) <= LAW_BUDGET_DB for v in steps.values()) else "not met"
+        lines.append(f"| {corner} | " + " | ".join(f"{steps[c]:+.2f}" for c in CURRENTS) + f" | {state} |")
+    lines.append("")
+    lines.append("| crossing | " + " | ".join(f"k at {CURRENT_NAMES[c]}" for c in K_CURRENTS) + " |")
+    lines.append("|---|" + "---|" * len(K_CURRENTS))
+    for corner in (REFERENCE, *corners):
+        try:
+            shares = dc_share(figures.get(("chain_gain", corner), {}))
+        except CrossingsError as error:
+            if corner != REFERENCE:
+                problems.append(f"{corner}: {error}")
+            lines.append(f"| {corner} | " + " | ".join("no figures" for _ in K_CURRENTS) + " |")
+            continue
+        lines.append(f"| {corner} | " + " | ".join(f"{shares[c]:.3g}" for c in K_CURRENTS) + " |")
+    for problem in problems:
+        lines.append("")
+        lines.append(f"No law or k at {problem}.")
+    return lines, problems
+
+
 def missing(figures, benches, corners):
     return [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
 
@@ -179,7 +267,8 @@ def render(figures, benches, corners, run_name):
         "# Crossings",
         "",
         "Each block's shortest bench was run at the eight crossings of supply, temperature and",
-        f"passives by `make crossings` ({run_name}), on the schematic, with no mismatch samples.",
+        f"passives by `make crossings` ({run_name}), with no mismatch samples: the adaptive core as",
+        "its extracted netlist, the other blocks as schematics.",
         "The corners are defined in `crossings/slavant.toml`. A cell reading 'no figures' is a run",
         "that failed or printed nothing.",
         "",
@@ -221,6 +310,7 @@ def render(figures, benches, corners, run_name):
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
     cases, problems = amplitude_table(figures, corners)
     lines += render_amplitudes(cases, problems, corners, len(benches) + 1)
+    lines += render_law(figures, corners, len(benches) + 2)[0]
     return "\n".join(lines) + "\n"
 
 
@@ -248,7 +338,13 @@ def main(argv=None):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(result.stdout)
         sys.stderr.write(result.stderr)
+        reference = subprocess.run(["signoff", "sim", CONFIG, "chain_gain", "--corner", REFERENCE,
+                                    "--samples", "0", "--out", args.out + "_" + REFERENCE],
+                                   cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(reference.stdout)
+        sys.stderr.write(reference.stderr)
         figures = read_runs(os.path.join(ROOT, args.out), benches, CROSSINGS)
+        figures.update(read_runs(os.path.join(ROOT, args.out + "_" + REFERENCE), ["chain_gain"], [REFERENCE]))
     except (OSError, CrossingsError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
@@ -260,7 +356,13 @@ def main(argv=None):
     _, problems = amplitude_table(figures, CROSSINGS)
     for problem in problems:
         print(f"crossings: no amplitude estimate at {problem}", file=sys.stderr)
-    if gaps or problems or result.returncode != 0:
+    if ("chain_gain", REFERENCE) not in figures:
+        print(f"crossings: chain_gain printed no figures at {REFERENCE}", file=sys.stderr)
+        gaps.append(("chain_gain", REFERENCE))
+    _, law_problems = render_law(figures, CROSSINGS, 0)
+    for problem in law_problems:
+        print(f"crossings: no law or k at {problem}", file=sys.stderr)
+    if gaps or problems or law_problems or result.returncode != 0 or reference.returncode != 0:
         return 1
     return 0
 

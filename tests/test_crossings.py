@@ -126,3 +126,70 @@ def test_amplitude_rows_and_problems(tmp_path):
     assert "| ff_hot_lv | 1 uA | no figures | - | - | - |" in text
     assert "No estimate at ss_cold_hv: chain_gain printed no gain_10n." in text
     assert "The least margin is 1.7 mV (10.2 mV at tt_hot, 10 uA)" in text
+
+
+# ----------------------------------------------------------------------------
+# Temperature law and k from the DC levels
+# ----------------------------------------------------------------------------
+def level_log(gains, signals, fe, out):
+    lines = [chain_log(gains, signals).rstrip("\n")]
+    for current, fe_v, out_v in zip(crossings.CURRENTS, fe, out):
+        lines += [f"fe_{current}_v = {fe_v}", f"out_{current}_v = {out_v}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_law_known_answer_and_sign():
+    reference = crossings.amplitudes(crossings.parse_log(chain_log([5, 5, 5, 5], [2, 2, 2, 2])))
+    hot = crossings.amplitudes(crossings.parse_log(chain_log([10, 5, 5, 2.5], [2, 2, 2, 2])))
+    steps = crossings.law(reference, hot)
+    assert steps["10n"] == pytest.approx(6.0206, abs=1e-3)
+    assert steps["100n"] == pytest.approx(0.0, abs=1e-9)
+    assert steps["10u"] == pytest.approx(-6.0206, abs=1e-3)
+    assert crossings.law(hot, reference)["10n"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_dc_share_known_answer():
+    # 10 nA: FE 0.15 V below 1 uA's, mean gain 8, so 1.2 V uncancelled; OUT 0.06 V up: k 1.05.
+    # 10 uA: FE 0.075 V above, mean gain 8, 0.6 V uncancelled; OUT 0.3 V up: k 0.5.
+    values = crossings.parse_log(level_log([7, 8, 9, 7], [1, 1, 1, 1],
+                                           [0.54, 0.61, 0.69, 0.765], [0.96, 0.8, 0.90, 1.20]))
+    shares = crossings.dc_share(values)
+    assert shares["10n"] == pytest.approx(1.05)
+    assert shares["10u"] == pytest.approx(0.5)
+    # OUT falling with light where it should rise: k above 1 at 10 uA, below at 10 nA
+    values = crossings.parse_log(level_log([7, 8, 9, 7], [1, 1, 1, 1],
+                                           [0.54, 0.61, 0.69, 0.765], [0.84, 0.8, 0.90, 0.60]))
+    shares = crossings.dc_share(values)
+    assert shares["10n"] == pytest.approx(0.95)
+    assert shares["10u"] == pytest.approx(1.5)
+
+
+def test_dc_share_missing_or_flat_fails():
+    values = crossings.parse_log(level_log([7, 8, 9, 7], [1, 1, 1, 1],
+                                           [0.54, 0.61, 0.69, 0.765], [0.96, 0.8, 0.90, 1.20]))
+    del values["out_1u_v"]
+    with pytest.raises(crossings.CrossingsError, match="out_1u_v"):
+        crossings.dc_share(values)
+    values = crossings.parse_log(level_log([7, 8, 9, 7], [1, 1, 1, 1],
+                                           [0.69, 0.61, 0.69, 0.765], [0.96, 0.8, 0.90, 1.20]))
+    with pytest.raises(crossings.CrossingsError, match="same FE level"):
+        crossings.dc_share(values)
+
+
+def test_law_table_states_and_problems(tmp_path):
+    write_run(tmp_path, "chain_gain", "tt", level_log([5, 5, 5, 5], [2, 2, 2, 2],
+                                                      [0.54, 0.61, 0.69, 0.765], [0.96, 0.8, 0.9, 1.2]))
+    write_run(tmp_path, "chain_gain", "tt_cold", level_log([5.1, 5, 5, 5], [2, 2, 2, 2],
+                                                           [0.54, 0.61, 0.69, 0.765], [0.96, 0.8, 0.9, 1.2]))
+    write_run(tmp_path, "chain_gain", "tt_hot", level_log([5, 5, 5.5, 5], [2, 2, 2, 2],
+                                                          [0.54, 0.61, 0.69, 0.765], [0.96, 0.8, 0.9, 1.2]))
+    figures = crossings.read_runs(str(tmp_path), ["chain_gain"], ["tt", "tt_cold", "tt_hot"])
+    lines, problems = crossings.render_law(figures, ["tt_cold", "tt_hot", "ff_hot_lv"], 9)
+    text = "\n".join(lines)
+    assert "| tt_cold | +0.17 | +0.00 | +0.00 | +0.00 | met |" in text
+    assert "| tt_hot | +0.00 | +0.00 | +0.83 | +0.00 | not met |" in text
+    assert problems == ["ff_hot_lv: chain_gain printed no fe_1u_v"]
+    del figures[("chain_gain", "tt")]
+    lines, problems = crossings.render_law(figures, ["tt_cold"], 9)
+    assert problems[0] == "tt: chain_gain printed no gain_10n"
+    assert "| tt_cold | no figures | no figures | no figures | no figures | - |" in "\n".join(lines)
