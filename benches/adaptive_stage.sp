@@ -58,6 +58,9 @@ Xsc    sout sco sdi sdi sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.5 nf=1
 
 .control
 set num_threads=1
+* least r_ds over R_out over the four currents, the load's and the input's
+set lmin = 1e9
+set imin = 1e9
 foreach tag 10n 100n 1u 10u
   alter iph dc = $tag
   alter @iph[acmag] = 1n
@@ -156,6 +159,12 @@ foreach tag 10n 100n 1u 10u
   let iratio = $rds1_s/r0
   echo "rds_load_ratio_{$tag} = $&lratio"
   echo "rds_input_ratio_{$tag} = $&iratio"
+  if lratio < $lmin
+    set lmin = "$&lratio"
+  end
+  if iratio < $imin
+    set imin = "$&iratio"
+  end
   alter @itest[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 1k 1k
@@ -170,5 +179,7 @@ foreach tag 10n 100n 1u 10u
   let rout = 20*log10(mag(v(xref.outr)))
   echo "replica_ripple_{$tag}_db = $&rout"
 end
+echo "rds_load_ratio_min = $lmin"
+echo "rds_input_ratio_min = $imin"
 .endc
 .end
