@@ -139,7 +139,8 @@ ROWS = [
     ("r0", "res", ["XRO#0", "XRS"]),
     ("r1", "res", ["XRO#1", "XRO#2"]),
     ("vrt", "n:VSS", ["tap", "XN2", "XND", "XN1", "tap"]),
-    ("stage", "n:VSS", ["tap", "XMC?", "XM1", "XMS", "CC", "tap"]),
+    ("stage", "n:VSS", ["tap", "XM1", "XMS", "CC", "tap"]),
+    ("casc", "dn:DI", ["tap", "XMC?", "tap"]),
     ("lpn", "dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
     ("lpp", "p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
     ("load", "p:VDD", ["tap", "XMP*", "tap"]),
@@ -148,8 +149,10 @@ ROWS = [
 # XM1 is drawn with its source S on the drain columns, which leave the row
 # downward beside XMS's drains: S then joins the two on one short strap below
 # the row, and D joins XMS and the block on one above it. An input cascode
-# XMC, if the netlist has one, stands left of XM1: its drains (OUT) leave
-# downward, its sources join XM1's drains (DI) above the row.
+# XMC, if the netlist has one, has a row of its own above the stage, its
+# body on its source DI: a p-well isolated in deep n-well, tapped to DI; its
+# drains (OUT) leave downward, its sources join XM1's drains (DI) on a spine.
+# A row with none of its devices in the netlists is left out.
 SWAPPED = {"XM1"}
 # The load's drains are contacted at the diffusion's lower end only and run
 # on metal1 this far below the row: with full-height drain straps and a
@@ -169,13 +172,12 @@ SHORT_DRAIN_DROP = 3.0
 # where the ports are labelled; a net without (None) is local, its one track
 # spanning its terminals. VSS runs between OUT and VR wherever they run side
 # by side. The degeneration's tracks D and S and the stage's ground are wide,
-# as their resistance adds to the degeneration's. Both OUT tracks of the
-# stage are listed: up from XM1's drains, or down from the cascode's.
+# as their resistance adds to the degeneration's.
 # ----------------------------------------------------------------------------
 ROUTES = {
-    "CO": (SPINE, [("stage", "up", 6)]),
+    "CO": (SPINE, [("stage", "up", 6), ("casc", "up", 2)]),
     "FE": (SPINE, [("vrt", "up", 2)]),
-    "OUT": (SPINE, [("r0", "up", 0), ("stage", "down", 1), ("stage", "up", 2), ("load", "down", 0)]),
+    "OUT": (SPINE, [("r0", "up", 0), ("casc", "down", 0), ("load", "down", 0)]),
     "VSS": (2.0, [("r0", "up", 3), ("r1", "up", 2), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
     "VR": (SPINE, [("stage", "up", 4), ("lpn", "down", 0), ("lpp", "down", 0), ("vrp", "down", 3)]),
     "PL": (SPINE, [("load", "up", 1)]),
@@ -183,7 +185,7 @@ ROUTES = {
     "RSTB": (SPINE, [("vrp", "up", 4)]),
     "PB": (SPINE, [("vrp", "up", 3)]),
     "NB": (SPINE, [("vrt", "up", 1)]),
-    "VDD": (SPINE, [("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
+    "VDD": (SPINE, [("casc", "up", 0), ("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
     "XRO_1": (SPINE, [("r0", "up", 1), ("r1", "up", 0)]),
     "S1": (SPINE, [("r0", "up", 2), ("vrt", "up", 4)]),
     "A": (SPINE, [("vrt", "down", 1), ("vrp", "down", 0), ("vrp", "up", 1)]),
@@ -195,7 +197,7 @@ ROUTES = {
     "NM": (SPINE, [("lpn", "down", 2), ("lpn", "up", 3)]),
     "XRO_2": (None, [("r1", "up", 1)]),
     "D": (None, [("stage", "up", 0, 3.0)]),
-    "DI": (None, [("stage", "up", 1)]),
+    "DI": (SPINE, [("stage", "up", 1), ("casc", "up", 1)]),
     "S": (None, [("stage", "down", 0, 3.0)]),
 }
 PORTS = SUBCKTS[TOP_CELL][0]
@@ -579,6 +581,9 @@ def row_width(items):
 def expand_rows(rows):
     """ROWS as (row, group, KIND:NET, items), each NAME* device spread over
     rows of its group, as few as keep them within the widest other row."""
+    rows = [(group, kind, items) for group, kind, items in rows
+            if any(device_name(i) in DEVICES or device_name(i) in RESISTORS or i == "CC"
+                   for i in items if i != "tap")]
     widest = max(row_width(items) for _, _, items in rows if not any(i.endswith("*") for i in items))
     out = []
     for group, kind, items in rows:
