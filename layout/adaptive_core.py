@@ -506,9 +506,8 @@ def capacitor_array(x0, y0, cell=None):
     name, model, w, l, count, top_net, bottom_net = CAPACITOR
     assert 2.0 <= w <= 30.0 and 2.0 <= l <= 30.0, f"{name}: {w} x {l} um, the kit's cell is 2 to 30 um"
     cols = math.ceil(math.sqrt(count))
-    rows = math.ceil(count / cols)
     px, py = w + CAP_GAP, l + CAP_GAP
-    width, height = cols * w + (cols - 1) * CAP_GAP, rows * l + (rows - 1) * CAP_GAP
+    width, height = cap_size()
     rect(M3, x0 - 0.2, y0 - 2.0, x0 + width + 0.2, y0 + height + 0.2, cell)
     for k in range(count):
         i, j = k % cols, k // cols
@@ -528,6 +527,14 @@ def capacitor_array(x0, y0, cell=None):
     rect(M4, *strip, cell=cell)
     plate = (x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
     return plate, strip, width, height
+
+
+def cap_size():
+    """The MIM array's width and height: units in a grid as near square as goes."""
+    _, _, w, l, count, _, _ = CAPACITOR
+    cols = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / cols)
+    return cols * w + (cols - 1) * CAP_GAP, rows * l + (rows - 1) * CAP_GAP
 
 
 def square_in(cell, layer, xc, yc, size):
@@ -578,9 +585,11 @@ def row_width(items):
     return sum(width + GAP for item in items for _, _, width in parts(item))
 
 
-def expand_rows(rows):
+def expand_rows(rows, wide=()):
     """ROWS as (row, group, KIND:NET, items), each NAME* device spread over
-    rows of its group, as few as keep them within the widest other row."""
+    rows of its group, as few as keep them within the widest other row, or,
+    for a group in `wide` (drawn above the capacitor), within the core's
+    whole width: the widest other row, the gap and the capacitor array."""
     rows = [(group, kind, items) for group, kind, items in rows
             if any(device_name(i) in DEVICES or device_name(i) in RESISTORS or i == "CC"
                    for i in items if i != "tap")]
@@ -594,15 +603,47 @@ def expand_rows(rows):
         item, = spread
         name = item[:-1]
         _, _, length, nf = DEVICES[name][:4]
-        room = widest - row_width([i for i in items if i != item]) - (SD + 0.75 + GAP)
+        width = widest + (CAP_GAP_X + cap_size()[0] if group in wide else 0.0)
+        room = width - row_width([i for i in items if i != item]) - (SD + 0.75 + GAP)
         per_row = max(1, int(room / (length + SD)))
         SPLIT[name] = -(-nf // per_row)
         for k in range(SPLIT[name]):
-            out.append((f"{group}{k}", group, kind, [f"{name}#{k}" if i == item else i for i in items]))
+            copy = f"{name}#{k}" if SPLIT[name] > 1 else name
+            out.append((f"{group}{k}", group, kind, [copy if i == item else i for i in items]))
     return out
 
 
+# Rows are stacked left of the capacitor array, which stands beside the
+# lowest of them. A spread group drawn above the array's top (by CAP_CLEAR)
+# may be as wide as the whole core: plan_rows() draws each spread group both
+# ways aside and keeps the lower core.
+CAP_GAP_X = 5.0     # rows' right end to the array's bottom plate
+CAP_Y = 2.5         # the array's lowest unit
+CAP_CLEAR = 2.0     # the array's top to a wide row's lowest track
+WIDE = set()        # spread groups drawn above the array, across the core
 PLACED_ROWS = expand_rows(ROWS)
+
+
+def plan_rows(x_start):
+    """Chooses WIDE and PLACED_ROWS: for each spread group, the core's height
+    with the group beside the rows or above the array, the lower kept."""
+    global PLACED_ROWS, CANVAS
+    groups = [g for g, _, items in ROWS if any(i.endswith("*") for i in items)]
+    for group in groups:
+        heights = {}
+        for wide in (False, True):
+            trial = WIDE | {group} if wide else WIDE - {group}
+            PLACED_ROWS = expand_rows(ROWS, trial)
+            saved, CANVAS = CANVAS, gdstk.Cell("trial")
+            rows = place_rows(x_start, trial)
+            CANVAS = saved
+            heights[wide] = max(max([y for y, _, _ in r[6].values()] + [r[3]]) for r in rows)
+        if heights[True] < heights[False]:
+            WIDE.add(group)
+        else:
+            WIDE.discard(group)
+    PLACED_ROWS = expand_rows(ROWS, WIDE)
+    return {g: heights for g in groups}
 
 
 def check_placement():
@@ -686,20 +727,27 @@ def side_nets(terms, side):
     return {t[2] for t in terms if t[3] == side or (t[3] == "bar" and side == "up")}
 
 
-def place_rows(x_start):
+def place_rows(x_start, wide=None):
     """Every row and its channels' track heights, bottom to top: a list of
-    (row, group, base, top, terminals, {(side, net): (y, width, layer)})."""
+    (row, group, base, top, terminals, {(side, net): (y, width, layer)});
+    the groups in `wide` (WIDE unless given) start above the array."""
     global CANVAS
-    right_end = x_start + max(row_width(items) for _, _, _, items in PLACED_ROWS)
-    placed, y = [], 0.0
+    wide = WIDE if wide is None else wide
+    right_end = x_start + max(row_width(items) for _, group, _, items in PLACED_ROWS
+                              if group not in wide)
+    cap_top = CAP_Y + cap_size()[1] + 0.2
+    placed, y, started = [], 0.0, set()
     for row, group, row_kind, items in PLACED_ROWS:
+        if group in wide and group not in started:
+            y = max(y, cap_top + CAP_CLEAR)
+        started.add(group)
         kind, _, well = row_kind.partition(":")
         drawn = [p for item in items for p in parts(item)]
         align = right_end if group == CAP_STRAP_ROW else None
         # the channels' nets, from the row drawn once aside
-        CANVAS = gdstk.Cell("scratch")
+        saved, CANVAS = CANVAS, gdstk.Cell("scratch")
         probe = draw_row(kind, well, drawn, x_start, 0.0, align)[0]
-        CANVAS = TOP
+        CANVAS = saved
         down = channel(group, "down", side_nets(probe, "down"))
         up = channel(group, "up", side_nets(probe, "up"))
         if kind == "dn":
@@ -744,16 +792,17 @@ def draw_straps(terms, side, net, yt, width, layer):
 
 
 def build():
-    check_placement()
     spine_x, at = {}, 1.0
     for net, (width, _) in ROUTES.items():
         if width is not None:
             spine_x[net] = at + width / 2
             at += width + SPINE_GAP
+    plan_rows(at + 2.0)
+    check_placement()
     rows = place_rows(at + 2.0)
-    right = max(r[4] for r in rows)
+    right = max(r[4] for r in rows if r[1] not in WIDE)
     # capacitor array beside the stage row, to the right of the rows
-    plate, strip, cap_w, cap_h = capacitor_array(right + 5.0, 2.5)
+    plate, strip, cap_w, cap_h = capacitor_array(right + CAP_GAP_X, CAP_Y)
     top_net, bottom_net = CAPACITOR[5], CAPACITOR[6]
     base, row_top = [(r[2], r[3]) for r in rows if r[1] == CAP_STRAP_ROW][0]
     yv = min(max((base + row_top) / 2, plate[1] + 0.6), plate[3] - 0.6)
@@ -883,6 +932,12 @@ def main(argv):
         print(f"  strap {net}: {length:.1f} um of {width:.1f} um {names[layer]}, "
               f"{rsh[layer] * 1000:.0f} mOhm/sq: {rsh[layer] * length / width:.2f} Ohm")
     print(f"  OUT beside VR with no VSS between: {side_by_side(wires):.1f} um")
+    for group, _, items in ROWS:
+        spread = [device_name(i) for i in items if i.endswith("*")]
+        if spread:
+            where = "above the capacitor, across the core" if group in WIDE else "beside the capacitor"
+            print(f"  {group}: {DEVICES[spread[0]][3]} {spread[0]} fingers in {SPLIT[spread[0]]} "
+                  f"row(s) {where}")
     r, f = (DEVICES[n][3] for n in CC_DEVICES)
     print(f"  common centroid: {r} XMR and {f} XMF fingers in {len(CC_COLUMNS)} columns of "
           f"{len(CC_COLUMNS[0])}")
