@@ -621,6 +621,7 @@ CAP_GAP_X = 5.0     # rows' right end to the array's bottom plate
 CAP_Y = 2.5         # the array's lowest unit
 CAP_CLEAR = 2.0     # the array's top to a wide row's lowest track
 WIDE = set()        # spread groups drawn above the array, across the core
+ROWS_BY_GROUP = {group: items for group, _, items in ROWS}
 PLACED_ROWS = expand_rows(ROWS)
 
 
@@ -629,21 +630,23 @@ def plan_rows(x_start):
     with the group beside the rows or above the array, the lower kept."""
     global PLACED_ROWS, CANVAS
     groups = [g for g, _, items in ROWS if any(i.endswith("*") for i in items)]
+    plan = {}
     for group in groups:
-        heights = {}
+        heights = plan[group] = {}
         for wide in (False, True):
             trial = WIDE | {group} if wide else WIDE - {group}
             PLACED_ROWS = expand_rows(ROWS, trial)
             saved, CANVAS = CANVAS, gdstk.Cell("trial")
             rows = place_rows(x_start, trial)
             CANVAS = saved
-            heights[wide] = max(max([y for y, _, _ in r[6].values()] + [r[3]]) for r in rows)
+            heights[wide] = (max(max([y for y, _, _ in r[6].values()] + [r[3]]) for r in rows),
+                             SPLIT[device_name([i for i in ROWS_BY_GROUP[group] if i.endswith("*")][0])])
         if heights[True] < heights[False]:
             WIDE.add(group)
         else:
             WIDE.discard(group)
     PLACED_ROWS = expand_rows(ROWS, WIDE)
-    return {g: heights for g in groups}
+    return plan
 
 
 def check_placement():
@@ -797,7 +800,7 @@ def build():
         if width is not None:
             spine_x[net] = at + width / 2
             at += width + SPINE_GAP
-    plan_rows(at + 2.0)
+    plan = plan_rows(at + 2.0)
     check_placement()
     rows = place_rows(at + 2.0)
     right = max(r[4] for r in rows if r[1] not in WIDE)
@@ -868,7 +871,8 @@ def build():
     rect(BOUNDARY, r_dx0, r_dy0, r_dx1, r_dy1)
     # the degeneration's straps: its column bars and the stage's ground run
     straps["D (each column's bar)"] = (M2, max(c for r in rows for c in r[7]), CC_D_BAR)
-    return straps, wires
+    return straps, wires, plan
+
 
 def side_by_side(wires, a="OUT", b="VR", reach=3.0):
     """Length over which nets a and b run parallel within `reach` um, edge to
@@ -919,7 +923,7 @@ def main(argv):
     if argv[1:2] == ["--capacitor"]:
         return capacitor_alone(argv[2] if len(argv) > 2 else "build/gds/vr_capacitor.gds")
     out = pathlib.Path(argv[1] if len(argv) > 1 else "build/gds/adaptive_core.gds")
-    straps, wires = build()
+    straps, wires, plan = build()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(TOP)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -936,8 +940,10 @@ def main(argv):
         spread = [device_name(i) for i in items if i.endswith("*")]
         if spread:
             where = "above the capacitor, across the core" if group in WIDE else "beside the capacitor"
+            (beside, n_beside), (above, n_above) = plan[group][False], plan[group][True]
             print(f"  {group}: {DEVICES[spread[0]][3]} {spread[0]} fingers in {SPLIT[spread[0]]} "
-                  f"row(s) {where}")
+                  f"row(s) {where} (tracks' top {beside:.1f} um in {n_beside} row(s) beside, "
+                  f"{above:.1f} um in {n_above} above)")
     r, f = (DEVICES[n][3] for n in CC_DEVICES)
     print(f"  common centroid: {r} XMR and {f} XMF fingers in {len(CC_COLUMNS)} columns of "
           f"{len(CC_COLUMNS[0])}")
