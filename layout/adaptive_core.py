@@ -132,19 +132,21 @@ DEVICES, RESISTORS, CAPACITOR = read_devices()
 # NAME* a device spread over as many rows of this name as it needs, one copy
 # a row, each row no wider than the widest of the others; "CC" the
 # common-centroid block of XMR and XMF.
-# Row "stage" is drawn against its right end, beside the capacitor.
+# Row "stage" is drawn against its right end, beside the capacitor; rows of
+# ABOVE_CAP stand above the capacitor, as wide as the core (the resistors,
+# whose segments fit one such row).
 # ----------------------------------------------------------------------------
 SPLIT = {"XRO": 3}
+ABOVE_CAP = {"res"}
 ROWS = [
-    ("r0", "res", ["XRO#0", "XRS"]),
-    ("r1", "res", ["XRO#1", "XRO#2"]),
     ("vrt", "n:VSS", ["tap", "XN2", "XND", "XN1", "tap"]),
     ("stage", "n:VSS", ["tap", "XM1", "XMS", "CC", "tap"]),
     ("casc", "dn:DI", ["tap", "XMC?", "tap"]),
     ("lpn", "dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
     ("lpp", "p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
-    ("load", "p:VDD", ["tap", "XMP*", "tap"]),
     ("vrp", "p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
+    ("res", "res", ["XRO#0", "XRO#1", "XRO#2", "XRS"]),
+    ("load", "p:VDD", ["tap", "XMP*", "tap"]),
 ]
 # XM1 is drawn with its source S on the drain columns, which leave the row
 # downward beside XMS's drains: S then joins the two on one short strap below
@@ -177,8 +179,8 @@ SHORT_DRAIN_DROP = 3.0
 ROUTES = {
     "CO": (SPINE, [("stage", "up", 6), ("casc", "up", 2)]),
     "FE": (SPINE, [("vrt", "up", 2)]),
-    "OUT": (SPINE, [("r0", "up", 0), ("casc", "down", 0), ("load", "down", 0)]),
-    "VSS": (2.0, [("r0", "up", 3), ("r1", "up", 2), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
+    "OUT": (SPINE, [("res", "up", 0), ("casc", "down", 0), ("load", "down", 0)]),
+    "VSS": (2.0, [("res", "up", 4), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
     "VR": (SPINE, [("stage", "up", 4), ("lpn", "down", 0), ("lpp", "down", 0), ("vrp", "down", 3)]),
     "PL": (SPINE, [("load", "up", 1)]),
     "VF": (SPINE, [("stage", "up", 5)]),
@@ -186,8 +188,7 @@ ROUTES = {
     "PB": (SPINE, [("vrp", "up", 3)]),
     "NB": (SPINE, [("vrt", "up", 1)]),
     "VDD": (SPINE, [("casc", "up", 0), ("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
-    "XRO_1": (SPINE, [("r0", "up", 1), ("r1", "up", 0)]),
-    "S1": (SPINE, [("r0", "up", 2), ("vrt", "up", 4)]),
+    "S1": (SPINE, [("res", "up", 3), ("vrt", "up", 4)]),
     "A": (SPINE, [("vrt", "down", 1), ("vrp", "down", 0), ("vrp", "up", 1)]),
     "B": (SPINE, [("vrt", "down", 0), ("vrt", "up", 3), ("lpn", "up", 1), ("lpp", "up", 1),
                   ("vrp", "down", 1), ("vrp", "up", 2)]),
@@ -195,7 +196,8 @@ ROUTES = {
     "GN": (SPINE, [("lpn", "down", 1), ("lpn", "up", 2), ("vrp", "down", 2)]),
     "PM": (SPINE, [("lpp", "down", 2), ("lpp", "up", 0)]),
     "NM": (SPINE, [("lpn", "down", 2), ("lpn", "up", 3)]),
-    "XRO_2": (None, [("r1", "up", 1)]),
+    "XRO_1": (None, [("res", "up", 1)]),
+    "XRO_2": (None, [("res", "up", 2)]),
     "D": (None, [("stage", "up", 0, 3.0)]),
     "DI": (SPINE, [("stage", "up", 1), ("casc", "up", 1)]),
     "S": (None, [("stage", "down", 0, 3.0)]),
@@ -593,7 +595,8 @@ def expand_rows(rows, wide=()):
     rows = [(group, kind, items) for group, kind, items in rows
             if any(device_name(i) in DEVICES or device_name(i) in RESISTORS or i == "CC"
                    for i in items if i != "tap")]
-    widest = max(row_width(items) for _, _, items in rows if not any(i.endswith("*") for i in items))
+    widest = max(row_width(items) for group, _, items in rows
+                 if group not in ABOVE_CAP and not any(i.endswith("*") for i in items))
     out = []
     for group, kind, items in rows:
         spread = [i for i in items if i.endswith("*")]
@@ -614,15 +617,15 @@ def expand_rows(rows, wide=()):
 
 
 # Rows are stacked left of the capacitor array, which stands beside the
-# lowest of them. A spread group drawn above the array's top (by CAP_CLEAR)
-# may be as wide as the whole core: plan_rows() draws each spread group both
-# ways aside and keeps the lower core.
+# lowest of them. A group drawn above the array's top (by CAP_CLEAR) may be
+# as wide as the whole core: the groups of ABOVE_CAP always, and each spread
+# group if that leaves the core lower (plan_rows() draws it both ways aside).
 CAP_GAP_X = 5.0     # rows' right end to the array's bottom plate
 CAP_Y = 2.5         # the array's lowest unit
 CAP_CLEAR = 2.0     # the array's top to a wide row's lowest track
-WIDE = set()        # spread groups drawn above the array, across the core
+WIDE = set(ABOVE_CAP)   # groups drawn above the array, across the core
 ROWS_BY_GROUP = {group: items for group, _, items in ROWS}
-PLACED_ROWS = expand_rows(ROWS)
+PLACED_ROWS = expand_rows(ROWS, WIDE)
 
 
 def plan_rows(x_start):
@@ -762,6 +765,9 @@ def place_rows(x_start, wide=None):
         if kind != "res":
             base = max(base, snap(y + 1.6))
         terms, row_top, row_right, cc = draw_row(kind, well, drawn, x_start, base, align)
+        if group in wide:
+            assert row_right <= right_end - GAP + CAP_GAP_X + cap_size()[0] + 0.2, \
+                f"row {row} is wider than the core"
         tracks = {}
         for net, width in down:
             tracks["down", net] = (base - drop - down_off[net] + TRACK / 2, width, M1 if net in low else M2)
