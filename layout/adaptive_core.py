@@ -132,24 +132,29 @@ DEVICES, RESISTORS, CAPACITOR = read_devices()
 # NAME* a device spread over as many rows of this name as it needs, one copy
 # a row, each row no wider than the widest of the others; "CC" the
 # common-centroid block of XMR and XMF.
-# Row "stage" is drawn against its right end, beside the capacitor.
+# Row "stage" is drawn against its right end, beside the capacitor; rows of
+# ABOVE_CAP stand above the capacitor, as wide as the core (the resistors,
+# whose segments fit one such row).
 # ----------------------------------------------------------------------------
 SPLIT = {"XRO": 3}
+ABOVE_CAP = {"res"}
 ROWS = [
-    ("r0", "res", ["XRO#0", "XRS"]),
-    ("r1", "res", ["XRO#1", "XRO#2"]),
     ("vrt", "n:VSS", ["tap", "XN2", "XND", "XN1", "tap"]),
-    ("stage", "n:VSS", ["tap", "XMC?", "XM1", "XMS", "CC", "tap"]),
+    ("stage", "n:VSS", ["tap", "XM1", "XMS", "CC", "tap"]),
+    ("casc", "dn:DI", ["tap", "XMC?", "tap"]),
     ("lpn", "dn:B", ["tap", "XNDN", "XNRA", "XNRB", "tap"]),
     ("lpp", "p:B", ["tap", "XPD", "XPRA", "XPRB", "tap"]),
-    ("load", "p:VDD", ["tap", "XMP*", "tap"]),
     ("vrp", "p:VDD", ["tap", "XP1", "XP2", "XPS", "XPSN", "XPB", "tap"]),
+    ("res", "res", ["XRO#0", "XRO#1", "XRO#2", "XRS"]),
+    ("load", "p:VDD", ["tap", "XMP*", "tap"]),
 ]
 # XM1 is drawn with its source S on the drain columns, which leave the row
 # downward beside XMS's drains: S then joins the two on one short strap below
 # the row, and D joins XMS and the block on one above it. An input cascode
-# XMC, if the netlist has one, stands left of XM1: its drains (OUT) leave
-# downward, its sources join XM1's drains (DI) above the row.
+# XMC, if the netlist has one, has a row of its own above the stage, its
+# body on its source DI: a p-well isolated in deep n-well, tapped to DI; its
+# drains (OUT) leave downward, its sources join XM1's drains (DI) on a spine.
+# A row with none of its devices in the netlists is left out.
 SWAPPED = {"XM1"}
 # The load's drains are contacted at the diffusion's lower end only and run
 # on metal1 this far below the row: with full-height drain straps and a
@@ -169,23 +174,21 @@ SHORT_DRAIN_DROP = 3.0
 # where the ports are labelled; a net without (None) is local, its one track
 # spanning its terminals. VSS runs between OUT and VR wherever they run side
 # by side. The degeneration's tracks D and S and the stage's ground are wide,
-# as their resistance adds to the degeneration's. Both OUT tracks of the
-# stage are listed: up from XM1's drains, or down from the cascode's.
+# as their resistance adds to the degeneration's.
 # ----------------------------------------------------------------------------
 ROUTES = {
-    "CO": (SPINE, [("stage", "up", 6)]),
+    "CO": (SPINE, [("stage", "up", 6), ("casc", "up", 2)]),
     "FE": (SPINE, [("vrt", "up", 2)]),
-    "OUT": (SPINE, [("r0", "up", 0), ("stage", "down", 1), ("stage", "up", 2), ("load", "down", 0)]),
-    "VSS": (2.0, [("r0", "up", 3), ("r1", "up", 2), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
+    "OUT": (SPINE, [("res", "up", 0), ("casc", "down", 0), ("load", "down", 0)]),
+    "VSS": (2.0, [("res", "up", 4), ("vrt", "up", 0), ("stage", "up", 3, 3.0)]),
     "VR": (SPINE, [("stage", "up", 4), ("lpn", "down", 0), ("lpp", "down", 0), ("vrp", "down", 3)]),
     "PL": (SPINE, [("load", "up", 1)]),
     "VF": (SPINE, [("stage", "up", 5)]),
     "RSTB": (SPINE, [("vrp", "up", 4)]),
     "PB": (SPINE, [("vrp", "up", 3)]),
     "NB": (SPINE, [("vrt", "up", 1)]),
-    "VDD": (SPINE, [("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
-    "XRO_1": (SPINE, [("r0", "up", 1), ("r1", "up", 0)]),
-    "S1": (SPINE, [("r0", "up", 2), ("vrt", "up", 4)]),
+    "VDD": (SPINE, [("casc", "up", 0), ("lpn", "up", 0), ("load", "up", 0), ("vrp", "up", 0)]),
+    "S1": (SPINE, [("res", "up", 3), ("vrt", "up", 4)]),
     "A": (SPINE, [("vrt", "down", 1), ("vrp", "down", 0), ("vrp", "up", 1)]),
     "B": (SPINE, [("vrt", "down", 0), ("vrt", "up", 3), ("lpn", "up", 1), ("lpp", "up", 1),
                   ("vrp", "down", 1), ("vrp", "up", 2)]),
@@ -193,9 +196,10 @@ ROUTES = {
     "GN": (SPINE, [("lpn", "down", 1), ("lpn", "up", 2), ("vrp", "down", 2)]),
     "PM": (SPINE, [("lpp", "down", 2), ("lpp", "up", 0)]),
     "NM": (SPINE, [("lpn", "down", 2), ("lpn", "up", 3)]),
-    "XRO_2": (None, [("r1", "up", 1)]),
+    "XRO_1": (None, [("res", "up", 1)]),
+    "XRO_2": (None, [("res", "up", 2)]),
     "D": (None, [("stage", "up", 0, 3.0)]),
-    "DI": (None, [("stage", "up", 1)]),
+    "DI": (SPINE, [("stage", "up", 1), ("casc", "up", 1)]),
     "S": (None, [("stage", "down", 0, 3.0)]),
 }
 PORTS = SUBCKTS[TOP_CELL][0]
@@ -504,9 +508,8 @@ def capacitor_array(x0, y0, cell=None):
     name, model, w, l, count, top_net, bottom_net = CAPACITOR
     assert 2.0 <= w <= 30.0 and 2.0 <= l <= 30.0, f"{name}: {w} x {l} um, the kit's cell is 2 to 30 um"
     cols = math.ceil(math.sqrt(count))
-    rows = math.ceil(count / cols)
     px, py = w + CAP_GAP, l + CAP_GAP
-    width, height = cols * w + (cols - 1) * CAP_GAP, rows * l + (rows - 1) * CAP_GAP
+    width, height = cap_size()
     rect(M3, x0 - 0.2, y0 - 2.0, x0 + width + 0.2, y0 + height + 0.2, cell)
     for k in range(count):
         i, j = k % cols, k // cols
@@ -526,6 +529,14 @@ def capacitor_array(x0, y0, cell=None):
     rect(M4, *strip, cell=cell)
     plate = (x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
     return plate, strip, width, height
+
+
+def cap_size():
+    """The MIM array's width and height: units in a grid as near square as goes."""
+    _, _, w, l, count, _, _ = CAPACITOR
+    cols = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / cols)
+    return cols * w + (cols - 1) * CAP_GAP, rows * l + (rows - 1) * CAP_GAP
 
 
 def square_in(cell, layer, xc, yc, size):
@@ -576,10 +587,16 @@ def row_width(items):
     return sum(width + GAP for item in items for _, _, width in parts(item))
 
 
-def expand_rows(rows):
+def expand_rows(rows, wide=()):
     """ROWS as (row, group, KIND:NET, items), each NAME* device spread over
-    rows of its group, as few as keep them within the widest other row."""
-    widest = max(row_width(items) for _, _, items in rows if not any(i.endswith("*") for i in items))
+    rows of its group, as few as keep them within the widest other row, or,
+    for a group in `wide` (drawn above the capacitor), within the core's
+    whole width: the widest other row, the gap and the capacitor array."""
+    rows = [(group, kind, items) for group, kind, items in rows
+            if any(device_name(i) in DEVICES or device_name(i) in RESISTORS or i == "CC"
+                   for i in items if i != "tap")]
+    widest = max(row_width(items) for group, _, items in rows
+                 if group not in ABOVE_CAP and not any(i.endswith("*") for i in items))
     out = []
     for group, kind, items in rows:
         spread = [i for i in items if i.endswith("*")]
@@ -589,15 +606,50 @@ def expand_rows(rows):
         item, = spread
         name = item[:-1]
         _, _, length, nf = DEVICES[name][:4]
-        room = widest - row_width([i for i in items if i != item]) - (SD + 0.75 + GAP)
+        width = widest + (CAP_GAP_X + cap_size()[0] if group in wide else 0.0)
+        room = width - row_width([i for i in items if i != item]) - (SD + 0.75 + GAP)
         per_row = max(1, int(room / (length + SD)))
         SPLIT[name] = -(-nf // per_row)
         for k in range(SPLIT[name]):
-            out.append((f"{group}{k}", group, kind, [f"{name}#{k}" if i == item else i for i in items]))
+            copy = f"{name}#{k}" if SPLIT[name] > 1 else name
+            out.append((f"{group}{k}", group, kind, [copy if i == item else i for i in items]))
     return out
 
 
-PLACED_ROWS = expand_rows(ROWS)
+# Rows are stacked left of the capacitor array, which stands beside the
+# lowest of them. A group drawn above the array's top (by CAP_CLEAR) may be
+# as wide as the whole core: the groups of ABOVE_CAP always, and each spread
+# group if that leaves the core lower (plan_rows() draws it both ways aside).
+CAP_GAP_X = 5.0     # rows' right end to the array's bottom plate
+CAP_Y = 2.5         # the array's lowest unit
+CAP_CLEAR = 2.0     # the array's top to a wide row's lowest track
+WIDE = set(ABOVE_CAP)   # groups drawn above the array, across the core
+ROWS_BY_GROUP = {group: items for group, _, items in ROWS}
+PLACED_ROWS = expand_rows(ROWS, WIDE)
+
+
+def plan_rows(x_start):
+    """Chooses WIDE and PLACED_ROWS: for each spread group, the core's height
+    with the group beside the rows or above the array, the lower kept."""
+    global PLACED_ROWS, CANVAS
+    groups = [g for g, _, items in ROWS if any(i.endswith("*") for i in items)]
+    plan = {}
+    for group in groups:
+        heights = plan[group] = {}
+        for wide in (False, True):
+            trial = WIDE | {group} if wide else WIDE - {group}
+            PLACED_ROWS = expand_rows(ROWS, trial)
+            saved, CANVAS = CANVAS, gdstk.Cell("trial")
+            rows = place_rows(x_start, trial)
+            CANVAS = saved
+            heights[wide] = (max(max([y for y, _, _ in r[6].values()] + [r[3]]) for r in rows),
+                             SPLIT[device_name([i for i in ROWS_BY_GROUP[group] if i.endswith("*")][0])])
+        if heights[True] < heights[False]:
+            WIDE.add(group)
+        else:
+            WIDE.discard(group)
+    PLACED_ROWS = expand_rows(ROWS, WIDE)
+    return plan
 
 
 def check_placement():
@@ -681,20 +733,27 @@ def side_nets(terms, side):
     return {t[2] for t in terms if t[3] == side or (t[3] == "bar" and side == "up")}
 
 
-def place_rows(x_start):
+def place_rows(x_start, wide=None):
     """Every row and its channels' track heights, bottom to top: a list of
-    (row, group, base, top, terminals, {(side, net): (y, width, layer)})."""
+    (row, group, base, top, terminals, {(side, net): (y, width, layer)});
+    the groups in `wide` (WIDE unless given) start above the array."""
     global CANVAS
-    right_end = x_start + max(row_width(items) for _, _, _, items in PLACED_ROWS)
-    placed, y = [], 0.0
+    wide = WIDE if wide is None else wide
+    right_end = x_start + max(row_width(items) for _, group, _, items in PLACED_ROWS
+                              if group not in wide)
+    cap_top = CAP_Y + cap_size()[1] + 0.2
+    placed, y, started = [], 0.0, set()
     for row, group, row_kind, items in PLACED_ROWS:
+        if group in wide and group not in started:
+            y = max(y, cap_top + CAP_CLEAR)
+        started.add(group)
         kind, _, well = row_kind.partition(":")
         drawn = [p for item in items for p in parts(item)]
         align = right_end if group == CAP_STRAP_ROW else None
         # the channels' nets, from the row drawn once aside
-        CANVAS = gdstk.Cell("scratch")
+        saved, CANVAS = CANVAS, gdstk.Cell("scratch")
         probe = draw_row(kind, well, drawn, x_start, 0.0, align)[0]
-        CANVAS = TOP
+        CANVAS = saved
         down = channel(group, "down", side_nets(probe, "down"))
         up = channel(group, "up", side_nets(probe, "up"))
         if kind == "dn":
@@ -706,6 +765,9 @@ def place_rows(x_start):
         if kind != "res":
             base = max(base, snap(y + 1.6))
         terms, row_top, row_right, cc = draw_row(kind, well, drawn, x_start, base, align)
+        if group in wide:
+            assert row_right <= right_end - GAP + CAP_GAP_X + cap_size()[0] + 0.2, \
+                f"row {row} is wider than the core"
         tracks = {}
         for net, width in down:
             tracks["down", net] = (base - drop - down_off[net] + TRACK / 2, width, M1 if net in low else M2)
@@ -739,16 +801,17 @@ def draw_straps(terms, side, net, yt, width, layer):
 
 
 def build():
-    check_placement()
     spine_x, at = {}, 1.0
     for net, (width, _) in ROUTES.items():
         if width is not None:
             spine_x[net] = at + width / 2
             at += width + SPINE_GAP
+    plan = plan_rows(at + 2.0)
+    check_placement()
     rows = place_rows(at + 2.0)
-    right = max(r[4] for r in rows)
+    right = max(r[4] for r in rows if r[1] not in WIDE)
     # capacitor array beside the stage row, to the right of the rows
-    plate, strip, cap_w, cap_h = capacitor_array(right + 5.0, 2.5)
+    plate, strip, cap_w, cap_h = capacitor_array(right + CAP_GAP_X, CAP_Y)
     top_net, bottom_net = CAPACITOR[5], CAPACITOR[6]
     base, row_top = [(r[2], r[3]) for r in rows if r[1] == CAP_STRAP_ROW][0]
     yv = min(max((base + row_top) / 2, plate[1] + 0.6), plate[3] - 0.6)
@@ -814,7 +877,8 @@ def build():
     rect(BOUNDARY, r_dx0, r_dy0, r_dx1, r_dy1)
     # the degeneration's straps: its column bars and the stage's ground run
     straps["D (each column's bar)"] = (M2, max(c for r in rows for c in r[7]), CC_D_BAR)
-    return straps, wires
+    return straps, wires, plan
+
 
 def side_by_side(wires, a="OUT", b="VR", reach=3.0):
     """Length over which nets a and b run parallel within `reach` um, edge to
@@ -865,7 +929,7 @@ def main(argv):
     if argv[1:2] == ["--capacitor"]:
         return capacitor_alone(argv[2] if len(argv) > 2 else "build/gds/vr_capacitor.gds")
     out = pathlib.Path(argv[1] if len(argv) > 1 else "build/gds/adaptive_core.gds")
-    straps, wires = build()
+    straps, wires, plan = build()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(TOP)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -878,6 +942,14 @@ def main(argv):
         print(f"  strap {net}: {length:.1f} um of {width:.1f} um {names[layer]}, "
               f"{rsh[layer] * 1000:.0f} mOhm/sq: {rsh[layer] * length / width:.2f} Ohm")
     print(f"  OUT beside VR with no VSS between: {side_by_side(wires):.1f} um")
+    for group, _, items in ROWS:
+        spread = [device_name(i) for i in items if i.endswith("*")]
+        if spread:
+            where = "above the capacitor, across the core" if group in WIDE else "beside the capacitor"
+            (beside, n_beside), (above, n_above) = plan[group][False], plan[group][True]
+            print(f"  {group}: {DEVICES[spread[0]][3]} {spread[0]} fingers in {SPLIT[spread[0]]} "
+                  f"row(s) {where} (tracks' top {beside:.1f} um in {n_beside} row(s) beside, "
+                  f"{above:.1f} um in {n_above} above)")
     r, f = (DEVICES[n][3] for n in CC_DEVICES)
     print(f"  common centroid: {r} XMR and {f} XMF fingers in {len(CC_COLUMNS)} columns of "
           f"{len(CC_COLUMNS[0])}")
