@@ -608,3 +608,38 @@ to PB, its driver before the rail got a diode of its own (PBW), and closing that
 settles to 0.033 to 0.035 LSB, hold_drift 0.28 to 0.44 mV at tt, ss_cold and ff_hot), and the
 hold bench now fails when closing the ties moves OUT by more than 10 mV (a scratch run with the
 old tie stopped there, at 0.687 V).
+
+## 51. A segmented resistor drawn short of LVS's tolerance
+
+With R_out's resistor at 185 kOhm in three segments, LVS of the redrawn core failed: each
+segment had been drawn for R/3 with heads of its own, so the merged drawn length was 183.03 um
+against the schematic's 184.96 um, 1.04 % short, over LVS's 1 % (at 214 kOhm the gap had been
+0.9 %, inside by chance). Fix: each segment's body is l/3 of the schematic's l, so the segments
+add up to it; the drawn resistor is 1 % above the schematic's R through the heads, as the
+script's comment says.
+
+## 52. The input's cascode on CO left the input at the edge of saturation
+
+An input cascode of 20 regular-body low-Vt fingers (W=1.5 L=0.5) with its gate on CO gave the
+input XM1 a V_DS of V_GS(XM1) less V_GS(XMC); with the cascode's body on VSS and its source on
+DI at about 0.2 V, its threshold rose, and XM1 sat 2 to 7 mV below its V_dsat at tt
+(adaptive_stage bench, schematic). Fix: 40 fingers, each in an isolated p-well with the body on
+DI (deep n-well, ring on VDD): XM1 now has 46 to 88 mV above V_dsat at the three corners and
+eight crossings.
+
+## 53. A longer load for r_ds cost the PL loop its margin
+
+The load at W=8 L=16 per finger (from 4/8), for r_ds at 10 uA and 1.62 V, took the PL loop's
+margin to 33.8 degrees at tt and 28.2 at ff_hot (loop bench, schematic): the load's gate area on
+PLR four times larger. The stage's current also fell 4 %, since the PF loop's sense diode (4/8
+fingers) no longer matched the load's finger. A load of 8/8 with the sense diode left at 4/8
+made each load finger carry about twice the sensed current: at ff_hot_highrc and ss_hot_lv VF
+went to VDD and OUT at 10 nA to 1.7 and 1.4 V. Fix: the load back at 4/8; a load of 8/8 works
+only with the sense diode's finger changed with it (entry 55).
+
+## 54. R_out over 200 kOhm hot with high resistors once the input was cascoded
+
+With the cascode the input's r_ds no longer shunts R_out, and at 185 kOhm of poly R_out read
+203.6 kOhm at ff_hot_highrc and 10 nA (limit 200; adaptive_stage bench, schematic). Fix: the
+resistor at 178 kOhm, giving at most 196.6 kOhm and 0.423 us there, and 162.8 / 150.2 kOhm at
+10 nA / 10 uA at tt.
