@@ -146,30 +146,36 @@ Xcond FE CO VCR VDGR PFR VDD VSS conditioning scale=1
 Xvr   FE VR PB NB VDD VSS vr_transfer scale=1
 Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 
-* VF: the stage's degeneration at the trim point, against poly. A finger of
-* the stage's input device in a diode, 2 uA from PB (about the input's 1.8 uA
-* a finger, so that the two V_GS track over temperature), stands on a
-* res_high_po of R_t: VT is the input's V_GS plus 2 uA x R_t. With the PF
-* loop holding the replica stage's current, the servo raises VF while the
-* replica's CO sits above VT (too much degeneration), so the degeneration
-* settles at R_t x (2 uA / the stage's current), about 2.7 kOhm, a ratio of
-* poly to currents from IBIAS like R_out. The diode's source stands at the
-* stage's source level (0.10 V), so both carry the same body effect. VF sits
-* at 0.84 V (ss_cold) to 1.19 V (tt); the degeneration's mobility falls with
-* temperature, and at 70 C VF reaches the servo's upper swing (1.90 V at
-* ff_hot), where the loop no longer regulates.
-XPVT VT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
+* VF: the stage's degeneration at the trim point. A finger of the stage's
+* input device in a diode, 2 uA of REF over poly from the ptat block (about
+* the input's 1.8 uA a finger, so that the two V_GS track over temperature),
+* stands on the ptat block's ST: VT is the input's V_GS plus ST's drop, a
+* Delta V_GS less a fixed share, 85.5 mV at tt (78.1 mV at ss_cold, 97.5 mV
+* at ff_hot). With the PF loop holding the replica stage's current, also REF
+* over poly, the servo raises VF while the replica's CO sits above VT (too
+* much degeneration), so the degeneration settles at ST's drop over the
+* stage's current, about 2.4 kOhm in the main stage: proportional to the
+* sheet resistance, like R_out, and rising with temperature. The diode's
+* source stands at the stage's source level (0.09 V), so both carry about
+* the same body effect. VF sits at 0.88 V (ss_cold), 0.96 V (tt) and 1.31 V
+* (ff_hot): the PTAT target raises the degeneration where its mobility falls.
+XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+* four units of the ptat block's DP source, 2 uA
 XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRVT ST VSS VSS sky130_fd_pr__res_high_po_0p35 l={(43-0.96)/0.995}
-* 43 kOhm, 0.96 kOhm end resistance taken out
-Xsvvf CO VT VFR PB VDD VSS servo scale=3
-XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
-* 10 pF, the VF loop's dominant pole. The servo is three units: VF travels
-* up to 1.9 V from 0 V in reset, into this and the main VF's 10 pF; at one
-* unit on 24 pF it was still 0.23 V from its final value after a 100 us
-* reset, at three units on 24 pF 49 mV, now 5 mV (tt).
+Xpt  REF ST PP NP PB VDD VSS ptat
+* the ptat block: REF over poly on PP and NP, and the target's drop on ST
+Xsvvf CO VT VFR PB VDD VSS servo scale=3 lm=4
+* three units, four times as long: at unit length the DC loop gain was 7.1 at
+* tt and 0.07 at ff_hot, since VF reaches the degeneration only through the
+* series and fixed-gate devices; lm=4 raises the servo's gain about six times
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+* 20 pF, the VF loop's dominant pole. The loop's plant is steepest at
+* ss_cold, where the series device runs nearest its threshold; its crossing
+* there must stay well under the PF loop's (about 120 to 260 kHz), through
+* which VF reaches CO: at 10 pF both loops read 34 to 44 degrees at ss_cold.
+* In reset VF travels from 0 V into this and the main VF's 10 pF.
 
 * low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
 * the replica, and the loop's answer on VFR would reach the main stage
@@ -238,15 +244,19 @@ XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
 * follower's current so that the replica stage carries the design current.
 * Sense: three fingers of the replica load's type, finger and L in a diode
-* with 4 uA from NB; when PLR sits at PD each finger of the load (28 in the main
-* stage, 14 in the half-scale replica) carries 4/3 uA, so the main load
-* carries 36 to 42 uA: the stage's design current of 36 uA plus OUT's share
-* in R_out, less the DAC's 1.7 uA at code 16.
+* with 4 uA of REF over poly from the ptat block (flat in temperature, and
+* following the sheet resistance, as R_out and the degeneration do); when
+* PLR sits at PD each finger of the load (28 in the main stage, 14 in the
+* half-scale replica) carries 4/3 uA, so the main load carries 36 to 42 uA:
+* the stage's design current of 36 uA plus OUT's share in R_out, less the
+* DAC's 1.7 uA at code 16.
 XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
 + ad=3.48 as=3.48 pd=25.74 ps=25.74
-XNSD PD NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
-+ ad=2.32 as=2.32 pd=19.4 ps=19.4
-* four NB units, 4 uA
+XNSD PD NP VSS VSS sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
++ ad=33.64 as=33.64 pd=248.82 ps=248.82
+* 4 uA of REF over poly: fingers of the ptat block's XMA on its gate NP, deep
+* in weak inversion; 29, not 32 (four times XMA), since at PD's V_DS of about
+* 1 V a finger carries 10 % more than XMA's at 0.45 V
 * servo: PFR rises when PD sits above PLR (the load carries more than its
 * target), so the follower's current falls and CO with it. The loop runs
 * around the PL loop, which settles PLR; its dominant pole is PFR's.
@@ -290,7 +300,6 @@ Cw_pd   PD   VSS 2f
 Cw_pfr  PFR  VSS 3f
 Cw_mf   MF   VSS 1f
 Cw_vt   VT   VSS 2f
-Cw_st   ST   VSS 2f
 Cw_vfr  VFR  VSS 3f
 Cw_mv   MV   VSS 1f
 Cw_rstbq RSTBQ VSS 2f

@@ -61,7 +61,7 @@ STAGE = [
 * that diode's current; triode, 27.5 / 30.5 / 30.0 uA, V_DS/V_dsat 0.48 /
 * 0.24 / 0.17 at VR 0.85 / 0.98 / 1.04 V. Wide enough that at 70 C, where its
 * mobility is lowest, the VF loop still reaches the degeneration's target.
-""", "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 36),
+""", "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
 * fixed-gate share on VF (1.18 V at tt), 8.9 / 6.2 / 5.3 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
