@@ -154,7 +154,7 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * at ff_hot). With the PF loop holding the replica stage's current, also REF
 * over poly, the servo raises VF while the replica's CO sits above VT (too
 * much degeneration), so the degeneration settles at ST's drop over the
-* stage's current, about 2.4 kOhm in the main stage: proportional to the
+* stage's current, about 2.6 kOhm in the main stage: proportional to the
 * sheet resistance, like R_out, and rising with temperature. The diode's
 * source stands at the stage's source level (0.09 V), so both carry about
 * the same body effect. VF sits at 0.88 V (ss_cold), 0.96 V (tt) and 1.31 V
@@ -170,12 +170,13 @@ Xsvvf CO VT VFR PB VDD VSS servo scale=3 lm=4
 * three units, four times as long: at unit length the DC loop gain was 7.1 at
 * tt and 0.07 at ff_hot, since VF reaches the degeneration only through the
 * series and fixed-gate devices; lm=4 raises the servo's gain about six times
-XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-* 20 pF, the VF loop's dominant pole. The loop's plant is steepest at
-* ss_cold, where the series device runs nearest its threshold; its crossing
-* there must stay well under the PF loop's (about 120 to 260 kHz), through
-* which VF reaches CO: at 10 pF both loops read 34 to 44 degrees at ss_cold.
-* In reset VF travels from 0 V into this and the main VF's 10 pF.
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 10 pF, the VF loop's dominant pole. The loop's plant is steepest at
+* ss_cold, where the series device runs nearest its threshold, and VF
+* reaches CO through the PF loop, so the VF loop's crossing there (76 to
+* 168 kHz) sits near the PF loop's: 50 degrees of margin. 20 pF gave 59,
+* but in reset at ff_hot, where VF overshoots to VDD while CO starts up,
+* VF was still 26 mV above its final value after 100 us; 3 mV at 10 pF.
 
 * low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
 * the replica, and the loop's answer on VFR would reach the main stage
