@@ -72,7 +72,7 @@ STAGE = [
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.85 V at tt to 1.35 V at ff_hot); V_DS 27 mV against a
+* VF's range (0.75 V at ss_cold to 1.35 V at ff_hot); V_DS 27 mV against a
 * V_dsat of 0.26 V, 0.76 kOhm at 1 uA; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
