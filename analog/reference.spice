@@ -150,15 +150,14 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * input device in a diode, 2 uA of REF over poly from the ptat block (about
 * the input's 1.8 uA a finger, so that the two V_GS track over temperature),
 * stands on the ptat block's ST: VT is the input's V_GS plus ST's drop, a
-* Delta V_GS less a fixed share, 85.5 mV at tt (78.1 mV at ss_cold, 97.5 mV
+* Delta V_GS less a fixed share, 89.0 mV at tt (81.3 mV at ss_cold, 101.2 mV
 * at ff_hot). With the PF loop holding the replica stage's current, also REF
 * over poly, the servo raises VF while the replica's CO sits above VT (too
 * much degeneration), so the degeneration settles at ST's drop over the
-* stage's current, about 2.6 kOhm in the main stage: proportional to the
+* stage's current, about 2.7 kOhm in the main stage: proportional to the
 * sheet resistance, like R_out, and rising with temperature. The diode's
-* source stands at the stage's source level (0.09 V), so both carry about
-* the same body effect. VF sits at 0.75 V (ss_cold), 0.85 V (tt) and 1.35 V
-* (ff_hot): the PTAT target raises the degeneration where its mobility falls.
+* source stands at the stage's source level (0.10 V), so both carry about
+* the same body effect. VF sits at 0.83 V (tt) and 1.26 V (ff_hot): the PTAT target raises the degeneration where its mobility falls.
 XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 * four units of the ptat block's DP source, 2 uA
@@ -170,13 +169,13 @@ Xsvvf CO VT VFR PB VDD VSS servo scale=3 lm=4
 * three units, four times as long: at unit length the DC loop gain was 7.1 at
 * tt and 0.07 at ff_hot, since VF reaches the degeneration only through the
 * series and fixed-gate devices; lm=4 raises the servo's gain about six times
-XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
-* 10 pF, the VF loop's dominant pole. The loop's plant is steepest at
+XCvf VFR VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80
+* 12.8 pF, the VF loop's dominant pole. The loop's plant is steepest at
 * ss_cold, where the series device runs nearest its threshold, and VF
 * reaches CO through the PF loop, so the VF loop's crossing there (76 to
-* 168 kHz) sits near the PF loop's: 50 degrees of margin. 20 pF gave 59,
-* but in reset at ff_hot, where VF overshoots to VDD while CO starts up,
-* VF was still 26 mV above its final value after 100 us; 3 mV at 10 pF.
+* 154 kHz) sits near the PF loop's: 50 degrees of margin, 44 at 10 pF. In
+* reset at ff_hot VF overshoots to VDD while CO starts up: after 100 us it
+* is 4 mV above its final value, 26 mV at 20 pF.
 
 * low-pass from VFR to VF, outside the loop, as for PL: a supply ripple moves
 * the replica, and the loop's answer on VFR would reach the main stage

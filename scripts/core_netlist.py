@@ -51,38 +51,38 @@ def generated():
 # ----------------------------------------------------------------------------
 STAGE = [
     ("""
-* input, 1.5 um fingers, L=2 for gain; 35.9 / 35.9 / 34.2 uA at gm/ID 12.8
+* input, 1.5 um fingers, L=2 for gain; 35.6 / 35.9 / 34.3 uA at gm/ID 12.8
 * to 13.1 (the PF loop sets the current, not CO's level)
 """, "XM1", "OUT CO S VSS", "nfet_01v8", 1.5, 2, 20),
     ("""
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
 * series with a loop-gated one.
 * VR-gated, the VR generator's diode finger (0.9 um) and L, so it follows
-* that diode's current; triode, 32.7 / 33.6 / 32.3 uA, V_DS/V_dsat 0.39 /
+* that diode's current; triode, 32.7 / 33.9 / 32.6 uA, V_DS/V_dsat 0.39 /
 * 0.18 / 0.13 at VR 0.85 / 0.98 / 1.04 V. 50 fingers, wide enough that at
 * 70 C, where its mobility is lowest, the VF loop still reaches the
 * degeneration's target: at 36 the VF servo sat at its upper swing at
 * ff_hot, and 44 left it a DC loop gain of 7.8 there.
 """, "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
-* fixed-gate share on VF (0.85 V at tt), 3.2 / 2.2 / 1.9 uA; L=10 for a share
+* fixed-gate share on VF (0.83 V at tt), 2.9 / 2.0 / 1.7 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.75 V at ss_cold to 1.35 V at ff_hot); V_DS 27 mV against a
-* V_dsat of 0.26 V, 0.76 kOhm at 1 uA; 4 um fingers
+* VF's range (0.83 V at tt to 1.26 V at ff_hot); V_DS 30 mV against a
+* V_dsat of 0.24 V, 0.84 kOhm at 1 uA; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
-* load, long for low flicker noise, 4 um fingers; 38.0 to 38.2 uA, V_SD 0.59
+* load, long for low flicker noise, 4 um fingers; 38.0 to 38.2 uA, V_SD 0.61
 * to 0.91 V against a V_dsat of 0.29 V
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 4.0, 8, 28),
 ]
 R_OUT_KOHM = 214.0
 R_OUT_COMMENT = """
-* R_out: 214 kOhm to VSS, 172 / 164 / 149 kOhm at 10 nA / 1 uA / 10 uA with
+* R_out: 214 kOhm to VSS, 173 / 165 / 152 kOhm at 10 nA / 1 uA / 10 uA with
 * the devices' r_ds at tt; at most 199 kOhm at ff_hot_highrc. To VSS, not
 * VDD, so that supply ripple does not reach OUT through it.
 * 0.96 kOhm of end resistance taken out
