@@ -157,7 +157,8 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * stage's current, about 2.7 kOhm in the main stage: proportional to the
 * sheet resistance, like R_out, and rising with temperature. The diode's
 * source stands at the stage's source level (0.10 V), so both carry about
-* the same body effect. VF sits at 0.83 V (tt) and 1.26 V (ff_hot): the PTAT target raises the degeneration where its mobility falls.
+* the same body effect. VF sits at 0.74 V (ss_cold), 0.83 V (tt) and 1.26 V
+* (ff_hot): the PTAT target raises the degeneration where its mobility falls.
 XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 * four units of the ptat block's DP source, 2 uA

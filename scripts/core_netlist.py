@@ -72,7 +72,7 @@ STAGE = [
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.83 V at tt to 1.26 V at ff_hot); V_DS 30 mV against a
+* VF's range (0.74 V at ss_cold to 1.26 V at ff_hot); V_DS 30 mV against a
 * V_dsat of 0.24 V, 0.84 kOhm at 1 uA; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
