@@ -100,7 +100,7 @@ foreach tag 10n 100n 1u 10u
   let idl = 28*abs(@m.xsp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let id1 = 20*abs(@m.xs1.msky130_fd_pr__nfet_01v8[id])*1e6
   let gmid1 = @m.xs1.msky130_fd_pr__nfet_01v8[gm]/@m.xs1.msky130_fd_pr__nfet_01v8[id]
-  let idr = 36*@m.xsr.msky130_fd_pr__nfet_01v8[id]*1e6
+  let idr = 50*@m.xsr.msky130_fd_pr__nfet_01v8[id]*1e6
   let idf = 6*@m.xsf.msky130_fd_pr__nfet_01v8[id]*1e6
   let rdsl = 1/(28*@m.xsp.msky130_fd_pr__pfet_01v8_lvt[gds])
   let rdsi = 1/(20*@m.xs1.msky130_fd_pr__nfet_01v8[gds])

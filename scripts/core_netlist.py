@@ -71,20 +71,22 @@ STAGE = [
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
 * series with a loop-gated one.
 * VR-gated, the VR generator's diode finger (0.9 um) and L, so it follows
-* that diode's current; triode, 27.1 / 29.8 / 29.0 uA, V_DS/V_dsat 0.47 /
-* 0.23 / 0.17 at VR 0.85 / 0.98 / 1.04 V. Wide enough that at 70 C, where its
-* mobility is lowest, the VF loop still reaches the degeneration's target.
-""", "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 36),
+* that diode's current; triode, 32.7 / 33.9 / 32.6 uA, V_DS/V_dsat 0.39 /
+* 0.18 / 0.13 at VR 0.85 / 0.98 / 1.04 V. 50 fingers, wide enough that at
+* 70 C, where its mobility is lowest, the VF loop still reaches the
+* degeneration's target: at 36 the VF servo sat at its upper swing at
+* ff_hot, and 44 left it a DC loop gain of 7.8 there.
+""", "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
-* fixed-gate share on VF (1.19 V at tt), 8.8 / 6.1 / 5.1 uA; L=10 for a share
+* fixed-gate share on VF (0.83 V at tt), 2.9 / 2.0 / 1.7 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.8 V at ss_cold to 1.9 V at ff_hot); V_DS 13 mV against a
-* V_dsat of 0.46 V, 0.37 kOhm at 1 uA; 4 um fingers
+* VF's range (0.74 V at ss_cold to 1.26 V at ff_hot); V_DS 30 mV against a
+* V_dsat of 0.24 V, 0.84 kOhm at 1 uA; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
 * load, long for low flicker noise, 4 um fingers; 39.0 uA, V_SD 0.62 to
