@@ -251,8 +251,8 @@ XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * half-scale replica) carries 4/3 uA, so the main load carries 36 to 42 uA:
 * the stage's design current of 36 uA plus OUT's share in R_out, less the
 * DAC's 1.7 uA at code 16.
-XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
-+ ad=3.48 as=3.48 pd=25.74 ps=25.74
+XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
++ ad=6.96 as=6.96 pd=49.74 ps=49.74
 XNSD PD NP VSS VSS sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
 + ad=33.64 as=33.64 pd=248.82 ps=248.82
 * 4 uA of REF over poly: fingers of the ptat block's XMA on its gate NP, deep

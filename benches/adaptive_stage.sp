@@ -43,8 +43,8 @@ Vsco   sco   0 0
 Vsvs   svs   0 0
 Vsvd   svd   0 0
 Vsdi   sdi   0 0
-Xsp    sout spl sdd sdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsp    sout spl sdd sdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsr    svd  svr 0   0   sky130_fd_pr__nfet_01v8 W=0.9 L=8 nf=1
 + ad=0.261 as=0.261 pd=2.38 ps=2.38
 Xsf    svd  svf 0   0   sky130_fd_pr__nfet_01v8 W=0.9 L=10 nf=1

@@ -38,8 +38,8 @@ Vpf    pfr   pfrs dc 0 ac 0
 Ipf    0     pfrs dc 0 ac 0
 Vpv    vfr   vfrs dc 0 ac 0
 Ipv    0     vfrs dc 0 ac 0
-XMPg   vdd   pl   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=112 L=8 nf=28
-+ ad=32.48 as=32.48 pd=240.24 ps=240.24
+XMPg   vdd   pl   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=224 L=8 nf=28
++ ad=64.96 as=64.96 pd=464.24 ps=464.24
 XMFg   0     vf   0   0   sky130_fd_pr__nfet_01v8 W=5.4 L=10 nf=6
 + ad=1.566 as=1.566 pd=14.28 ps=14.28
 

@@ -92,7 +92,7 @@ STAGE = [
 * load, long for low flicker noise, 4 um fingers; 39.0 uA, V_SD 0.62 to
 * 1.03 V against a V_dsat of 0.29 V. The finger is the PF loop's sense
 * diode's in analog/reference.spice: the two change together.
-""", "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 4.0, 8, 28),
+""", "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 8.0, 8, 28),
 ]
 R_OUT_KOHM = 178.0
 R_OUT_COMMENT = """
