@@ -13,6 +13,7 @@ Slavant adaptive stage: R_out, Gm, tau_OUT, device margins and supply ripple
 * come from sense fingers (below), since the extracted core's devices are
 * renumbered fingers with no schematic name.
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

@@ -4,6 +4,7 @@ Slavant bandwidth: contrast gain against frequency at 10 nA
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

@@ -3,6 +3,7 @@ Slavant chain gain from FE to OUT at four photocurrents
 * chain_gain.sp  Conditioning and adaptive core, gain at 1 kHz and OUT level
 * ============================================================================
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

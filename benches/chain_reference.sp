@@ -3,6 +3,7 @@ Slavant replica chain and servos: start-up from 0 V and settled bias
 * chain_reference.sp  Replica servos converge from a cold start
 * ============================================================================
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/vr_generator.spice
 

@@ -4,6 +4,7 @@ Slavant contrast: 5 % contrast at four currents with the code trimmed at 1 uA
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

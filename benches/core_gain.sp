@@ -14,6 +14,7 @@ Slavant adaptive core: stage gain from CO to OUT at 1 kHz, 1 uA of light
 .include analog/dac_unit.spice
 .include analog/adaptive_gain.spice
 .include analog/vr_generator.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

@@ -6,6 +6,7 @@ Slavant front-end headroom at 10 nA, 1 uA and 10 uA
 .include analog/front_end.spice
 .include analog/conditioning.spice
 .include analog/servo.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/vr_generator.spice
 

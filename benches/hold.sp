@@ -25,6 +25,7 @@ Slavant held nodes: leakage, drift over 1 s and OUT's drift
 * the 1 to 5 Hz pole (GOhm), so it does not hold for seconds.
 * Photocurrent 10 nA, where the levels are furthest from 0.9 V.
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 .include benches/chain_fixture.inc

@@ -4,6 +4,7 @@ Slavant levels: DC trim search at 1 uA, DAC range and excursions at other curren
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

@@ -6,6 +6,7 @@ Slavant front-end and servo loop stability
 .include analog/front_end.spice
 .include analog/conditioning.spice
 .include analog/servo.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/vr_generator.spice
 .include benches/reference_probed.inc

@@ -4,6 +4,7 @@ Slavant noise: input-referred noise 10 Hz to 10 kHz at 10 nA and 10 uA
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

@@ -4,6 +4,7 @@ Slavant power: supply current at 10 uA, averaged after the trim
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

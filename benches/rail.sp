@@ -3,6 +3,7 @@ Slavant conditioning rail VC and degeneration gate VDG: budgets and noise
 * rail.sp  Conditioning stage on its two loops, at four photocurrents
 * ============================================================================
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

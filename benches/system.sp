@@ -4,6 +4,7 @@ Slavant system: power-up, reset, trim and 5 % contrast at 1 uA
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

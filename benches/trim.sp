@@ -4,6 +4,7 @@ Slavant trim: re-trim after a light step, then a trim with the clock started at 
 * ============================================================================
 .include analog/slavant.spice
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

@@ -11,6 +11,7 @@
 * pbideal=1 feeds the DAC's PB from a copy of the chip's PB held at its operating
 * point, so that the DAC alone cannot move PB.
 .include analog/adaptive_core.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/trim_dac.spice
 

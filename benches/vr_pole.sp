@@ -3,6 +3,7 @@ Slavant VR low-pass pole and DC cancellation share k
 * vr_pole.sp  Pole of the VR path and its share k of the DC change
 * ============================================================================
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

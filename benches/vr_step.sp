@@ -6,6 +6,7 @@ Slavant light steps: OUT's recovery after three decades up and down
 * moves about 0.23 V each way. OUT must be back within 350 mV of 0.9 V
 * 200 ms after each step, which needs the VR low-pass to settle as its pole.
 .include analog/bias.spice
+.include analog/ptat.spice
 .include analog/reference.spice
 .include analog/adaptive_core.spice
 

@@ -57,46 +57,46 @@ def generated():
 # ----------------------------------------------------------------------------
 STAGE = [
     ("""
-* input, 1.5 um fingers, L=2 for gain; 35.9 / 35.9 / 34.1 uA at gm/ID 12.4
+* input, 1.5 um fingers, L=2 for gain; 36.1 / 35.9 / 33.9 uA at gm/ID 12.4
 * to 12.7 (the PF loop sets the current, not CO's level)
 """, "XM1", "DI CO S VSS", "nfet_01v8", 1.5, 2, 20),
     ("""
 * cascode, gate on CO, so that XM1's r_ds no longer shunts R_out. XM1's V_DS
 * is then the two devices' V_GS difference: low-Vt, twice XM1's width and its
-* body on DI (p-well in deep n-well), which leaves XM1 64 to 72 mV above its
-* V_dsat (46 mV at ss_hot_lv); with the body on VSS and 20 fingers it sat
-* 2 to 7 mV below
+* body on DI (p-well in deep n-well), which leaves XM1 63 to 71 mV above its
+* V_dsat at tt; with the body on VSS and 20 fingers it sat 2 to 7 mV below
 """, "XMC", "OUT CO DI DI", "nfet_01v8_lvt", 1.5, 0.5, 40),
     ("""
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
 * series with a loop-gated one.
 * VR-gated, the VR generator's diode finger (0.9 um) and L, so it follows
-* that diode's current; triode, 32.7 / 33.9 / 32.6 uA, V_DS/V_dsat 0.39 /
+* that diode's current; triode, 32.8 / 33.6 / 31.9 uA, V_DS/V_dsat 0.39 /
 * 0.18 / 0.13 at VR 0.85 / 0.98 / 1.04 V. 50 fingers, wide enough that at
 * 70 C, where its mobility is lowest, the VF loop still reaches the
 * degeneration's target: at 36 the VF servo sat at its upper swing at
 * ff_hot, and 44 left it a DC loop gain of 7.8 there.
 """, "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
-* fixed-gate share on VF (0.83 V at tt), 2.9 / 2.0 / 1.7 uA; L=10 for a share
+* fixed-gate share on VF (0.83 V at tt), 3.3 / 2.3 / 1.9 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.74 V at ss_cold to 1.26 V at ff_hot); V_DS 30 mV against a
-* V_dsat of 0.24 V, 0.84 kOhm at 1 uA; 4 um fingers
+* VF's range (0.74 V at ss_cold to 1.26 V at ff_hot); V_DS 26 mV at 1 uA,
+* 0.10 of its V_dsat; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
-* load, long for low flicker noise, 4 um fingers; 39.0 uA, V_SD 0.62 to
-* 1.03 V against a V_dsat of 0.29 V. The finger is the PF loop's sense
+* load, long for low flicker noise, 8 um fingers (4 um gave r_ds at 10 uA
+* and 1.62 V of 4 to 8 times R_out); 39.1 / 39.1 / 38.9 uA, V_SD 0.93 / 0.90
+* / 0.56 V against a V_dsat of 0.21 V. The finger is the PF loop's sense
 * diode's in analog/reference.spice: the two change together.
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 8.0, 8, 28),
 ]
 R_OUT_KOHM = 178.0
 R_OUT_COMMENT = """
-* R_out: 178 kOhm to VSS, 163 / 162 / 150 kOhm at 10 nA / 1 uA / 10 uA with
+* R_out: 178 kOhm to VSS, 162 / 161 / 154 kOhm at 10 nA / 1 uA / 10 uA with
 * the devices' r_ds at tt; at most 197 kOhm and tau_OUT 0.42 us at
 * ff_hot_highrc, where the poly alone is about 223 kOhm. To VSS, not VDD, so
 * that supply ripple does not reach OUT through it.
