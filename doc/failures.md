@@ -643,3 +643,67 @@ With the cascode the input's r_ds no longer shunts R_out, and at 185 kOhm of pol
 203.6 kOhm at ff_hot_highrc and 10 nA (limit 200; adaptive_stage bench, schematic). Fix: the
 resistor at 178 kOhm, giving at most 196.6 kOhm and 0.423 us there, and 162.8 / 150.2 kOhm at
 10 nA / 10 uA at tt.
+
+## 55. The load's r_ds at 10 uA and 1.62 V
+
+The rows stage_rds_load and stage_rds_input ask for the load's and the input's r_ds at least
+ten times R_out at every current. The cascode (entry 52) met the input's everywhere (at least
+21.8 times, schematic, the three corners and eight crossings), but at 10 uA OUT stands at 1.10
+to 1.24 V (the V_R path cancels about half of the chain's DC change there, vr_share_10u), so at
+1.62 V the load has only about 0.45 V of V_SD. Attempts (adaptive_stage bench):
+
+1. The load at 8/16 per finger: the PL loop lost its margin (entry 53).
+2. Single-device sweeps of the load's finger, W up to 48 um and L up to 20 um at 37 uA and
+   0.45 V of V_SD: at most about 1.0 MOhm, against the 1.5 MOhm that ten times R_out needs. A
+   cascoded load does not fit in 0.45 V.
+3. The load at 8/8 with the PF loop's sense diode at the same finger (now in the design): the
+   least ratio at tt rose from 7.24 to 8.70 and the 10 uA amplitude at ss_cold_lowrc from 8.60
+   to 9.52 mV (schematic), but ss_cold reads 4.63 (extracted core).
+
+Not fixed: stage_rds_load stays in `signoff/pending`; the remedy is OUT nearer 0.9 V at
+10 uA, which is the V_R path's share (vr_share_10u).
+
+## 56. More VR-gated fingers alone did not give the VF loop its range
+
+With the fixed 86 mV target, 56 to 64 VR-gated fingers gave the VF loop 9.1 to 14.6 of DC gain
+at ff_hot, but at ss_cold its margin fell to 17 to 41 degrees (loop bench, schematic): VF reaches
+CO through the PF loop, and at ss_cold, where the series device runs nearest its threshold, the
+VF loop's plant is about twenty times steeper, so its crossing moved onto the PF loop's. At 64
+fingers the 10 uA level also came to 368 mV from 0.9 V (406 mV with a weaker series device).
+A longer NMOS mirror alone in the VF servo (lm=8 on XMO) left its g_ds at about 79 nS at
+ff_hot. Fix: the servo's six mirror devices four times longer at the same W/L (lm=4, about six
+times the DC gain), the target PTAT (entry 57), 50 fingers: the VF loop's DC gain is 17.8 /
+20.1 / 12.8 at tt / ss_cold / ff_hot with 54.8 / 50.5 / 54.8 degrees of least margin among the
+loops (loop bench, extracted core).
+
+## 57. The PTAT target's first cuts
+
+The current source REF over poly first drove a PMOS from the servo onto 900 kOhm: SP swung 0.73
+to 1.17 V in the start-up transient (a gain of about 18 behind the servo and two high-impedance
+poles). Fix: an NMOS low-Vt follower on REF/2 into a PMOS diode; it settles in 15 to 20 us (ptat
+bench). The sink on ST ran 7 % low (a W=2 L=4 unit at 0.11 V gave 0.33 uA, not 0.5): the sinks
+are now fingers of the weak-inversion diode XMA, with the follower's current as large as the
+target diode's, so that a few per cent of sink error moves ST by about a millivolt. With 20 pF
+on the VF servo, VF was still 26 mV off after the 100 us reset at ff_hot (it overshoots to VDD
+while CO starts up); at 10 pF ss_cold read 44 degrees: 12.8 pF gives 50 degrees and 4 mV. The
+target at 85.5 mV (fixed part 10 kOhm) put the 10 uA level 368 mV from 0.9 V: 8 kOhm gives
+89 mV at tt and 344 mV (levels bench, schematic).
+
+## 58. The temperature law at 1 uA and 10 uA
+
+At tt_cold and tt_hot the amplitude estimate against tt's (schematic, before the load's change)
+read -0.02 / -0.38 / -0.47 / -0.64 dB and -0.24 / +0.25 / +0.54 / +0.92 dB at 10 nA / 100 nA /
+1 uA / 10 uA (budget +/-0.3 dB). The PTAT target carries the law at 10 nA, where the
+degeneration dominates, but the stage's gain at 10 uA stays at 27.2 to 27.4 from 0 to 70 C.
+Attempts:
+
+1. The target 11.7 % higher at tt: the gains moved -1.24 / -0.82 / -0.67 / -0.26 dB, so the
+   slope that 10 uA needs (about 29 % more target at 70 C) would take about 3 dB off 10 nA.
+2. A steeper fixed part (1 uA on 51 kOhm): ST read 79.8 / 86.5 / 97.8 mV at tt_cold / tt /
+   tt_hot, the slope unchanged, since the follower's current is a difference that itself rises
+   9 % from 0 to 70 C.
+3. The fixed part at 5 kOhm (a larger PTAT share): the 10 nA gain fell 1.1 dB at tt.
+
+Not fixed: the law needs a handle on the light profile over temperature (the degeneration
+carries the law only where it dominates the stage's Gm); the figures of the final run are in
+doc/crossings.md and `signoff/pending` (budget_temperature_law).
