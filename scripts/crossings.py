@@ -362,6 +362,10 @@ def main(argv=None):
     _, law_problems = render_law(figures, CROSSINGS, 0)
     for problem in law_problems:
         print(f"crossings: no law or k at {problem}", file=sys.stderr)
+    for run, code in (("the crossings' run", result.returncode), (f"the {REFERENCE} run", reference.returncode)):
+        if code != 0:
+            print(f"crossings: signoff sim exited {code} in {run}: a row missed or a run failed "
+                  "(its lines above say which)", file=sys.stderr)
     if gaps or problems or law_problems or result.returncode != 0 or reference.returncode != 0:
         return 1
     return 0
