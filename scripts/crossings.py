@@ -28,6 +28,13 @@ levels at 10 nA and 10 uA against 1 uA:
 
 with the chain gain's trapezoid mean standing for the chain's DC transfer between the two
 currents.
+
+Last, the whole-chain contrast bench runs once at the two crossings whose estimates lie
+nearest either limit (the lowest estimate's and the highest's), and the document sets its
+amplitudes (amp_*_mv) beside the estimates, so that the estimate is shown to hold.
+--contrast-from DIR reads those runs from an earlier folder instead of running them, and
+--reuse types out the document from the folders of an earlier run without running the
+crossings again (their exit codes are then not known, and only missing figures fail).
 """
 import argparse
 import math
@@ -258,18 +265,63 @@ def render_law(figures, corners, number):
     return lines, problems
 
 
+def contrast_corners(cases):
+    """The crossings of the lowest and the highest amplitude estimate, lowest first;
+    one crossing if both are the same."""
+    found = extremes(cases)
+    if found is None:
+        raise CrossingsError("no amplitude estimate to choose the contrast runs from")
+    low, high = found[1][0][0], found[2][0][0]
+    return [low] if low == high else [low, high]
+
+
+def contrast_rows(cases, figures, corners):
+    """(corner, current, estimate, measured, difference in %) for each contrast run."""
+    rows = []
+    for corner in corners:
+        values = figures.get(("contrast", corner))
+        if values is None:
+            raise CrossingsError(f"the contrast bench printed no figures at {corner}")
+        for current in CURRENTS:
+            name = f"amp_{current}_mv"
+            if name not in values:
+                raise CrossingsError(f"the contrast bench printed no {name} at {corner}")
+            measured = values[name]
+            if not math.isfinite(measured) or measured <= 0:
+                raise CrossingsError(f"the contrast bench printed {name} = {measured} at {corner}")
+            estimate = cases[(corner, current)][2]
+            rows.append((corner, current, estimate, measured, 100 * (measured / estimate - 1)))
+    return rows
+
+
+def render_contrast(rows, number):
+    lines = ["", f"## {number}. The estimate against the contrast bench", ""]
+    lines.append("The whole-chain contrast bench at the two crossings whose estimates lie nearest")
+    lines.append("either limit, its amplitude beside the estimate of section 11.")
+    lines.append("")
+    lines.append("| crossing | current | estimate (mV) | contrast bench (mV) | difference (%) |")
+    lines.append("|---|---|---|---|---|")
+    for corner, current, estimate, measured, step in rows:
+        lines.append(f"| {corner} | {CURRENT_NAMES[current]} | {estimate:.4g} | {measured:.4g} | {step:+.2f} |")
+    worst = max(rows, key=lambda row: abs(row[4]))
+    lines.append("")
+    lines.append(f"The largest difference is {worst[4]:+.2f} % ({worst[0]}, {CURRENT_NAMES[worst[1]]}).")
+    return lines
+
+
 def missing(figures, benches, corners):
     return [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
 
 
-def render(figures, benches, corners, run_name):
+def render(figures, benches, corners, run_name, contrast=None):
     lines = [
         "# Crossings",
         "",
         "Each block's shortest bench was run at the eight crossings of supply, temperature and",
         f"passives by `make crossings` ({run_name}), with no mismatch samples: the adaptive core as",
         "its extracted netlist, the other blocks as schematics.",
-        "The corners are defined in `crossings/slavant.toml`. A cell reading 'no figures' is a run",
+        "This file is typed out by scripts/crossings.py from those runs. The corners are defined",
+        "in `crossings/slavant.toml`. A cell reading 'no figures' is a run",
         "that failed or printed nothing.",
         "",
         "| crossing | process | supply | temperature | resistors and capacitors |",
@@ -311,6 +363,8 @@ def render(figures, benches, corners, run_name):
     cases, problems = amplitude_table(figures, corners)
     lines += render_amplitudes(cases, problems, corners, len(benches) + 1)
     lines += render_law(figures, corners, len(benches) + 2)[0]
+    if contrast is not None:
+        lines += render_contrast(contrast, len(benches) + 3)
     return "\n".join(lines) + "\n"
 
 
@@ -329,27 +383,45 @@ def main(argv=None):
     parser.add_argument("--run", default=None)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--contrast-from", default=None)
+    parser.add_argument("--reuse", action="store_true")
     args = parser.parse_args(argv)
     try:
         run_name = args.run or run_name_of(ROOT)
         benches = [name for name, _ in BENCHES]
-        command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CROSSINGS),
-                   "--samples", "0", "--out", args.out, "-j", str(args.jobs)]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        sys.stderr.write(result.stderr)
-        reference = subprocess.run(["signoff", "sim", CONFIG, "chain_gain", "--corner", REFERENCE,
-                                    "--samples", "0", "--out", args.out + "_" + REFERENCE],
-                                   cwd=ROOT, capture_output=True, text=True)
-        sys.stdout.write(reference.stdout)
-        sys.stderr.write(reference.stderr)
+        commands = [["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CROSSINGS),
+                     "--samples", "0", "--out", args.out, "-j", str(args.jobs)],
+                    ["signoff", "sim", CONFIG, "chain_gain", "--corner", REFERENCE,
+                     "--samples", "0", "--out", args.out + "_" + REFERENCE]]
+        codes = []
+        for command in ([] if args.reuse else commands):
+            ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            sys.stdout.write(ran.stdout)
+            sys.stderr.write(ran.stderr)
+            codes.append(ran.returncode)
+        codes += [0] * (len(commands) - len(codes))
         figures = read_runs(os.path.join(ROOT, args.out), benches, CROSSINGS)
         figures.update(read_runs(os.path.join(ROOT, args.out + "_" + REFERENCE), ["chain_gain"], [REFERENCE]))
     except (OSError, CrossingsError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
+    contrast, contrast_problem = None, None
+    try:
+        cases, _ = amplitude_table(figures, CROSSINGS)
+        chosen = contrast_corners(cases)
+        folder = args.contrast_from or args.out + "_contrast"
+        if args.contrast_from is None and not args.reuse:
+            ran = subprocess.run(["signoff", "sim", CONFIG, "contrast", "--corner", ",".join(chosen),
+                                  "--samples", "0", "--out", folder, "-j", str(args.jobs)],
+                                 cwd=ROOT, capture_output=True, text=True)
+            sys.stdout.write(ran.stdout)
+            sys.stderr.write(ran.stderr)
+        contrast = contrast_rows(cases, read_runs(os.path.join(ROOT, folder), ["contrast"], chosen), chosen)
+    except (OSError, CrossingsError) as error:
+        contrast_problem = str(error)
+        print(f"crossings: no contrast check: {error}", file=sys.stderr)
     with open(os.path.join(ROOT, args.doc), "w") as handle:
-        handle.write(render(figures, BENCHES, CROSSINGS, run_name))
+        handle.write(render(figures, BENCHES, CROSSINGS, run_name, contrast))
     gaps = missing(figures, benches, CROSSINGS)
     for bench, corner in gaps:
         print(f"crossings: {bench} printed no figures at {corner}", file=sys.stderr)
@@ -362,11 +434,11 @@ def main(argv=None):
     _, law_problems = render_law(figures, CROSSINGS, 0)
     for problem in law_problems:
         print(f"crossings: no law or k at {problem}", file=sys.stderr)
-    for run, code in (("the crossings' run", result.returncode), (f"the {REFERENCE} run", reference.returncode)):
+    for run, code in zip(("the crossings' run", f"the {REFERENCE} run"), codes):
         if code != 0:
             print(f"crossings: signoff sim exited {code} in {run}: a row missed or a run failed "
                   "(its lines above say which)", file=sys.stderr)
-    if gaps or problems or law_problems or result.returncode != 0 or reference.returncode != 0:
+    if gaps or problems or law_problems or contrast_problem or any(codes):
         return 1
     return 0
 

@@ -193,3 +193,35 @@ def test_law_table_states_and_problems(tmp_path):
     lines, problems = crossings.render_law(figures, ["tt_cold"], 9)
     assert problems[0] == "tt: chain_gain printed no gain_10n"
     assert "| tt_cold | no figures | no figures | no figures | no figures | - |" in "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# The estimate against the contrast bench
+# ----------------------------------------------------------------------------
+def test_contrast_corners_lowest_and_highest_in_both_orders():
+    first = {("tt_cold", "1u"): (8.0, 1.5, 12.0), ("ss_cold_lowrc", "10n"): (6.0, 1.5, 9.0),
+             ("ff_hot_highrc", "1u"): (9.5, 1.9, 18.05), ("ff_hot_highrc", "10n"): (5.0, 1.9, 9.5)}
+    for cases in (first, dict(reversed(list(first.items())))):
+        assert crossings.contrast_corners(cases) == ["ss_cold_lowrc", "ff_hot_highrc"]
+    same = {("tt_hot", "10n"): (5.0, 1.6, 8.0), ("tt_hot", "1u"): (10.0, 1.6, 16.0)}
+    assert crossings.contrast_corners(same) == ["tt_hot"]
+    with pytest.raises(crossings.CrossingsError):
+        crossings.contrast_corners({})
+
+
+def test_contrast_rows_known_answer_and_missing(tmp_path):
+    cases = {("tt_hot", current): (5.0, 2.0, 10.0) for current in crossings.CURRENTS}
+    write_run(tmp_path, "contrast", "tt_hot",
+              "amp_10n_mv = 10.5\namp_100n_mv = 9.5\namp_1u_mv = 10\namp_10u_mv = 20\n", name="post.log")
+    figures = crossings.read_runs(str(tmp_path), ["contrast"], ["tt_hot"])
+    rows = crossings.contrast_rows(cases, figures, ["tt_hot"])
+    assert [round(row[4], 6) for row in rows] == [5.0, -5.0, 0.0, 100.0]
+    text = "\n".join(crossings.render_contrast(rows, 13))
+    assert "| tt_hot | 10 nA | 10 | 10.5 | +5.00 |" in text
+    assert "The largest difference is +100.00 % (tt_hot, 10 uA)." in text
+    with pytest.raises(crossings.CrossingsError, match="no figures at ff_hot_lv"):
+        crossings.contrast_rows(cases, figures, ["ff_hot_lv"])
+    write_run(tmp_path, "contrast", "tt_hot", "amp_10n_mv = 10.5\namp_1u_mv = nan\n", name="post.log")
+    figures = crossings.read_runs(str(tmp_path), ["contrast"], ["tt_hot"])
+    with pytest.raises(crossings.CrossingsError, match="amp_100n_mv"):
+        crossings.contrast_rows(cases, figures, ["tt_hot"])

@@ -3,7 +3,8 @@
 Each block's shortest bench was run at the eight crossings of supply, temperature and
 passives by `make crossings` (run 92bd7bc), with no mismatch samples: the adaptive core as
 its extracted netlist, the other blocks as schematics.
-The corners are defined in `crossings/slavant.toml`. A cell reading 'no figures' is a run
+This file is typed out by scripts/crossings.py from those runs. The corners are defined
+in `crossings/slavant.toml`. A cell reading 'no figures' is a run
 that failed or printed nothing.
 
 | crossing | process | supply | temperature | resistors and capacitors |
@@ -407,3 +408,21 @@ levels of the chain_gain bench at 10 nA and 10 uA against 1 uA.
 | ff_hot_highrc | 0.919 | 0.598 |
 | tt_cold | 0.802 | 0.4 |
 | tt_hot | 1.09 | 0.649 |
+
+## 13. The estimate against the contrast bench
+
+The whole-chain contrast bench at the two crossings whose estimates lie nearest
+either limit, its amplitude beside the estimate of section 11.
+
+| crossing | current | estimate (mV) | contrast bench (mV) | difference (%) |
+|---|---|---|---|---|
+| ss_cold_lowrc | 10 nA | 8.942 | 8.891 | -0.57 |
+| ss_cold_lowrc | 100 nA | 11.19 | 11.12 | -0.63 |
+| ss_cold_lowrc | 1 uA | 11.97 | 11.9 | -0.59 |
+| ss_cold_lowrc | 10 uA | 9.977 | 10.02 | +0.43 |
+| ff_hot_highrc | 10 nA | 12.64 | 12.65 | +0.07 |
+| ff_hot_highrc | 100 nA | 15.94 | 15.92 | -0.13 |
+| ff_hot_highrc | 1 uA | 17.84 | 17.8 | -0.21 |
+| ff_hot_highrc | 10 uA | 16.18 | 16.17 | -0.05 |
+
+The largest difference is -0.63 % (ss_cold_lowrc, 100 nA).
