@@ -25,7 +25,11 @@ XRH2 REFH VSS VSS sky130_fd_pr__res_high_po_0p35 l={(3000-0.96)/0.995}
 * servo: GP rises while SP sits below REFH, and XNP's current with it
 Xsvp REFH SP GP PB VDD VSS servo
 XCgp GP VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-* 2 pF compensates the servo: crossing near 2 MHz, under the pole of SP
+* 2 pF compensates the servo: crossing at 0.36 to 0.78 MHz (ss_cold to
+* ff_hot, a scratch loop break), under the pole of SP. The servo's tail has
+* only 28 to 93 mV of V_DS at REF/2 (ss_cold to ff_hot) and carries 0.18 to
+* 0.44 of its 0.5 uA; the loop keeps 84 to 86 degrees and a DC gain of 79
+* to 100, and I_P is 0.85 % low at ss_cold
 * (the follower's 1/gm on a few tens of fF)
 XNP  PP GP SP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -26,8 +26,8 @@ Iph    in    0 dc 1u ac 1n
 Itest  0     out   dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Sense fingers: one drawn finger each of the load XMP (28 of W=4 L=8), the
-* VR-gated XMR (36 of W=0.9 L=8, D to VSS), the fixed-gate XMF (6 of W=0.9
+* Sense fingers: one drawn finger each of the load XMP (28 of W=8 L=8), the
+* VR-gated XMR (50 of W=0.9 L=8, D to VSS), the fixed-gate XMF (6 of W=0.9
 * L=10, D to VSS), the series XMS (8 of W=4 L=2 lvt, S to D), the input XM1
 * (20 of W=1.5 L=2, S to DI) and its cascode XMC (40 of W=1.5 L=0.5 lvt, DI
 * to OUT, body on DI), as in analog/adaptive_gain.spice, on sources of

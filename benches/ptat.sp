@@ -23,8 +23,8 @@ XPVT   vt pp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 XNVT   vt vt st 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPSD   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=3
-+ ad=3.48 as=3.48 pd=25.74 ps=25.74
+XPSD   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
++ ad=6.96 as=6.96 pd=49.74 ps=49.74
 XNSD   pd np 0 0 sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
 + ad=33.64 as=33.64 pd=248.82 ps=248.82
 
@@ -34,11 +34,12 @@ save v(st) v(vdd) v(xpt.sp) v(xpt.sb) v(vt) i(vddp) i(vdd)
 + @m.xpt.xma.msky130_fd_pr__nfet_01v8[id] @m.xpt.xma.msky130_fd_pr__nfet_01v8[gm]
 + @m.xpt.xmb.msky130_fd_pr__nfet_01v8[id] @m.xpt.xmb.msky130_fd_pr__nfet_01v8[gm]
 + @m.xnsd.msky130_fd_pr__nfet_01v8[id] @m.xpvt.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xpt.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
 op
 let st_op = v(st)
 let st_mv = 1000*v(st)
 let sb_mv = 1000*v(xpt.sb)
-let ip_ua = 1e6*v(xpt.sp)/(450k)
+let ip_ua = 1e6*@m.xpt.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
 let ia_ua = 1e6*@m.xpt.xma.msky130_fd_pr__nfet_01v8[id]
 let ib_ua = 1e6*@m.xpt.xmb.msky130_fd_pr__nfet_01v8[id]
 let gmid_a = @m.xpt.xma.msky130_fd_pr__nfet_01v8[gm]/@m.xpt.xma.msky130_fd_pr__nfet_01v8[id]

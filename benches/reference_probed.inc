@@ -27,11 +27,11 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * stage's current, about 2.7 kOhm in the main stage: proportional to the
 * sheet resistance, like R_out, and rising with temperature. The diode's
 * source stands at the stage's source level (0.10 V), so both carry about
-* the same body effect. VF sits at 0.74 V (ss_cold), 0.83 V (tt) and 1.26 V
+* the same body effect. VF sits at 0.75 V (ss_cold), 0.87 V (tt) and 1.39 V
 * (ff_hot): the PTAT target raises the degeneration where its mobility falls.
 XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
-* four units of the ptat block's DP source, 2 uA
+* four units of the ptat block's PMOS diode XPD on PP, 2 uA
 XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xpt  REF ST PP NP PB VDD VSS ptat

@@ -465,3 +465,102 @@ Held up under the cases tried: the rail sources saturated at every corner and cr
 input's current at 10 uA at 0.67 to 0.73 of its trim value (budget 0.4), the V_R pole at
 ss_hot_lv (1.15 Hz) and ff_hot_highrc (3.47 Hz), and the OUT to PL coupling of the drawn core
 (2.47 fF). The rail sources' mismatch was estimated from their area, not simulated.
+
+9. Third review: the plan after the corners
+===========================================
+
+The plan's third review (temperature law, servo range, low light when hot, amplitude window) and
+its second reading after a scratch study found the cases below before any design work; the plan
+was fixed then. Each row's state is what the runs of this revision show: the crossings run of
+92bd7bc (``make crossings``, doc/crossings.md, the adaptive core as its extracted netlist, the
+other blocks as schematics), the contrast bench at ss_cold_lowrc and ff_hot_highrc on the same
+revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - T1
+     - A 1/T gain from the conditioning stage breaks its own headroom: with x = d0/(n U_T)
+       at 0.3 the conditioning gain falls 18 dB at 10 uA.
+     - high
+     - The law carried by the adaptive stage's degeneration: the VF loop's target is a
+       Delta V_GS at a density ratio of 10 in weak inversion less a fixed poly drop
+       (analog/ptat.spice); the conditioning stage keeps its poly ratio.
+     - crossings tt_cold and tt_hot, amplitude estimate against tt
+     - open: +0.12 / -0.20 / -0.36 / -0.41 dB at tt_cold and -0.05 / +0.08 / +0.40 /
+       +0.58 dB at tt_hot (10 nA to 10 uA, budget +/-0.3): met at 10 nA and 100 nA; three
+       attempts in doc/failures.md 58, ``budget_temperature_law`` in ``signoff/pending``
+   * - T2
+     - A handle on the V_R transfer unit's segment current tilts the light profile (10 nA
+       gain and level move twice as far as at 1 uA).
+     - high
+     - VF stays the handle: 50 VR-gated fingers, the VF servo's mirrors four times longer
+       (lm=4), the PTAT target; no handle on the segment current.
+     - loop bench at the three corners and eight crossings
+     - met: every servo's output 374 to 649 mV from either rail, the bias servos' DC loop
+       gain at least 12.3, margins at least 50.5 degrees, normal and reset; k at both
+       ends of VF's range in doc/crossings.md section 12
+   * - T3
+     - The amplitude budgets used the whole window: a perfect law with the tt amplitude at
+       the profile's low edge gives 7.7 mV at ss_cold_lowrc, 10 uA.
+     - high
+     - R_out at 1.62 V mended (input cascode, load at 8/8), the crossings judged on the
+       amplitude estimate within 8.5 to 15 mV, the contrast bench at the two crossings
+       nearest the limits.
+     - make crossings (amplitude estimate), contrast at ss_cold_lowrc and ff_hot_highrc
+     - open: estimates 8.94 to 17.84 mV; above 15 mV at ff_hot_highrc (100 nA to 10 uA),
+       tt_hot, ss_cold_hv and ff_cold_hv (1 uA); the contrast bench agrees with the
+       estimate to 0.63 %; ``crossing_amplitude`` in ``signoff/pending``
+   * - T4
+     - Section 4 contradicted the law: +/-1.5 dB of chain gain at every corner and crossing
+       left 0.34 dB for process, supply and passives at 70 C.
+     - medium
+     - The chain gain budgeted at +/-1 dB at fixed temperature; corners and crossings
+       judged on the amplitude.
+     - make crossings
+     - open: at 0 C the chain gain at 1 uA reads 8.00 at ss_cold_lowrc against 10.12 at
+       ss_cold_hv (2.0 dB apart); ``crossing_chain_gain`` in ``signoff/pending``
+   * - U1
+     - A fixed higher V_R floor halves the V_R path's cancellation (OUT 0.5 V low at 10 nA
+       and 0.37 V high at 10 uA at tt_cold).
+     - high
+     - A lift of the V_R transfer unit's offset that follows temperature, from the PTAT
+       cell, near zero at 0 C.
+     - adaptive_stage (triode_ratio_10n), levels
+     - not built: the lift is not in this revision; triode_ratio_10n reads 0.536 at
+       ff_hot_lv, 0.535 at ff_hot and 0.497 at tt_hot (at most 0.5);
+       ``stage_triode_10n`` and ``vr_lift`` in ``signoff/pending``
+   * - U2
+     - Keeping the cancellation with a higher floor runs VR out of headroom (1.35 to 1.49 V
+       at ss_cold_lowrc, 10 uA, against 1.29 V).
+     - medium
+     - As U1; VR at 10 uA at most 1.25 V at 1.62 V.
+     - adaptive_stage (vr_10u_v)
+     - met without the lift: 1.122 V at ss_cold_lowrc, 1.085 V at ss_cold; to be run again
+       with the lift
+   * - U3
+     - A Delta V_GS target with a current fixed in amps loses the poly tracking: about
+       19.2 mV at ff_hot_highrc, 1 uA, and 7.9 mV at ss_cold_lowrc, 10 uA.
+     - high
+     - The stage's current from REF over res_high_po (the ptat block's I_P sets the PF
+       loop's sense current) and the target's diode current from the same source.
+     - contrast at ff_hot_highrc and ss_cold_lowrc
+     - built; open at ff_hot_highrc: 12.65 / 15.92 / 17.80 / 16.17 mV there (limit 16 at
+       1 uA and 10 uA) and 8.89 / 11.12 / 11.90 / 10.02 mV at ss_cold_lowrc
+   * - U4
+     - Mending R_out at 1.62 V pushes it over 200 kOhm hot with high resistors (about 230
+       kOhm, tau_OUT about 0.50 us).
+     - medium
+     - R_out's resistor cut, to 178 kOhm (185 kOhm read 203.6 kOhm with the cascode,
+       doc/failures.md 54).
+     - adaptive_stage at the corners and crossings
+     - R_out met: at most 196.7 kOhm at ff_hot_highrc; tau_OUT 0.433 to 0.442 us there up
+       to 1 uA but 0.452 us at 10 uA (budget 0.45); ``crossing_tau`` in
+       ``signoff/pending``

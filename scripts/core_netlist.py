@@ -77,14 +77,14 @@ STAGE = [
 * ff_hot, and 44 left it a DC loop gain of 7.8 there.
 """, "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
-* fixed-gate share on VF (0.83 V at tt), 3.3 / 2.3 / 1.9 uA; L=10 for a share
+* fixed-gate share on VF (0.87 V at tt), 3.3 / 2.3 / 1.9 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
 """, "XMF", "D VF VSS VSS", "nfet_01v8", 0.9, 10, 6),
     ("""
 * series, loop-gated: low-Vt and short, so that it stays deep in triode over
-* VF's range (0.74 V at ss_cold to 1.26 V at ff_hot); V_DS 26 mV at 1 uA,
+* VF's range (0.75 V at ss_cold to 1.39 V at ff_hot); V_DS 26 mV at 1 uA,
 * 0.10 of its V_dsat; 4 um fingers
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
@@ -94,12 +94,13 @@ STAGE = [
 * diode's in analog/reference.spice: the two change together.
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 8.0, 8, 28),
 ]
-R_OUT_KOHM = 178.0
+R_OUT_KOHM = 174.0
 R_OUT_COMMENT = """
-* R_out: 178 kOhm to VSS, 162 / 161 / 154 kOhm at 10 nA / 1 uA / 10 uA with
-* the devices' r_ds at tt; at most 197 kOhm and tau_OUT 0.42 us at
-* ff_hot_highrc, where the poly alone is about 223 kOhm. To VSS, not VDD, so
-* that supply ripple does not reach OUT through it.
+* R_out: 174 kOhm to VSS, 159 / 158 / 152 kOhm at 10 nA / 1 uA / 10 uA with
+* the devices' r_ds at tt; at most 193 kOhm and tau_OUT 0.443 us at
+* ff_hot_highrc (178 kOhm gave 0.452 us there at 10 uA, and 16.03 mV at 1 uA
+* at ff_hot). To VSS, not VDD, so that supply ripple does not reach OUT
+* through it.
 * 0.96 kOhm of end resistance taken out
 """
 STAGE_PORTS = "CO VR OUT PL VF VDD VSS"

@@ -43,9 +43,18 @@ bypassed in reset.
 | trim logic | analog/trim_logic.spice | rtl/trim_sar.sv in d_cosim, sky130_fd_sc_hd buffers and a dlclkp clock gate |
 | top | analog/slavant.spice | instances only |
 
-The adaptive core is drawn with gdstk (doc/adaptive_core.png, 316 by 136 um). Its VR-gated and
-fixed-gate degeneration fingers stand in three common-centroid columns with dummies at the ends,
-with the series low-Vt device and the 24 pF capacitor beside them. `signoff/adaptive_core.toml` holds its DRC, LVS and capacitance
+The adaptive core is drawn with gdstk (doc/adaptive_core.png; 269.8 by 160.7 um, 43368 um2, as
+`make layout` prints it). The script reads every device's size and nets from the netlists. Its
+VR-gated and fixed-gate degeneration fingers stand in three common-centroid columns with dummies
+at the ends, their drain and source straps local on 3 um metal2 (2.60 and 2.66 Ohm, printed by the
+script); the cascode stands in its own isolated p-well in deep n-well; the 24 pF capacitor is 25
+MIM units of 21.85 um with the load and R_out's resistor above it. OUT and VR do not run side by
+side anywhere without VSS between them. Magic counts part of the MIM's own plates as wiring: the
+capacitor alone (`python layout/adaptive_core.py --capacitor`, extracted once through the kit's
+set-up, outside CI) gives 1105.7 fF between VR and VSS, 4.6 % of the array's 24.3 pF, and the
+extraction of the whole core 1220.2 fF of its 2596.9 fF of wiring capacitance between VR and VSS
+(signoff/adaptive_core.toml of this revision). The sign-off's extraction still adds it, so benches see VR's capacitance
+about 5 % high (`signoff/pending`, extraction_mim_plates). `signoff/adaptive_core.toml` holds its DRC, LVS and capacitance
 extraction, and every bench of `signoff/slavant.toml` that uses the core simulates the extracted
 netlist.
 
