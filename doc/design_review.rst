@@ -558,9 +558,137 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
      - Mending R_out at 1.62 V pushes it over 200 kOhm hot with high resistors (about 230
        kOhm, tau_OUT about 0.50 us).
      - medium
-     - R_out's resistor cut, to 178 kOhm (185 kOhm read 203.6 kOhm with the cascode,
+     - R_out's resistor cut, to 174 kOhm (185 kOhm read 203.6 kOhm with the cascode,
        doc/failures.md 54).
      - adaptive_stage at the corners and crossings
-     - R_out met: at most 196.7 kOhm at ff_hot_highrc; tau_OUT 0.433 to 0.442 us there up
-       to 1 uA but 0.452 us at 10 uA (budget 0.45); ``crossing_tau`` in
+     - met after the cut to 174 kOhm (section 10, V1): at ff_hot_highrc R_out at most
+       192.7 kOhm and tau_OUT 0.424 to 0.443 us (adaptive_stage bench at 983d60f; 178 kOhm
+       had given 0.452 us at 10 uA)
+
+10. Review of the cascoded stage, the PTAT target and the REF-over-poly current
+==============================================================================
+
+The input cascode with its body on its source, R_out's resistor at 178 kOhm, the load at 8/8
+with the PF loop's sense diode, the ptat block (REF over res_high_po as the stage's current and
+the VF target diode's, and a Delta V_GS less a fixed poly drop as the VF target), the VF servo at
+four times the length on 12.8 pF, 50 VR-gated fingers and the redrawn core were read, with the
+requirements and section 13 of the plan, by a reviewer who had no part in them, at revision
+92bd7bc. The reviewer ran ptat, loop, adaptive_stage and chain_gain at tt, ss_cold, ff_hot and six
+crossings; headroom at five cases, vr_pole at two, chain_reference at three, power at tt, levels
+at tt with 10 mismatch samples (and on 6c77e48 with the same seeds) and nominal elsewhere,
+contrast once at ff_hot, the layout script, and scratch decks (loop breaks of the ptat block's
+servo, a supply sweep of the PF sense sink). Not run by the review: DRC, LVS and the core's
+sign-off, noise, bandwidth, trim and system, the crossings ss_cold_hv and ff_cold_hv, contrast at
+ff_hot_highrc, and layout effects beyond the straps' resistance. The adaptive core was the
+extracted netlist in every run that uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Bench or run
+     - State
+   * - V1
+     - amplitude_1u 16.03 mV at ff_hot (limit 16; 15.43 mV at run 09ee99b), function 16.14 mV.
+     - high
+     - R_out's resistor at 174 kOhm (-0.2 dB at every current; ss_cold at 10 nA has 0.6 mV
+       above its limit).
+     - contrast at ff_hot and ss_cold
+     - fixed: 11.23 / 13.95 / 15.64 / 14.39 mV at ff_hot and 8.61 mV at 10 nA at ss_cold
+       (contrast bench at 983d60f); the whole run's figures are in the README
+   * - V2
+     - The amplitude estimate at ff_hot_highrc 12.64 / 15.94 / 17.84 / 16.18 mV; over the
+       nine cases 1 uA spans 11.97 to 17.84 mV (3.5 dB against the 4.9 dB window).
+     - high
+     - Each current's tt amplitude set from its measured spread; the resistor tracking
+       still leaves +0.7 dB of stage gain from ff_hot to ff_hot_highrc.
+     - make crossings, contrast at ff_hot_highrc
+     - open: ``crossing_amplitude`` in ``signoff/pending`` (T3)
+   * - V3
+     - The temperature law at 1 uA and 10 uA: ST is -7.5 / +12.4 % at 0 / 70 C against
+       PTAT's -9.0 / +14.3 %, flatter where the plan needs it steeper; XMA's gm/ID is 20.6
+       hot against a peak of 23.6; the fixed part rises with the poly's coefficient.
+     - medium
+     - A pair deeper in weak inversion and a subtracted part that is flat or falls with
+       temperature; ST to rise 20 to 25 % from 27 to 70 C.
+     - ptat and chain_gain at tt, tt_cold, tt_hot
+     - open: doc/failures.md 58, ``budget_temperature_law`` (T1)
+   * - V4
+     - stage_rds_load missed at tt 8.70, ss_cold 4.63, ss_cold_lowrc 5.88 and at four more
+       cases, always at 10 uA, where OUT is 1.24 V and the load keeps 0.38 V of V_SD at
+       1.62 V; the 8/8 finger lowered V_dsat, not r_ds.
+     - medium
+     - OUT at 10 uA nearer 0.9 V (k at 10 uA 0.31 to 0.58 against 0.75 to 0.8), or a
+       cascoded load.
+     - adaptive_stage at nine cases
+     - open: doc/failures.md 55, ``stage_rds_load`` in ``signoff/pending``
+   * - V5
+     - The 10 uA level after trim 370.8 mV from 0.9 V at tt_cold (the plan's 350; 333.7 at
+       ss_cold); the low ST when cold raises it.
+     - medium
+     - As V3 and V4.
+     - levels at tt_cold, nominal
+     - open: ``crossing_rows`` in ``signoff/pending``
+   * - V6
+     - Mismatch at tt with the same 10 seeds as 6c77e48: the untrimmed OUT's sigma from 79.7
+       to 93.8 mV; dac_covers_high's margin from 177 to 57 mV; unclipped_10u_mismatch from
+       349.5 to 411.5 mV.
+     - medium
+     - A per-device mismatch sensitivity of the new copies (ptat sinks, XNVT, the cascode),
+       then code 16 re-centred.
+     - levels at tt, 10 samples
+     - open: the rows are met (dac_covers_high 0.999 V at its worst sample, limit 0.95);
+       ``mismatch_margin`` in ``signoff/pending``
+   * - V7
+     - The stage's current follows VDD: from ff_hot_lv to ff_hot the input's current rises
+       8.5 % and the 10 nA estimate 1.8 dB; the PF sense sink XNSD (L=2, weak inversion,
+       V_DS = VDD - V_SG) moves 5.7 to 7.5 % over the supply range, XMA 1.1 %.
+     - medium
+     - Cascode XNSD, or hold its V_DS at XMA's.
+     - adaptive_stage and chain_gain at ff_hot and ff_hot_lv; scratch supply sweep
+     - open: ``sense_supply`` in ``signoff/pending``
+   * - V8
+     - stage_triode_10n 0.536 at ff_hot and ff_hot_lv (0.565 before); the lift of U1 is not
+       built.
+     - medium
+     - Build the U1 lift.
+     - adaptive_stage at ff_hot, ff_hot_lv
+     - open: ``stage_triode_10n``, ``vr_lift`` in ``signoff/pending``
+   * - V9
+     - The ptat block's servo Xsvp has its tail out of saturation (V_DS 28 / 53 / 93 mV
+       against V_dsat 130 to 154 mV at ss_cold / tt / ff_hot, 0.18 to 0.44 of its current);
+       I_P 0.85 % low at ss_cold; no row holds this loop.
+     - low
+     - A higher input level or a PMOS-input servo; its loop in the loop bench.
+     - scratch loop breaks: 84 to 86 degrees, DC gain 79 to 100
+     - open: the comment in analog/ptat.spice states it; ``ptat_servo`` in
        ``signoff/pending``
+   * - V10
+     - Comments disagreeing with the .op: the load's finger and V_dsat, XMF's VF and currents,
+       VF's range, XMS's figures, the ptat servo's crossing, the "DP source".
+     - low
+     - Retaken from the .op at tt of the adaptive_stage bench and the review's figures.
+     - adaptive_stage at tt
+     - fixed
+   * - V11
+     - The ptat bench's sense diode at W=12 (the circuit's is 24) and its I_P divided by the
+       nominal 450 kOhm (0.99 uA at every resistor corner); the adaptive_stage bench's header
+       at 28 x 4 um and 36 fingers; the README's core size stale.
+     - low
+     - The bench reads I_P from XNP's drain current and has the circuit's diode; the texts
+       mended.
+     - ptat bench
+     - fixed
+
+Held up under the cases tried: every loop at the nine cases (least margin 50.5 to 56.3 degrees,
+servo DC gain at least 12.3, every servo output at least 374 mV from a rail); the ptat block's
+start-up from 0 V (ST within 1 mV in 12.7 to 19.7 us, no zero-current state while REF and IBIAS
+are up); saturation at 1.62 V (input margin at least 49.6 mV, cascode at least 283 mV,
+stage_rds_input at least 29.4); R_out and tau_OUT within their limits; VR at 10 uA at 1.62 V at
+most 1.122 V; the V_R poles (1.77 Hz at ss_cold, 4.15 Hz at ff_hot); the stage current's
+tracking of the sheet resistance (about 1.28 to 1.29); the replica's CO error (at most 1.7 mV);
+power at tt (334.5 uW against 340, 5.5 uW of margin); the straps (2.6 to 5.9 Ohm).
