@@ -472,9 +472,9 @@ ss_hot_lv (1.15 Hz) and ff_hot_highrc (3.47 Hz), and the OUT to PL coupling of t
 The plan's third review (temperature law, servo range, low light when hot, amplitude window) and
 its second reading after a scratch study found the cases below before any design work; the plan
 was fixed then. Each row's state is what the runs of this revision show: the crossings run of
-92bd7bc (``make crossings``, doc/crossings.md, the adaptive core as its extracted netlist, the
-other blocks as schematics), the contrast bench at ss_cold_lowrc and ff_hot_highrc on the same
-revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
+983d60f (``make crossings``, doc/crossings.md, the adaptive core as its extracted netlist, the
+other blocks as schematics), with the contrast bench at ss_cold_lowrc and ff_hot_highrc in it,
+and the whole signoff run of 983d60f at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -494,8 +494,8 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
        Delta V_GS at a density ratio of 10 in weak inversion less a fixed poly drop
        (analog/ptat.spice); the conditioning stage keeps its poly ratio.
      - crossings tt_cold and tt_hot, amplitude estimate against tt
-     - open: +0.12 / -0.20 / -0.36 / -0.41 dB at tt_cold and -0.05 / +0.08 / +0.40 /
-       +0.58 dB at tt_hot (10 nA to 10 uA, budget +/-0.3): met at 10 nA and 100 nA; three
+     - open: +0.11 / -0.20 / -0.36 / -0.40 dB at tt_cold and -0.04 / +0.09 / +0.40 /
+       +0.56 dB at tt_hot (10 nA to 10 uA, budget +/-0.3): met at 10 nA and 100 nA; three
        attempts in doc/failures.md 58, ``budget_temperature_law`` in ``signoff/pending``
    * - T2
      - A handle on the V_R transfer unit's segment current tilts the light profile (10 nA
@@ -506,7 +506,8 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
      - loop bench at the three corners and eight crossings
      - met: every servo's output 374 to 649 mV from either rail, the bias servos' DC loop
        gain at least 12.3, margins at least 50.5 degrees, normal and reset; k at both
-       ends of VF's range in doc/crossings.md section 12
+       ends of VF's range in doc/crossings.md section 12; loop_stability met at the three
+       corners (54.8 / 50.5 / 54.8 degrees)
    * - T3
      - The amplitude budgets used the whole window: a perfect law with the tt amplitude at
        the profile's low edge gives 7.7 mV at ss_cold_lowrc, 10 uA.
@@ -515,9 +516,9 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
        amplitude estimate within 8.5 to 15 mV, the contrast bench at the two crossings
        nearest the limits.
      - make crossings (amplitude estimate), contrast at ss_cold_lowrc and ff_hot_highrc
-     - open: estimates 8.94 to 17.84 mV; above 15 mV at ff_hot_highrc (100 nA to 10 uA),
-       tt_hot, ss_cold_hv and ff_cold_hv (1 uA); the contrast bench agrees with the
-       estimate to 0.63 %; ``crossing_amplitude`` in ``signoff/pending``
+     - open: estimates 8.69 to 17.40 mV; above 15 mV at ff_hot_highrc (100 nA to 10 uA)
+       and tt_hot (1 uA); the contrast bench agrees with the estimate to 0.64 %;
+       ``crossing_amplitude`` in ``signoff/pending``
    * - T4
      - Section 4 contradicted the law: +/-1.5 dB of chain gain at every corner and crossing
        left 0.34 dB for process, supply and passives at 70 C.
@@ -525,8 +526,8 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
      - The chain gain budgeted at +/-1 dB at fixed temperature; corners and crossings
        judged on the amplitude.
      - make crossings
-     - open: at 0 C the chain gain at 1 uA reads 8.00 at ss_cold_lowrc against 10.12 at
-       ss_cold_hv (2.0 dB apart); ``crossing_chain_gain`` in ``signoff/pending``
+     - open: against tt_cold's or tt_hot's chain gain, ss_cold_lowrc -1.52 to -1.89 dB and
+       ff_hot_highrc +1.14 to +1.58 dB; ``crossing_chain_gain`` in ``signoff/pending``
    * - U1
      - A fixed higher V_R floor halves the V_R path's cancellation (OUT 0.5 V low at 10 nA
        and 0.37 V high at 10 uA at tt_cold).
@@ -535,7 +536,7 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
        cell, near zero at 0 C.
      - adaptive_stage (triode_ratio_10n), levels
      - not built: the lift is not in this revision; triode_ratio_10n reads 0.536 at
-       ff_hot_lv, 0.535 at ff_hot and 0.497 at tt_hot (at most 0.5);
+       ff_hot_lv and at ff_hot and 0.496 at tt_hot (at most 0.5);
        ``stage_triode_10n`` and ``vr_lift`` in ``signoff/pending``
    * - U2
      - Keeping the cancellation with a higher floor runs VR out of headroom (1.35 to 1.49 V
@@ -552,8 +553,8 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
      - The stage's current from REF over res_high_po (the ptat block's I_P sets the PF
        loop's sense current) and the target's diode current from the same source.
      - contrast at ff_hot_highrc and ss_cold_lowrc
-     - built; open at ff_hot_highrc: 12.65 / 15.92 / 17.80 / 16.17 mV there (limit 16 at
-       1 uA and 10 uA) and 8.89 / 11.12 / 11.90 / 10.02 mV at ss_cold_lowrc
+     - built; open at ff_hot_highrc: 12.32 / 15.52 / 17.36 / 15.80 mV there (limit 16 at
+       1 uA) and 8.64 / 10.82 / 11.59 / 9.85 mV at ss_cold_lowrc (contrast bench)
    * - U4
      - Mending R_out at 1.62 V pushes it over 200 kOhm hot with high resistors (about 230
        kOhm, tau_OUT about 0.50 us).
@@ -561,7 +562,7 @@ revision, and single-bench runs at tt, ss_cold and ff_hot on the extracted core.
      - R_out's resistor cut, to 174 kOhm (185 kOhm read 203.6 kOhm with the cascode,
        doc/failures.md 54).
      - adaptive_stage at the corners and crossings
-     - met after the cut to 174 kOhm (section 10, V1): at ff_hot_highrc R_out at most
+     - met after the cut to 174 kOhm (section 10, W1): at ff_hot_highrc R_out at most
        192.7 kOhm and tau_OUT 0.424 to 0.443 us (adaptive_stage bench at 983d60f; 178 kOhm
        had given 0.452 us at 10 uA)
 
@@ -592,7 +593,7 @@ extracted netlist in every run that uses it.
      - Fix or reason
      - Bench or run
      - State
-   * - V1
+   * - W1
      - amplitude_1u 16.03 mV at ff_hot (limit 16; 15.43 mV at run 09ee99b), function 16.14 mV.
      - high
      - R_out's resistor at 174 kOhm (-0.2 dB at every current; ss_cold at 10 nA has 0.6 mV
@@ -600,7 +601,7 @@ extracted netlist in every run that uses it.
      - contrast at ff_hot and ss_cold
      - fixed: 11.23 / 13.95 / 15.64 / 14.39 mV at ff_hot and 8.61 mV at 10 nA at ss_cold
        (contrast bench at 983d60f); the whole run's figures are in the README
-   * - V2
+   * - W2
      - The amplitude estimate at ff_hot_highrc 12.64 / 15.94 / 17.84 / 16.18 mV; over the
        nine cases 1 uA spans 11.97 to 17.84 mV (3.5 dB against the 4.9 dB window).
      - high
@@ -608,7 +609,7 @@ extracted netlist in every run that uses it.
        still leaves +0.7 dB of stage gain from ff_hot to ff_hot_highrc.
      - make crossings, contrast at ff_hot_highrc
      - open: ``crossing_amplitude`` in ``signoff/pending`` (T3)
-   * - V3
+   * - W3
      - The temperature law at 1 uA and 10 uA: ST is -7.5 / +12.4 % at 0 / 70 C against
        PTAT's -9.0 / +14.3 %, flatter where the plan needs it steeper; XMA's gm/ID is 20.6
        hot against a peak of 23.6; the fixed part rises with the poly's coefficient.
@@ -617,7 +618,7 @@ extracted netlist in every run that uses it.
        temperature; ST to rise 20 to 25 % from 27 to 70 C.
      - ptat and chain_gain at tt, tt_cold, tt_hot
      - open: doc/failures.md 58, ``budget_temperature_law`` (T1)
-   * - V4
+   * - W4
      - stage_rds_load missed at tt 8.70, ss_cold 4.63, ss_cold_lowrc 5.88 and at four more
        cases, always at 10 uA, where OUT is 1.24 V and the load keeps 0.38 V of V_SD at
        1.62 V; the 8/8 finger lowered V_dsat, not r_ds.
@@ -626,14 +627,14 @@ extracted netlist in every run that uses it.
        cascoded load.
      - adaptive_stage at nine cases
      - open: doc/failures.md 55, ``stage_rds_load`` in ``signoff/pending``
-   * - V5
+   * - W5
      - The 10 uA level after trim 370.8 mV from 0.9 V at tt_cold (the plan's 350; 333.7 at
        ss_cold); the low ST when cold raises it.
      - medium
      - As V3 and V4.
      - levels at tt_cold, nominal
      - open: ``crossing_rows`` in ``signoff/pending``
-   * - V6
+   * - W6
      - Mismatch at tt with the same 10 seeds as 6c77e48: the untrimmed OUT's sigma from 79.7
        to 93.8 mV; dac_covers_high's margin from 177 to 57 mV; unclipped_10u_mismatch from
        349.5 to 411.5 mV.
@@ -643,7 +644,7 @@ extracted netlist in every run that uses it.
      - levels at tt, 10 samples
      - open: the rows are met (dac_covers_high 0.999 V at its worst sample, limit 0.95);
        ``mismatch_margin`` in ``signoff/pending``
-   * - V7
+   * - W7
      - The stage's current follows VDD: from ff_hot_lv to ff_hot the input's current rises
        8.5 % and the 10 nA estimate 1.8 dB; the PF sense sink XNSD (L=2, weak inversion,
        V_DS = VDD - V_SG) moves 5.7 to 7.5 % over the supply range, XMA 1.1 %.
@@ -651,14 +652,14 @@ extracted netlist in every run that uses it.
      - Cascode XNSD, or hold its V_DS at XMA's.
      - adaptive_stage and chain_gain at ff_hot and ff_hot_lv; scratch supply sweep
      - open: ``sense_supply`` in ``signoff/pending``
-   * - V8
+   * - W8
      - stage_triode_10n 0.536 at ff_hot and ff_hot_lv (0.565 before); the lift of U1 is not
        built.
      - medium
      - Build the U1 lift.
      - adaptive_stage at ff_hot, ff_hot_lv
      - open: ``stage_triode_10n``, ``vr_lift`` in ``signoff/pending``
-   * - V9
+   * - W9
      - The ptat block's servo Xsvp has its tail out of saturation (V_DS 28 / 53 / 93 mV
        against V_dsat 130 to 154 mV at ss_cold / tt / ff_hot, 0.18 to 0.44 of its current);
        I_P 0.85 % low at ss_cold; no row holds this loop.
@@ -667,14 +668,14 @@ extracted netlist in every run that uses it.
      - scratch loop breaks: 84 to 86 degrees, DC gain 79 to 100
      - open: the comment in analog/ptat.spice states it; ``ptat_servo`` in
        ``signoff/pending``
-   * - V10
+   * - W10
      - Comments disagreeing with the .op: the load's finger and V_dsat, XMF's VF and currents,
        VF's range, XMS's figures, the ptat servo's crossing, the "DP source".
      - low
      - Retaken from the .op at tt of the adaptive_stage bench and the review's figures.
      - adaptive_stage at tt
      - fixed
-   * - V11
+   * - W11
      - The ptat bench's sense diode at W=12 (the circuit's is 24) and its I_P divided by the
        nominal 450 kOhm (0.99 uA at every resistor corner); the adaptive_stage bench's header
        at 28 x 4 um and 36 fingers; the README's core size stale.

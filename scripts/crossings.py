@@ -416,6 +416,8 @@ def main(argv=None):
                                  cwd=ROOT, capture_output=True, text=True)
             sys.stdout.write(ran.stdout)
             sys.stderr.write(ran.stderr)
+            if ran.returncode not in (0, 1):
+                raise CrossingsError(f"the contrast run stopped with exit {ran.returncode}")
         contrast = contrast_rows(cases, read_runs(os.path.join(ROOT, folder), ["contrast"], chosen), chosen)
     except (OSError, CrossingsError) as error:
         contrast_problem = str(error)

@@ -33,9 +33,10 @@ bypassed in reset.
 | bias | analog/bias.spice | NMOS and PMOS bias rails from IBIAS, and the replica's 250 nA photocurrent |
 | front end | analog/front_end.spice | NMOS common source M1, PMOS current-source load, diode shunt stack, NMOS feedback device Mfb |
 | conditioning | analog/conditioning.spice | weak-inversion PMOS common source hung from the rail VC, degeneration of a triode PMOS (gate VDG) in series with poly, poly load, PMOS follower biased from PF |
-| adaptive gain | analog/adaptive_gain.spice | NMOS common source, PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device, both in series with a low-Vt device (both gated by VF), 214 kOhm poly to VSS; single fingers typed out by scripts/core_netlist.py, with a half-scale copy for the replica |
+| adaptive gain | analog/adaptive_gain.spice | NMOS common source with a low-Vt cascode (gate CO, body on its source in deep n-well), PMOS load (gate PL), triode degeneration on VR beside a fixed-gate device, both in series with a low-Vt device (both gated by VF), 174 kOhm poly to VSS; single fingers typed out by scripts/core_netlist.py, with a half-scale copy for the replica |
 | V_R generator | analog/vr_generator.spice | transfer unit (two inverter-based stages with a segment source) and a pseudo-resistor low-pass on 24 pF; typed out by scripts/core_netlist.py |
-| servo | analog/servo.spice | symmetrical OTA, about 2 uA |
+| servo | analog/servo.spice | symmetrical OTA, about 2 uA; a length multiplier lm for the VF servo |
+| ptat | analog/ptat.spice | a current REF over res_high_po (1 uA at tt) that sets the stage's current and the VF target diode's, and the VF target ST: a Delta V_GS at a density ratio of 10 in weak inversion less a fixed poly drop |
 | reference | analog/reference.spice | replica chain at the trim point (stage at half scale, 8 always-on DAC units), the VC rail and VDG loops (vc_rail), the PL, PF and VF servos and the low-passes to the main chain |
 | adaptive core | analog/adaptive_core.spice | the main adaptive stage and V_R generator, drawn by layout/adaptive_core.py |
 | trim DAC | analog/trim_dac.spice | 31 steered PMOS unit cells of analog/dac_unit.spice (the current goes to OUT or to VSS, so the source never turns off), typed out by scripts/trim_dac_netlist.py |
@@ -226,15 +227,20 @@ their own, so that with under 0.2 V across them at 1.62 V and 0 C they still rej
 ripple, and the follower after the stage takes its current through a cascode whose gate follows
 VDD, so that CO does not move with the supply.
 
-The adaptive stage runs at about 36 uA. Its load is a long low-threshold PMOS (L=8), and a
-214 kOhm res_high_po resistor from OUT to VSS sets the output resistance (tau_OUT under 0.45 us
-with 2 pF). Its degeneration is a V_R-gated triode device in parallel with a small fixed-gate
+The adaptive stage runs at about 36 uA. Its input is cascoded by a low-threshold device whose
+gate is CO and whose body is its source, so the input's r_ds no longer shunts R_out; its load is a
+long low-threshold PMOS (28 fingers of 8/8), and a 174 kOhm res_high_po resistor from OUT to VSS
+sets the output resistance (tau_OUT under 0.45 us with 2 pF). Its degeneration is a V_R-gated triode device in parallel with a small fixed-gate
 one, both in series with a low-threshold triode device, the last two gated by VF. The stage's
 current is set by CO's level: a replica loop moves the conditioning follower's bias PF until the
-half-scale replica stage's load carries its target, so CO follows the NMOS input's threshold
-rather than the PMOS follower's. A second loop moves VF until the replica's degeneration at the
-trim point equals a poly resistance scaled by IBIAS currents, as R_out is. With the current and
-the degeneration held, the gain at 1 uA stays within about 1 dB over the corners, and the split of
+half-scale replica stage's load carries its target, a current REF over res_high_po from the ptat
+block (flat in temperature, following the sheet resistance), so CO follows the NMOS input's
+threshold rather than the PMOS follower's. A second loop moves VF until the replica's
+degeneration at the trim point drops the ptat block's target ST (89 mV at tt, rising with
+temperature) at that current, so the degeneration follows the sheet resistance, as R_out does,
+and rises with temperature where FE's signal does. With the current and the degeneration held,
+every servo regulates at the corners and crossings (at least 374 mV from either rail, DC loop
+gain at least 12.3, margin at least 50.5 degrees; loop bench), and the split of
 VF between a series and a parallel device keeps the V_R path's share of the DC cancellation from
 following temperature: the series device alone made the share grow with temperature, the
 parallel one alone made it fall. Above the V_R low-pass pole V_R holds still, so the signal sees

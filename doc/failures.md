@@ -707,3 +707,38 @@ Attempts:
 Not fixed: the law needs a handle on the light profile over temperature (the degeneration
 carries the law only where it dominates the stage's Gm); the figures of the final run are in
 doc/crossings.md and `signoff/pending` (budget_temperature_law).
+
+## 59. amplitude_1u over its limit at ff_hot after the stage's changes
+
+The whole signoff run of 92bd7bc read amplitude_1u 16.03 mV and function 16.14 mV at ff_hot (limit
+16; 15.43 mV at run 09ee99b), found also by the review (doc/design_review.rst section 10, W1):
+the law's residue at 70 C (+0.40 dB at 1 uA, doc/crossings.md) and the cascode's higher R_out.
+The same revision gave tau_OUT 0.452 us at ff_hot_highrc and 10 uA (budget 0.45). Fix: R_out's
+resistor at 174 kOhm instead of 178: 15.64 mV at 1 uA and 15.75 mV for function at ff_hot,
+8.61 mV at 10 nA at ss_cold (limit 8), tau_OUT at most 0.443 us at ff_hot_highrc (run 983d60f).
+
+## 60. light_step_down at ss_cold after the VF loop's changes
+
+The whole signoff run of 92bd7bc read light_step_down 548 mV at ss_cold (limit 350; 340 mV at
+run 09ee99b) and light_step_up 356 mV. Up, OUT's error is its settled 10 uA level at code 16
+(1.24 V at ss_cold; vr_share_10u 0.31). Down, 200 ms after the step to 10 nA OUT stands at 0.37
+V against its settled 0.67 V: VR's tail settles on its 1.77 Hz pole, and the stage's V_R
+sensitivity at 10 nA rose with the 50 VR-gated fingers and VF at 0.75 V at 0 C. One attempt: R_out
+at 174 kOhm (entry 59) gave 348 mV up (met) and 533 mV down. Not fixed: light_step_down stands in
+`signoff/pending`.
+
+## 61. The core's own sign-off lost its bench when the ptat block came in
+
+signoff/adaptive_core.toml ended SIGNOFF FAIL after the ptat block was added: its core_gain bench
+includes the reference directly, and that now instantiates the ptat block, which the
+configuration's decks did not include ("unknown subckt ... ptat"). Fix: every bench that includes
+analog/reference.spice includes analog/ptat.spice beside it.
+
+## 62. The crossings' document read a contrast folder that signoff had refused
+
+`make crossings` runs the contrast bench at the two crossings nearest the limits into
+build/crossings_contrast. A copy of earlier contrast runs stood there, signoff refused the folder
+("holds files that signoff did not write"), and the script read the stale runs as if they were
+this revision's. Fix: the script fails its contrast check when signoff sim stops with an exit code
+other than 0 (every row met) or 1 (a row missed); the document was typed out again from a fresh
+run (run 983d60f).
