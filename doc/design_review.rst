@@ -505,9 +505,9 @@ and the whole signoff run of 983d60f at tt, ss_cold and ff_hot.
        (lm=4), the PTAT target; no handle on the segment current.
      - loop bench at the three corners and eight crossings
      - met: every servo's output 374 to 649 mV from either rail, the bias servos' DC loop
-       gain at least 12.3, margins at least 50.5 degrees, normal and reset; k at both
+       gain at least 12.3, margins at least 49.8 degrees, normal and reset; k at both
        ends of VF's range in doc/crossings.md section 12; loop_stability met at the three
-       corners (54.8 / 50.5 / 54.8 degrees)
+       corners (54.8 / 49.8 / 54.8 degrees, run a619d51)
    * - T3
      - The amplitude budgets used the whole window: a perfect law with the tt amplitude at
        the profile's low edge gives 7.7 mV at ss_cold_lowrc, 10 uA.

@@ -81,8 +81,8 @@ would trim against a V_R that has not settled. The trim takes 15 clock cycles fr
 ## 3. Results
 
 The table below was typed out by `scripts/results_table.py` from a whole `signoff run
-signoff/slavant.toml` of commit 09ee99b ("run 09ee99b"), on this machine with eight cores in 18
-minutes. Every bench that uses the adaptive core simulates its Magic-extracted netlist (wiring
+signoff/slavant.toml` of commit a619d51 ("run a619d51"), the `.ci/run` of a fresh clone with an
+empty HOME on this machine with eight cores, whose `make test` took 14.4 minutes. Every bench that uses the adaptive core simulates its Magic-extracted netlist (wiring
 capacitance), and its rows read "extracted core, other blocks schematic"; the other blocks have no
 layout and are simulated as schematics, so a row whose bench has no adaptive core reads
 "schematic". Each value is the worst over that corner's runs, mismatch samples included
@@ -93,81 +93,87 @@ at some corner stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
-| function_typical | 8 to 16 | mV | 14.99 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| function | 8 to 16 | mV | 14.99 | 12.52 | 15.48 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_10n | 8 to 16 | mV | 10.98 | 8.6 | 12.18 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_100n | 8 to 16 | mV | 13.82 | 11.48 | 14.3 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_1u | 8 to 16 | mV | 14.96 | 12.54 | 15.43 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_10u | 8 to 16 | mV | 13.07 | 10.46 | 13.96 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 10.98 | 8.6 | 12.18 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 13.82 | 11.48 | 14.3 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 14.96 | 12.54 | 15.43 | extracted core, other blocks schematic | run 09ee99b |
-| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 13.07 | 10.46 | 13.96 | extracted core, other blocks schematic | run 09ee99b |
-| trim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8928 | extracted core, other blocks schematic | run 09ee99b |
-| trim_level_mismatch | 0.85 to 0.95 | V | 0.874 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| trim_cycles | <= 20 | cycles | 9 | 9 | 9 | extracted core, other blocks schematic | run 09ee99b |
-| dac_covers_low | <= 0.85 | V | 0.7989 | 0.7666 | 0.7968 | extracted core, other blocks schematic | run 09ee99b |
-| dac_covers_high | >= 0.95 | V | 1.127 | 1.125 | 1.119 | extracted core, other blocks schematic | run 09ee99b |
-| unclipped_10n_mismatch | <= 500 | mV | 285.6 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| unclipped_10u_mismatch | <= 500 | mV | 349.5 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run 09ee99b |
-| unclipped_10n | <= 500 | mV | 65.81 | 94.09 | 170.6 | extracted core, other blocks schematic | run 09ee99b |
-| unclipped_100n | <= 500 | mV | 122 | 110.9 | 83.72 | extracted core, other blocks schematic | run 09ee99b |
-| unclipped_10u | <= 500 | mV | 273.9 | 223.4 | 223.2 | extracted core, other blocks schematic | run 09ee99b |
-| noise_10n | <= 0.3 | % | 0.1611 | 0.1752 | 0.155 | extracted core, other blocks schematic | run 09ee99b |
-| noise_10u | <= 0.3 | % | 0.1404 | 0.1513 | 0.1318 | extracted core, other blocks schematic | run 09ee99b |
-| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1611 | 0.1752 | 0.155 | extracted core, other blocks schematic | run 09ee99b |
-| noise_10u_stretch (stretch) | <= 0.15 | % | 0.1404 | 0.1513 | 0.1318 | extracted core, other blocks schematic | run 09ee99b |
-| thd_10n | <= 3 | % | 1.2 | 1.244 | 1.157 | extracted core, other blocks schematic | run 09ee99b |
-| thd_100n | <= 3 | % | 1.236 | 1.245 | 1.237 | extracted core, other blocks schematic | run 09ee99b |
-| thd_1u | <= 3 | % | 1.303 | 1.322 | 1.3 | extracted core, other blocks schematic | run 09ee99b |
-| thd_10u | <= 3 | % | 1.576 | 1.744 | 1.457 | extracted core, other blocks schematic | run 09ee99b |
-| bandwidth_10n | >= 10 | kHz | 83.64 | 92.41 | 71.78 | extracted core, other blocks schematic | run 09ee99b |
-| phase_margin_10n | >= 45 | deg | 98.4 | 98.53 | 98.56 | schematic | run 09ee99b |
-| phase_margin_10u | >= 45 | deg | 54.76 | 55.17 | 54.76 | schematic | run 09ee99b |
-| loop_stability | >= 45 | deg | 54.76 | 55.17 | 0 | schematic | run 09ee99b |
-| load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run 09ee99b |
-| power | <= 340 | uW | 328 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| logic_bench | <= 0 |  | 0 | - | - | configured | run 09ee99b |
-| logic_reset | <= 0 |  | 0 | - | - | configured | run 09ee99b |
-| retrim_level | 0.85 to 0.95 | V | 0.8828 | 0.8917 | 0.8929 | extracted core, other blocks schematic | run 09ee99b |
-| retrim_cycles | <= 20 | cycles | 9 | 9 | 9 | extracted core, other blocks schematic | run 09ee99b |
-| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | extracted core, other blocks schematic | run 09ee99b |
-| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | extracted core, other blocks schematic | run 09ee99b |
-| trim_step_settling | <= 0.2 | LSB | 0.03477 | 0.03492 | 0.03321 | extracted core, other blocks schematic | run 09ee99b |
-| hold_drift | <= 10 | mV | 0.3557 | 0.2757 | 0.4386 | extracted core, other blocks schematic | run 09ee99b |
-| vr_pole_10n | 1 to 5 | Hz | 2.175 | 1.827 | 4.264 | extracted core, other blocks schematic | run 09ee99b |
-| vr_pole_1u | 1 to 5 | Hz | 2.192 | 1.836 | 4.254 | extracted core, other blocks schematic | run 09ee99b |
-| vr_pole_10u | 1 to 5 | Hz | 2.2 | 1.829 | 4.252 | extracted core, other blocks schematic | run 09ee99b |
-| stage_gm_10n | 75 to 125 | uS | 114.3 | 94.99 | 121.3 | extracted core, other blocks schematic | run 09ee99b |
-| stage_rout_10n | <= 200 | kOhm | 170.5 | 178.2 | 156.4 | extracted core, other blocks schematic | run 09ee99b |
-| stage_tau_10n | <= 0.45 | us | 0.3763 | 0.395 | 0.34 | extracted core, other blocks schematic | run 09ee99b |
-| stage_load_margin_10n | >= 50 | mV | 555.2 | 388.2 | 900.9 | extracted core, other blocks schematic | run 09ee99b |
-| stage_triode_10n | <= 0.5 |  | 0.4787 | 0.3872 | 0.5653 | extracted core, other blocks schematic | run 09ee99b |
-| supply_ripple_10n | <= -30 | dB | -30.63 | -17.41 | -33.9 | extracted core, other blocks schematic | run 09ee99b |
-| stage_gm_100n | 75 to 125 | uS | 143.4 | 120.5 | 141.9 | extracted core, other blocks schematic | run 09ee99b |
-| stage_rout_100n | <= 200 | kOhm | 166.6 | 179.8 | 155 | extracted core, other blocks schematic | run 09ee99b |
-| stage_tau_100n | <= 0.45 | us | 0.3667 | 0.3981 | 0.3382 | extracted core, other blocks schematic | run 09ee99b |
-| stage_load_margin_100n | >= 50 | mV | 716.7 | 570.2 | 805.9 | extracted core, other blocks schematic | run 09ee99b |
-| stage_triode_100n | <= 0.5 |  | 0.3338 | 0.2812 | 0.4172 | extracted core, other blocks schematic | run 09ee99b |
-| supply_ripple_100n | <= -30 | dB | -43.32 | -12.89 | -31.37 | extracted core, other blocks schematic | run 09ee99b |
-| stage_gm_1u | 75 to 125 | uS | 166.6 | 140.8 | 166.1 | extracted core, other blocks schematic | run 09ee99b |
-| stage_rout_1u | <= 200 | kOhm | 163.5 | 175.2 | 152.5 | extracted core, other blocks schematic | run 09ee99b |
-| stage_tau_1u | <= 0.45 | us | 0.362 | 0.3901 | 0.3368 | extracted core, other blocks schematic | run 09ee99b |
-| stage_load_margin_1u | >= 50 | mV | 620.8 | 489.1 | 731.7 | extracted core, other blocks schematic | run 09ee99b |
-| stage_triode_1u | <= 0.5 |  | 0.2354 | 0.2088 | 0.2846 | extracted core, other blocks schematic | run 09ee99b |
-| supply_ripple_1u | <= -30 | dB | -42.84 | -12.71 | -32.85 | extracted core, other blocks schematic | run 09ee99b |
-| stage_gm_10u | 75 to 125 | uS | 182.4 | 155.4 | 184.9 | extracted core, other blocks schematic | run 09ee99b |
-| stage_rout_10u | <= 200 | kOhm | 152.8 | 151.8 | 149.2 | extracted core, other blocks schematic | run 09ee99b |
-| stage_tau_10u | <= 0.45 | us | 0.3547 | 0.3538 | 0.3412 | extracted core, other blocks schematic | run 09ee99b |
-| stage_load_margin_10u | >= 50 | mV | 344.7 | 254.8 | 514.6 | extracted core, other blocks schematic | run 09ee99b |
-| stage_triode_10u | <= 0.5 |  | 0.1733 | 0.1606 | 0.1996 | extracted core, other blocks schematic | run 09ee99b |
-| supply_ripple_10u | <= -30 | dB | -23.43 | -23.96 | -31.23 | extracted core, other blocks schematic | run 09ee99b |
-| vr_share_10n | 0.75 to 0.8 |  | 1.515 | 1.809 | 0.6336 | extracted core, other blocks schematic | run 09ee99b |
-| vr_share_1u | 0.75 to 0.8 |  | 0.6938 | 0.6839 | 0.7927 | extracted core, other blocks schematic | run 09ee99b |
-| vr_share_10u | 0.75 to 0.8 |  | 0.4894 | 0.4786 | 0.588 | extracted core, other blocks schematic | run 09ee99b |
-| light_step_up | <= 350 | mV | 281.3 | 240.6 | 218.1 | extracted core, other blocks schematic | run 09ee99b |
-| light_step_down | <= 350 | mV | 192.1 | 340.4 | 168.9 | extracted core, other blocks schematic | run 09ee99b |
+| function_typical | 8 to 16 | mV | 14.46 | - | - | extracted core, other blocks schematic | run a619d51 |
+| function | 8 to 16 | mV | 14.46 | 12.28 | 15.75 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_10n | 8 to 16 | mV | 10.27 | 8.61 | 11.23 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_100n | 8 to 16 | mV | 13.23 | 11.16 | 13.95 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_1u | 8 to 16 | mV | 14.45 | 12.27 | 15.64 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_10u | 8 to 16 | mV | 12.86 | 10.14 | 14.39 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_10n_stretch (stretch) | 9 to 13.5 | mV | 10.27 | 8.61 | 11.23 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_100n_stretch (stretch) | 9 to 13.5 | mV | 13.23 | 11.16 | 13.95 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_1u_stretch (stretch) | 9 to 13.5 | mV | 14.45 | 12.27 | 15.64 | extracted core, other blocks schematic | run a619d51 |
+| amplitude_10u_stretch (stretch) | 9 to 13.5 | mV | 12.86 | 10.14 | 14.39 | extracted core, other blocks schematic | run a619d51 |
+| trim_level | 0.85 to 0.95 | V | 0.8915 | 0.8802 | 0.8855 | extracted core, other blocks schematic | run a619d51 |
+| trim_level_mismatch | 0.85 to 0.95 | V | 0.876 | - | - | extracted core, other blocks schematic | run a619d51 |
+| trim_cycles | <= 20 | cycles | 9 | 10 | 9 | extracted core, other blocks schematic | run a619d51 |
+| dac_covers_low | <= 0.85 | V | 0.7115 | 0.6907 | 0.7339 | extracted core, other blocks schematic | run a619d51 |
+| dac_covers_high | >= 0.95 | V | 1.012 | 1.038 | 1.006 | extracted core, other blocks schematic | run a619d51 |
+| unclipped_10n_mismatch | <= 500 | mV | 234.1 | - | - | extracted core, other blocks schematic | run a619d51 |
+| unclipped_10u_mismatch | <= 500 | mV | 410.9 | - | - | extracted core, other blocks schematic | run a619d51 |
+| comparator_offset | <= 25 | mV | 6.767 | 5.582 | 6.907 | schematic | run a619d51 |
+| unclipped_10n | <= 500 | mV | 50.36 | 241 | 16.9 | extracted core, other blocks schematic | run a619d51 |
+| unclipped_100n | <= 500 | mV | 167.7 | 240.9 | 31.9 | extracted core, other blocks schematic | run a619d51 |
+| unclipped_10u | <= 500 | mV | 334 | 335.6 | 211.8 | extracted core, other blocks schematic | run a619d51 |
+| noise_10n | <= 0.3 | % | 0.1556 | 0.1688 | 0.1492 | extracted core, other blocks schematic | run a619d51 |
+| noise_10u | <= 0.3 | % | 0.1308 | 0.1414 | 0.1213 | extracted core, other blocks schematic | run a619d51 |
+| noise_10n_stretch (stretch) | <= 0.15 | % | 0.1556 | 0.1688 | 0.1492 | extracted core, other blocks schematic | run a619d51 |
+| noise_10u_stretch (stretch) | <= 0.15 | % | 0.1308 | 0.1414 | 0.1213 | extracted core, other blocks schematic | run a619d51 |
+| thd_10n | <= 3 | % | 1.174 | 1.135 | 1.19 | extracted core, other blocks schematic | run a619d51 |
+| thd_100n | <= 3 | % | 1.25 | 1.223 | 1.262 | extracted core, other blocks schematic | run a619d51 |
+| thd_1u | <= 3 | % | 1.308 | 1.293 | 1.318 | extracted core, other blocks schematic | run a619d51 |
+| thd_10u | <= 3 | % | 1.501 | 1.764 | 1.443 | extracted core, other blocks schematic | run a619d51 |
+| bandwidth_10n | >= 10 | kHz | 83.96 | 92.48 | 71.86 | extracted core, other blocks schematic | run a619d51 |
+| phase_margin_10n | >= 45 | deg | 98.4 | 98.53 | 98.56 | schematic | run a619d51 |
+| phase_margin_10u | >= 45 | deg | 54.76 | 55.17 | 54.77 | schematic | run a619d51 |
+| loop_stability | >= 45 | deg | 54.76 | 49.84 | 54.77 | schematic | run a619d51 |
+| load_headroom | >= 0 | mV | 846.1 | 592.8 | 1120 | schematic | run a619d51 |
+| power | <= 340 | uW | 334.5 | - | - | extracted core, other blocks schematic | run a619d51 |
+| logic_bench | <= 0 |  | 0 | - | - | configured | run a619d51 |
+| logic_reset | <= 0 |  | 0 | - | - | configured | run a619d51 |
+| retrim_level | 0.85 to 0.95 | V | 0.8916 | 0.8802 | 0.8855 | extracted core, other blocks schematic | run a619d51 |
+| retrim_cycles | <= 20 | cycles | 9 | 10 | 9 | extracted core, other blocks schematic | run a619d51 |
+| trim_clock_start | <= 1 | LSB | 0 | 0 | 0 | extracted core, other blocks schematic | run a619d51 |
+| trim_clock_start_mismatch | <= 1 | LSB | 0 | - | - | extracted core, other blocks schematic | run a619d51 |
+| trim_step_settling | <= 0.2 | LSB | 0.03555 | 0.0407 | 0.03262 | extracted core, other blocks schematic | run a619d51 |
+| hold_drift | <= 10 | mV | 0.3709 | 0.3254 | 0.4543 | extracted core, other blocks schematic | run a619d51 |
+| ptat_startup | <= 1 | mV | 2e-05 | 1.388e-14 | 1.388e-14 | schematic | run a619d51 |
+| ptat_supply | <= 6.7 | uA | 5.484 | 4.657 | 6.476 | schematic | run a619d51 |
+| servo_range | >= 100 | mV | 533.4 | 649.2 | 376.2 | schematic | run a619d51 |
+| servo_dc_gain | >= 10 |  | 17.76 | 20.09 | 13.09 | schematic | run a619d51 |
+| vr_pole_10n | 1 to 5 | Hz | 2.115 | 1.771 | 4.161 | extracted core, other blocks schematic | run a619d51 |
+| vr_pole_1u | 1 to 5 | Hz | 2.132 | 1.779 | 4.145 | extracted core, other blocks schematic | run a619d51 |
+| vr_pole_10u | 1 to 5 | Hz | 2.14 | 1.772 | 4.143 | extracted core, other blocks schematic | run a619d51 |
+| stage_gm_10n | 75 to 125 | uS | 115.8 | 100.1 | 121.2 | extracted core, other blocks schematic | run a619d51 |
+| stage_rds_load | >= 10 |  | 9.052 | 4.955 | 13.47 | extracted core, other blocks schematic | run a619d51 |
+| stage_rds_input | >= 10 |  | 32.83 | 30.45 | 34.43 | extracted core, other blocks schematic | run a619d51 |
+| stage_rout_10n | <= 200 | kOhm | 158.8 | 171.4 | 145.1 | extracted core, other blocks schematic | run a619d51 |
+| stage_tau_10n | <= 0.45 | us | 0.3554 | 0.3895 | 0.3261 | extracted core, other blocks schematic | run a619d51 |
+| stage_load_margin_10n | >= 50 | mV | 712 | 769.6 | 782.6 | extracted core, other blocks schematic | run a619d51 |
+| stage_triode_10n | <= 0.5 |  | 0.3852 | 0.2586 | 0.5358 | extracted core, other blocks schematic | run a619d51 |
+| supply_ripple_10n | <= -30 | dB | -31.01 | -14.54 | -32.03 | extracted core, other blocks schematic | run a619d51 |
+| stage_gm_100n | 75 to 125 | uS | 145.3 | 124.5 | 148.9 | extracted core, other blocks schematic | run a619d51 |
+| stage_rout_100n | <= 200 | kOhm | 158.8 | 171 | 144.9 | extracted core, other blocks schematic | run a619d51 |
+| stage_tau_100n | <= 0.45 | us | 0.3593 | 0.3944 | 0.3262 | extracted core, other blocks schematic | run a619d51 |
+| stage_load_margin_100n | >= 50 | mV | 832.6 | 768.9 | 806.4 | extracted core, other blocks schematic | run a619d51 |
+| stage_triode_100n | <= 0.5 |  | 0.2627 | 0.1857 | 0.3853 | extracted core, other blocks schematic | run a619d51 |
+| supply_ripple_100n | <= -30 | dB | -48.53 | -12.77 | -42.38 | extracted core, other blocks schematic | run a619d51 |
+| stage_gm_1u | 75 to 125 | uS | 167.9 | 143.6 | 178.7 | extracted core, other blocks schematic | run a619d51 |
+| stage_rout_1u | <= 200 | kOhm | 158.1 | 169.6 | 144.6 | extracted core, other blocks schematic | run a619d51 |
+| stage_tau_1u | <= 0.45 | us | 0.3613 | 0.3953 | 0.3284 | extracted core, other blocks schematic | run a619d51 |
+| stage_load_margin_1u | >= 50 | mV | 685 | 548 | 803 | extracted core, other blocks schematic | run a619d51 |
+| stage_triode_1u | <= 0.5 |  | 0.1805 | 0.1351 | 0.255 | extracted core, other blocks schematic | run a619d51 |
+| supply_ripple_1u | <= -30 | dB | -66.2 | -12.47 | -60.87 | extracted core, other blocks schematic | run a619d51 |
+| stage_gm_10u | 75 to 125 | uS | 182.4 | 156.5 | 200 | extracted core, other blocks schematic | run a619d51 |
+| stage_rout_10u | <= 200 | kOhm | 151.8 | 146.4 | 143.3 | extracted core, other blocks schematic | run a619d51 |
+| stage_tau_10u | <= 0.45 | us | 0.365 | 0.363 | 0.3369 | extracted core, other blocks schematic | run a619d51 |
+| stage_load_margin_10u | >= 50 | mV | 360.3 | 213.6 | 594.7 | extracted core, other blocks schematic | run a619d51 |
+| stage_triode_10u | <= 0.5 |  | 0.1293 | 0.1011 | 0.1736 | extracted core, other blocks schematic | run a619d51 |
+| supply_ripple_10u | <= -30 | dB | -26.13 | -24.53 | -35.98 | extracted core, other blocks schematic | run a619d51 |
+| vr_share_10n | 0.75 to 0.8 |  | 1.486 | 1.307 | 0.8293 | extracted core, other blocks schematic | run a619d51 |
+| vr_share_1u | 0.75 to 0.8 |  | 0.6093 | 0.4698 | 0.845 | extracted core, other blocks schematic | run a619d51 |
+| vr_share_10u | 0.75 to 0.8 |  | 0.409 | 0.312 | 0.5866 | extracted core, other blocks schematic | run a619d51 |
+| light_step_up | <= 350 | mV | 346.3 | 348.2 | 227.2 | extracted core, other blocks schematic | run a619d51 |
+| light_step_down | <= 350 | mV | 263.3 | 533.3 | 30.26 | extracted core, other blocks schematic | run a619d51 |
 
 The drawn core alone (`signoff run signoff/adaptive_core.toml`, same commit) ends SIGNOFF PASS:
 zero DRC errors in KLayout's deck and Magic's rules, an LVS match, capacitance extraction, the
@@ -240,7 +246,7 @@ degeneration at the trim point drops the ptat block's target ST (89 mV at tt, ri
 temperature) at that current, so the degeneration follows the sheet resistance, as R_out does,
 and rises with temperature where FE's signal does. With the current and the degeneration held,
 every servo regulates at the corners and crossings (at least 374 mV from either rail, DC loop
-gain at least 12.3, margin at least 50.5 degrees; loop bench), and the split of
+gain at least 12.3, margin at least 49.8 degrees; loop bench, run a619d51 and the crossings of 983d60f), and the split of
 VF between a series and a parallel device keeps the V_R path's share of the DC cancellation from
 following temperature: the series device alone made the share grow with temperature, the
 parallel one alone made it fall. Above the V_R low-pass pole V_R holds still, so the signal sees
@@ -264,8 +270,8 @@ reach it; the capacitors of PL and PF go to VDD, so those gates follow the suppl
 is bypassed by a transmission gate while RSTB is low, and the five loops settle one after another
 inside a 100 us reset at every corner. Every junction on a held node sits in a well on its driven
 side, so it sees no bias; the hold bench takes each held node's leakage and capacitance from
-operating points and gives OUT's drift over 1 s as at most 0.44 mV at the three corners (run
-09ee99b). Eight always-on DAC unit cells feed the replica output,
+operating points and gives OUT's drift over 1 s as at most 0.45 mV at the three corners (run
+a619d51). Eight always-on DAC unit cells feed the replica output,
 half the main DAC's code-16 current for a stage of half the width, so the main output sits at REF
 at mid-code and the trim can move it both ways.
 

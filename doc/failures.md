@@ -672,9 +672,9 @@ VF loop's plant is about twenty times steeper, so its crossing moved onto the PF
 fingers the 10 uA level also came to 368 mV from 0.9 V (406 mV with a weaker series device).
 A longer NMOS mirror alone in the VF servo (lm=8 on XMO) left its g_ds at about 79 nS at
 ff_hot. Fix: the servo's six mirror devices four times longer at the same W/L (lm=4, about six
-times the DC gain), the target PTAT (entry 57), 50 fingers: the VF loop's DC gain is 17.8 /
-20.1 / 12.8 at tt / ss_cold / ff_hot with 54.8 / 50.5 / 54.8 degrees of least margin among the
-loops (loop bench, extracted core).
+times the DC gain), the target PTAT (entry 57), 50 fingers: the least DC loop gain of the bias
+servos is 17.8 / 20.1 / 13.1 at tt / ss_cold / ff_hot, with 54.8 / 49.8 / 54.8 degrees of least
+margin among the loops (loop bench, run a619d51).
 
 ## 57. The PTAT target's first cuts
 
