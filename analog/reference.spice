@@ -154,10 +154,10 @@ Xgain CO VR OUTR PLR VFR VDD VSS adaptive_gain_half
 * at ff_hot). With the PF loop holding the replica stage's current, also REF
 * over poly, the servo raises VF while the replica's CO sits above VT (too
 * much degeneration), so the degeneration settles at ST's drop over the
-* stage's current, about 2.7 kOhm in the main stage: proportional to the
+* stage's current, about 2.6 kOhm in the main stage: proportional to the
 * sheet resistance, like R_out, and rising with temperature. The diode's
-* source stands at the stage's source level (0.10 V), so both carry about
-* the same body effect. VF sits at 0.75 V (ss_cold), 0.87 V (tt) and 1.39 V
+* source stands at the stage's source level (0.09 V), so both carry about
+* the same body effect. VF sits at 0.75 V (ss_cold), 0.86 V (tt) and 1.39 V
 * (ff_hot): the PTAT target raises the degeneration where its mobility falls.
 XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32

@@ -57,7 +57,7 @@ def generated():
 # ----------------------------------------------------------------------------
 STAGE = [
     ("""
-* input, 1.5 um fingers, L=2 for gain; 36.1 / 35.9 / 33.9 uA at gm/ID 12.4
+* input, 1.5 um fingers, L=2 for gain; 36.0 / 35.8 / 33.8 uA at gm/ID 12.4
 * to 12.7 (the PF loop sets the current, not CO's level)
 """, "XM1", "DI CO S VSS", "nfet_01v8", 1.5, 2, 20),
     ("""
@@ -70,14 +70,14 @@ STAGE = [
 * degeneration: the VR-gated device and a fixed-gate one in parallel, in
 * series with a loop-gated one.
 * VR-gated, the VR generator's diode finger (0.9 um) and L, so it follows
-* that diode's current; triode, 32.8 / 33.6 / 31.9 uA, V_DS/V_dsat 0.39 /
+* that diode's current; triode, 32.7 / 33.5 / 31.9 uA, V_DS/V_dsat 0.39 /
 * 0.18 / 0.13 at VR 0.85 / 0.98 / 1.04 V. 50 fingers, wide enough that at
 * 70 C, where its mobility is lowest, the VF loop still reaches the
 * degeneration's target: at 36 the VF servo sat at its upper swing at
 * ff_hot, and 44 left it a DC loop gain of 7.8 there.
 """, "XMR", "D VR VSS VSS", "nfet_01v8", 0.9, 8, 50),
     ("""
-* fixed-gate share on VF (0.87 V at tt), 3.3 / 2.3 / 1.9 uA; L=10 for a share
+* fixed-gate share on VF (0.86 V at tt), 3.3 / 2.3 / 1.9 uA; L=10 for a share
 * between that of 4 and 6 fingers at L=8. It dilutes the VR-gated device's
 * control where the loop raises VF (hot): the series device alone made the
 * cancellation grow with temperature, this share alone made it fall.
@@ -89,8 +89,8 @@ STAGE = [
 """, "XMS", "S VF D VSS", "nfet_01v8_lvt", 4.0, 2, 8),
     ("""
 * load, long for low flicker noise, 8 um fingers (4 um gave r_ds at 10 uA
-* and 1.62 V of 4 to 8 times R_out); 39.1 / 39.1 / 38.9 uA, V_SD 0.93 / 0.90
-* / 0.56 V against a V_dsat of 0.21 V. The finger is the PF loop's sense
+* and 1.62 V of 4 to 8 times R_out); 39.1 / 39.1 / 38.9 uA, V_SD 0.92 / 0.90
+* / 0.57 V against a V_dsat of 0.21 V. The finger is the PF loop's sense
 * diode's in analog/reference.spice: the two change together.
 """, "XMP", "OUT PL VDD VDD", "pfet_01v8_lvt", 8.0, 8, 28),
 ]
