@@ -211,12 +211,12 @@ def dc_share(values):
     """k at 10 nA and 10 uA from one chain_gain run's DC levels against 1 uA."""
     shares = {}
     fe_1u, out_1u = figure(values, "fe_1u_v"), figure(values, "out_1u_v")
-    gain_1u = amplitudes(values)["1u"][0]
+    gains = {current: case[0] for current, case in amplitudes(values).items()}
     for current in K_CURRENTS:
         step = figure(values, f"fe_{current}_v") - fe_1u
         if step == 0:
             raise CrossingsError(f"chain_gain printed the same FE level at {current} and 1u")
-        mean = (amplitudes(values)[current][0] + gain_1u) / 2
+        mean = (gains[current] + gains["1u"]) / 2
         shares[current] = 1 - (figure(values, f"out_{current}_v") - out_1u) / (mean * step)
     return shares
 
