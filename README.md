@@ -2,10 +2,14 @@
 
 Slavant is a self-calibrating photocurrent front end for an ambient-light sensor on SKY130. It
 takes a photodiode current of 10 nA to 10 uA and gives an output centred near 0.9 V for the chip's
-ADC, whose swing for 5 % optical contrast is held between 8 and 16 mV peak over that range. Gain
-that tracks the input's DC level comes from triode degeneration gated by V_R, a voltage that
-follows the front end's DC level. At power-up a successive-approximation search trims the output
-level with a 5-bit current DAC. The supply is 1.62 to 1.98 V and the temperature 0 to 70 C.
+ADC, whose swing for 5 % optical contrast is held between 8 and 16 mV peak over that range at the
+corners with nominal devices. The trim sets the output level only, not the gain, so with device
+mismatch the swing leaves that window in some samples: below 8 mV at 10 nA at tt and ss_cold, above
+16 mV at 1 uA at tt and ff_hot, in transistor runs with each sample trimmed at 1 uA. No run that
+the project keeps measures the swing under mismatch. Gain that tracks the input's DC level comes
+from triode degeneration gated by V_R, a voltage that follows the front end's DC level. At power-up
+a successive-approximation search trims the output level with a 5-bit current DAC. The supply is
+1.62 to 1.98 V and the temperature 0 to 70 C.
 
 The circuit is hand-written SPICE at transistor level, one block a file in `analog/`, sized from
 gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps. The trim search is synthesisable
