@@ -72,7 +72,7 @@ typical: all
 	$(SIGNOFF) sim signoff/slavant.toml system --corner tt --samples 0
 	$(SIGNOFF) sim signoff/slavant.toml trim --corner tt --samples 0
 
-# each block's shortest bench at the eight crossings, outside CI
+# each block's shortest bench at the ten crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 4
 

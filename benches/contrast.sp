@@ -1,4 +1,4 @@
-Slavant contrast: 5 % contrast at four currents with the code trimmed at 1 uA
+Slavant contrast: 5 % contrast at five currents with the code trimmed at 1 uA
 * ============================================================================
 * contrast.sp  Amplitude, distortion and swing from transients
 * ============================================================================
@@ -34,6 +34,11 @@ alter @iph[sin] = [ 1u 50n 1k ]
 alter iph dc = 1u
 tran 1u 5m 0 2u
 wrdata contrast_1u.txt v(out)
+* 1.5 uA: near the peak of the amplitude against current at 70 C
+alter @iph[sin] = [ 1.5u 75n 1k ]
+alter iph dc = 1.5u
+tran 1u 5m 0 2u
+wrdata contrast_1u5.txt v(out)
 alter @iph[sin] = [ 10u 500n 1k ]
 alter iph dc = 10u
 tran 1u 5m 0 2u

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# crossings.py  Shortest benches at the eight crossings, into doc/crossings.md
+# crossings.py  Shortest benches at the ten crossings, into doc/crossings.md
 # ============================================================================
 """Run each block's shortest bench at the crossings and type out doc/crossings.md.
 
@@ -47,7 +47,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "crossings/slavant.toml"
 CROSSINGS = (
     "ss_cold_hv", "ff_hot_lv", "ss_hot_lv", "ff_cold_hv",
-    "ss_cold_lowrc", "ff_hot_highrc", "tt_cold", "tt_hot",
+    "ss_cold_lowrc", "ff_hot_highrc", "tt_cold", "tt_hot", "tt_hot_hv", "ss_hot_hv",
 )
 BENCHES = (
     ("headroom", "front end, bias and conditioning headroom"),
@@ -317,7 +317,7 @@ def render(figures, benches, corners, run_name, contrast=None):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench was run at the eight crossings of supply, temperature and",
+        "Each block's shortest bench was run at the ten crossings of supply, temperature and",
         f"passives by `make crossings` ({run_name}), with no mismatch samples: the adaptive core as",
         "its extracted netlist, the other blocks as schematics.",
         "This file is typed out by scripts/crossings.py from those runs. The corners are defined",
@@ -334,6 +334,8 @@ def render(figures, benches, corners, run_name, contrast=None):
         "| ff_hot_highrc | ff | 1.98 V | 70 C | high |",
         "| tt_cold | tt | 1.8 V | 0 C | typical |",
         "| tt_hot | tt | 1.8 V | 70 C | typical |",
+        "| tt_hot_hv | tt | 1.98 V | 70 C | typical |",
+        "| ss_hot_hv | ss | 1.98 V | 70 C | high |",
     ]
     for number, (bench, what) in enumerate(benches, start=1):
         names = []

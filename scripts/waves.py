@@ -6,7 +6,7 @@
 
     python3 scripts/waves.py system [FOLDER]   amp_mv, thd_pct, level_v, cycles (system.txt)
     python3 scripts/waves.py trim [FOLDER]     level_v, cycles, code_shift and each trim's own (trim.txt)
-    python3 scripts/waves.py contrast [FOLDER] amp_*, thd_*, swing_* (contrast_10n.txt ... contrast_10u.txt)
+    python3 scripts/waves.py contrast [FOLDER] amp_*, thd_*, swing_* (contrast_10n.txt ... contrast_10u.txt, with 1u5)
 
 FOLDER defaults to $SIGNOFF_DIR. Every figure is printed as 'name = value'; a run that
 cannot be measured exits non-zero and prints no figure.
@@ -189,9 +189,9 @@ def trim_figures(folder, supply):
 
 
 def contrast_figures(folder, supply):
-    """Four transients from the operating point, five periods each; the last two are measured."""
+    """Five transients from the operating point, five periods each; the last two are measured."""
     figures = {}
-    for label in ("10n", "100n", "1u", "10u"):
+    for label in ("10n", "100n", "1u", "1u5", "10u"):
         time, waves = read_wrdata(os.path.join(folder, f"contrast_{label}.txt"), ["out"])
         start = time[-1] - 2 / SIGNAL_HZ
         amplitudes, _ = harmonics(time, waves["out"], start, 2)

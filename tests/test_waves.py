@@ -183,7 +183,7 @@ def test_trim_missing_or_short_waveform_fails(tmp_path):
 
 
 def test_contrast_cli_per_current(tmp_path, capsys):
-    amplitudes = {"10n": 0.009, "100n": 0.010, "1u": 0.011, "10u": 0.015}
+    amplitudes = {"10n": 0.009, "100n": 0.010, "1u": 0.011, "1u5": 0.0125, "10u": 0.015}
     for label, amplitude in amplitudes.items():
         time, out = sine_run(amplitude=amplitude, offset=0.8 if label == "10u" else 0.95)
         write_wrdata(tmp_path / f"contrast_{label}.txt", time, out)
@@ -191,7 +191,12 @@ def test_contrast_cli_per_current(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["amp_10n_mv"]) == pytest.approx(9.0, rel=1e-2)
     assert float(printed["amp_10u_mv"]) == pytest.approx(15.0, rel=1e-2)
+    assert float(printed["amp_1u5_mv"]) == pytest.approx(12.5, rel=1e-2)
     assert float(printed["swing_10u_mv"]) == pytest.approx(115.0, rel=1e-2)
     assert float(printed["swing_100n_mv"]) == pytest.approx(60.0, rel=1e-2)
+    (tmp_path / "contrast_1u5.txt").unlink()
+    assert waves.main(["waves.py", "contrast", str(tmp_path)]) == 1
+    time, out = sine_run(amplitude=0.0125, offset=0.95)
+    write_wrdata(tmp_path / "contrast_1u5.txt", time, out)
     (tmp_path / "contrast_1u.txt").write_text("0 0.9\n")
     assert waves.main(["waves.py", "contrast", str(tmp_path)]) == 1

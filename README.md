@@ -208,7 +208,7 @@ The test command that CI runs (unit tests, then `signoff run` on every configura
 `.ci/run` installs what it needs, builds from source (the trim logic's Icarus image and the
 core's GDS), runs `make test` and prints each bench's time and the open items.
 
-Each block's shortest bench at the eight crossings of supply, temperature and passives, outside
+Each block's shortest bench at the ten crossings of supply, temperature and passives, outside
 CI, with the figures written to `doc/crossings.md`:
 
     make crossings
