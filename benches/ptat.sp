@@ -14,19 +14,21 @@ Xbias  ibias pb nb iref vdd 0 bias
 Vref   refs  0 dc 0.9 pwl(0 0 1u 0.9)
 Rref   refs  ref 10k
 Vddp   vdd   vddp 0
-Xpt    ref st pp np pb vddp 0 ptat
+Xpt    ref st pp np nc pb vddp 0 ptat
 
 * the reference's loads: the VF target (four PP units into a finger of the
-* stage's input in a diode, standing on ST) and the PF sense (29 XMA fingers
-* under three load fingers in a diode)
+* stage's input in a diode, standing on ST) and the PF sense (32 XMA fingers
+* under their cascode on NC, under three load fingers in a diode)
 XPVT   vt pp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 XNVT   vt vt st 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPSD   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
 + ad=6.96 as=6.96 pd=49.74 ps=49.74
-XNSD   pd np 0 0 sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
-+ ad=33.64 as=33.64 pd=248.82 ps=248.82
+XNSC   pd nc ds 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
+XNSD   ds np 0 0 sky130_fd_pr__nfet_01v8 W=128 L=2 nf=32
++ ad=37.12 as=37.12 pd=274.56 ps=274.56
 
 .control
 set num_threads=1
