@@ -116,24 +116,31 @@ XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
 * follower's current so that the replica stage carries the design current.
 * Sense: three fingers of the replica load's type, finger and L in a diode
-* with 4 uA of REF over poly from the ptat block (flat in temperature, and
-* following the sheet resistance, as R_out and the degeneration do); when
+* with about 4 uA of REF over poly from the ptat block (flat in temperature,
+* and following the sheet resistance, as R_out and the degeneration do); when
 * PLR sits at PD each finger of the load (28 in the main stage, 14 in the
-* half-scale replica) carries 4/3 uA, so the main load carries 36 to 42 uA:
+* half-scale replica) carries a third of it, so the main load carries 36 to 42 uA:
 * the stage's design current of 36 uA plus OUT's share in R_out, less the
 * DAC's 1.7 uA at code 16.
 XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
 + ad=6.96 as=6.96 pd=49.74 ps=49.74
 XNSC PD NC DS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8
 + ad=9.28 as=9.28 pd=68.64 ps=68.64
-XNSD DS NP VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=2 nf=32
-+ ad=37.12 as=37.12 pd=274.56 ps=274.56
-* 4 uA of REF over poly: 32 fingers of the ptat block's XMA on its gate NP
-* (four times XMA), deep in weak inversion. Its cascode XNSC, four times the
-* ptat block's XMAC on NC at XMAC's density, holds the sink's drain DS at NP,
-* XMA's drain, so the sink's V_DS no longer follows PD = VDD - V_SG: without
-* it the sink's current rose 6.2 % from 1.62 to 1.98 V (ss, 70 C), and the
-* stage's current and its degeneration's share with it
+XNSD DS NP VSS VSS sky130_fd_pr__nfet_01v8 W=124 L=2 nf=31
++ ad=35.96 as=35.96 pd=265.98 ps=265.98
+XNSE DS NP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* REF over poly: 31 fingers of the ptat block's XMA on its gate NP, deep in
+* weak inversion, and one finger at L=3 that carries 0.85 of a finger (3.95
+* uA at tt, 3.57 uA at ss_cold, 4.43 uA at ff_hot; ptat bench). Its cascode
+* XNSC, four times the ptat block's XMAC on NC at XMAC's density, holds the
+* sinks' drain DS at NP, XMA's drain, so their V_DS no longer follows PD =
+* VDD - V_SG: without it the sink's current rose 6.2 % from 1.62 to 1.98 V
+* (ss, 70 C), and the stage's current and its degeneration's share with it.
+* The count sets the stage's current at ss_cold between the 10 nA amplitude
+* (8.71 mV, at least 8) and the 10 uA level after trim (light_step_up 348
+* mV, at most 350): 31 fingers gave 7.91 mV, 32 gave 351 mV (contrast and
+* vr_step benches at ss_cold)
 * servo: PFR rises when PD sits above PLR (the load carries more than its
 * target), so the follower's current falls and CO with it. The loop runs
 * around the PL loop, which settles PLR; its dominant pole is PFR's.

@@ -742,3 +742,20 @@ build/crossings_contrast. A copy of earlier contrast runs stood there, signoff r
 this revision's. Fix: the script fails its contrast check when signoff sim stops with an exit code
 other than 0 (every row met) or 1 (a row missed); the document was typed out again from a fresh
 run (run 983d60f).
+
+## 63. The amplitude above 16 mV at 1.98 V and 70 C with typical and slow devices
+
+The contrast bench at tt, 1.98 V, 70 C read 16.04 / 16.08 mV at 1 / 1.5 uA, and at ss with high
+resistors and capacitors, 1.98 V, 70 C 16.10 / 16.14 mV (limit 16; rows amplitude_hot_hv_*, run
+eaeede8). No named corner or crossing paired heat with the high supply at typical or slow
+devices, and the four named currents miss the peak of the amplitude against current at 70 C,
+between 1 and 2 uA. Cause: the PF sense sink XNSD had V_DS = PD = VDD - V_SG, so its current rose
+6.2 % from 1.62 to 1.98 V (ss, 70 C, a scratch operating point); the PF loop carried that into
+the stage's current (load 33.1 to 36.0 uA) and the VF loop, holding the replica's degeneration
+drop at ST, lowered the degeneration with it (VF 0.85 to 0.98 V), so the stage's gain at 1 uA rose
+14.2 % (adaptive_stage at ss_cold's process and passives, 70 C, at both supplies). Fix: a cascode
+on the sink, biased from a diode stacked on the ptat block's XMA, so the sink's drain stands at
+XMA's drain at any supply, and 32 sink fingers (four times XMA) in place of 29: the stage's gain
+at 1 uA rises 6.4 % over the supply range, and the rows read 14.98 / 15.04 mV at tt and 15.11 /
+15.17 mV at ss (contrast bench, run 7297679). What is left is XMA's own PMOS mirror from PP (1.5 % in a
+scratch operating point) and the load's r_ds against its sense diode.
