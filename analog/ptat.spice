@@ -6,8 +6,7 @@
 *   from 0 to 70 C) and following the sheet resistance, as the rail's design
 *   current does. PP and NP bias the PMOS sources and NMOS sinks that copy
 *   it: the reference's PF sense current (on NP) and the VF target's diode
-*   current (on PP). NC, a diode above XMA, biases the cascode of the PF
-*   sense sink so that the sink's drain sits at NP, XMA's drain, at any VDD.
+*   current (on PP).
 * - ST = n U_T ln N - I_B R_F: a Delta V_GS of two NMOS at a density ratio of
 *   N = 10 in deep weak inversion (gm/ID 23 and 25 at tt, peak 27.1; 21 and
 *   22 at ff_hot, peak 23.6), less a fixed
@@ -16,7 +15,7 @@
 *   I_T = 2 uA from PP (in analog/reference.spice) into its sink.
 * Start-up: the servo's output rises while SP sits below REF/2, so from 0 V
 * the current has no zero state as long as PB (IBIAS) and REF are up.
-.subckt ptat REF ST PP NP NC PB VDD VSS RF=8
+.subckt ptat REF ST PP NP PB VDD VSS RF=8
 
 * ---- I_P = REF / R_P ----
 * REF halved on res_high_po (2 x 3 MOhm, 0.15 uA from REF), so that the
@@ -45,13 +44,7 @@ XPD  PP PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
 * XMA: I_A = 1 uA (two PP units) in a diode of eight 4 um fingers at L=2,
 * gm/ID 23; its gate NP also biases the sinks, deep in weak inversion at its
 * own finger and density
-XPA  NC PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
-* XMAC: I_A in a diode of two 4 um fingers at L=1 on XMA, so NC = NP plus
-* its V_GS. The reference's sense cascode is this finger at this density,
-* so its source, the sink's drain, stands at NP. Its body on VSS, as the
-* cascode's; XPA keeps VDD - NC of V_SD
-XMAC NC NC NP VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
+XPA  NP PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMA  NP NP VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8
 + ad=9.28 as=9.28 pd=66.32 ps=66.32
@@ -80,7 +73,6 @@ Cw_gp GP VSS 2f
 Cw_dp PP VSS 3f
 Cw_rh REFH VSS 2f
 Cw_np NP VSS 3f
-Cw_nc NC VSS 2f
 Cw_sb SB VSS 3f
 Cw_st ST VSS 3f
 .ends ptat

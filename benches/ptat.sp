@@ -14,32 +14,26 @@ Xbias  ibias pb nb iref vdd 0 bias
 Vref   refs  0 dc 0.9 pwl(0 0 1u 0.9)
 Rref   refs  ref 10k
 Vddp   vdd   vddp 0
-Xpt    ref st pp np nc pb vddp 0 ptat
+Xpt    ref st pp np pb vddp 0 ptat
 
 * the reference's loads: the VF target (four PP units into a finger of the
-* stage's input in a diode, standing on ST) and the PF sense (31 XMA fingers
-* and one at L=3 under their cascode on NC, under three load fingers in a
-* diode)
+* stage's input in a diode, standing on ST) and the PF sense (29 XMA fingers
+* under three load fingers in a diode)
 XPVT   vt pp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
 XNVT   vt vt st 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPSD   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
 + ad=6.96 as=6.96 pd=49.74 ps=49.74
-XNSC   pd nc ds 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8
-+ ad=9.28 as=9.28 pd=68.64 ps=68.64
-XNSD   ds np 0 0 sky130_fd_pr__nfet_01v8 W=124 L=2 nf=31
-+ ad=35.96 as=35.96 pd=265.98 ps=265.98
-XNSE   ds np 0 0 sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSD   pd np 0 0 sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
++ ad=33.64 as=33.64 pd=248.82 ps=248.82
 
 .control
 set num_threads=1
 save v(st) v(vdd) v(xpt.sp) v(xpt.sb) v(vt) i(vddp) i(vdd)
 + @m.xpt.xma.msky130_fd_pr__nfet_01v8[id] @m.xpt.xma.msky130_fd_pr__nfet_01v8[gm]
 + @m.xpt.xmb.msky130_fd_pr__nfet_01v8[id] @m.xpt.xmb.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xnsd.msky130_fd_pr__nfet_01v8[id] @m.xnse.msky130_fd_pr__nfet_01v8[id]
-+ @m.xpvt.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xnsd.msky130_fd_pr__nfet_01v8[id] @m.xpvt.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xpt.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
 op
 let st_op = v(st)
@@ -51,7 +45,7 @@ let ib_ua = 1e6*@m.xpt.xmb.msky130_fd_pr__nfet_01v8[id]
 let gmid_a = @m.xpt.xma.msky130_fd_pr__nfet_01v8[gm]/@m.xpt.xma.msky130_fd_pr__nfet_01v8[id]
 let gmid_b = @m.xpt.xmb.msky130_fd_pr__nfet_01v8[gm]/@m.xpt.xmb.msky130_fd_pr__nfet_01v8[id]
 let it_ua = 1e6*abs(@m.xpvt.msky130_fd_pr__pfet_01v8_lvt[id])
-let isd_ua = 1e6*abs(@m.xnsd.msky130_fd_pr__nfet_01v8[id] + @m.xnse.msky130_fd_pr__nfet_01v8[id])
+let isd_ua = 1e6*abs(@m.xnsd.msky130_fd_pr__nfet_01v8[id])
 let icell_ua = 1e6*abs(i(vddp))
 echo "st_mv = $&st_mv"
 echo "sb_mv = $&sb_mv"

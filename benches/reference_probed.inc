@@ -34,9 +34,8 @@ XPVT VT PP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4
 * four units of the ptat block's PMOS diode XPD on PP, 2 uA
 XNVT VT VT ST VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xpt  REF ST PP NP NC PB VDD VSS ptat
-* the ptat block: REF over poly on PP and NP, the sense cascode's bias NC,
-* and the target's drop on ST
+Xpt  REF ST PP NP PB VDD VSS ptat
+* the ptat block: REF over poly on PP and NP, and the target's drop on ST
 Xsvvf CO VT VFRS PB VDD VSS servo scale=3 lm=4
 * three units, four times as long: at unit length the DC loop gain was 7.1 at
 * tt and 0.07 at ff_hot, since VF reaches the degeneration only through the
@@ -116,31 +115,19 @@ XSWln PLR RSTBQ PL PLR sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * follower the stage ran at 7.6 uA (ff_hot) to 29.7 uA (ss_cold). PF sets the
 * follower's current so that the replica stage carries the design current.
 * Sense: three fingers of the replica load's type, finger and L in a diode
-* with about 4 uA of REF over poly from the ptat block (flat in temperature,
-* and following the sheet resistance, as R_out and the degeneration do); when
+* with 4 uA of REF over poly from the ptat block (flat in temperature, and
+* following the sheet resistance, as R_out and the degeneration do); when
 * PLR sits at PD each finger of the load (28 in the main stage, 14 in the
-* half-scale replica) carries a third of it, so the main load carries 36 to 42 uA:
+* half-scale replica) carries 4/3 uA, so the main load carries 36 to 42 uA:
 * the stage's design current of 36 uA plus OUT's share in R_out, less the
 * DAC's 1.7 uA at code 16.
 XPSD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=3
 + ad=6.96 as=6.96 pd=49.74 ps=49.74
-XNSC PD NC DS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8
-+ ad=9.28 as=9.28 pd=68.64 ps=68.64
-XNSD DS NP VSS VSS sky130_fd_pr__nfet_01v8 W=124 L=2 nf=31
-+ ad=35.96 as=35.96 pd=265.98 ps=265.98
-XNSE DS NP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* REF over poly: 31 fingers of the ptat block's XMA on its gate NP, deep in
-* weak inversion, and one finger at L=3 that carries 0.85 of a finger (3.95
-* uA at tt, 3.57 uA at ss_cold, 4.43 uA at ff_hot; ptat bench). Its cascode
-* XNSC, four times the ptat block's XMAC on NC at XMAC's density, holds the
-* sinks' drain DS at NP, XMA's drain, so their V_DS no longer follows PD =
-* VDD - V_SG: without it the sink's current rose 6.2 % from 1.62 to 1.98 V
-* (ss, 70 C), and the stage's current and its degeneration's share with it.
-* The count sets the stage's current at ss_cold between the 10 nA amplitude
-* (8.71 mV, at least 8) and the 10 uA level after trim (light_step_up 348
-* mV, at most 350): 31 fingers gave 7.91 mV, 32 gave 351 mV (contrast and
-* vr_step benches at ss_cold)
+XNSD PD NP VSS VSS sky130_fd_pr__nfet_01v8 W=116 L=2 nf=29
++ ad=33.64 as=33.64 pd=248.82 ps=248.82
+* 4 uA of REF over poly: fingers of the ptat block's XMA on its gate NP, deep
+* in weak inversion; 29, not 32 (four times XMA), since at PD's V_DS of about
+* 1 V a finger carries 10 % more than XMA's at 0.45 V
 * servo: PFR rises when PD sits above PLR (the load carries more than its
 * target), so the follower's current falls and CO with it. The loop runs
 * around the PL loop, which settles PLR; its dominant pole is PFR's.
@@ -181,7 +168,6 @@ Cw_reff REFF VSS 2f
 Cw_vcr  VCR  VSS 5f
 Cw_vdgr VDGR VSS 3f
 Cw_pd   PD   VSS 2f
-Cw_ds   DS   VSS 1f
 Cw_pfr  PFR  VSS 3f
 Cw_mf   MF   VSS 1f
 Cw_vt   VT   VSS 2f

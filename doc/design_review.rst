@@ -651,7 +651,8 @@ extracted netlist in every run that uses it.
      - medium
      - Cascode XNSD, or hold its V_DS at XMA's.
      - adaptive_stage and chain_gain at ff_hot and ff_hot_lv; scratch supply sweep
-     - open: ``sense_supply`` in ``signoff/pending``
+     - open: a cascoded XNSD met the rows at 1.98 V, 70 C but lost light_step_up,
+       amplitude_10n or supply_ripple_10n (doc/failures.md 63); ``sense_supply``
    * - W8
      - stage_triode_10n 0.536 at ff_hot and ff_hot_lv (0.565 before); the lift of U1 is not
        built.

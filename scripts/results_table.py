@@ -8,7 +8,8 @@
 
 Each locked or project row gets its limit, the worst value at each corner (over the mismatch
 samples where the row has any, or the worse bound of mean +/- 3 sigma for a 3sigma row) and the
-netlist it was measured on. signoff labels a row "schematic" while any of its blocks is one; a
+netlist it was measured on. A row with its own supply and temperature (`at`) gives under a corner
+its value at that corner's process and passives moved to them. signoff labels a row "schematic" while any of its blocks is one; a
 row whose bench simulated the drawn core's extraction (its cells.spice says "adaptive_core,
 extracted by Magic") is labelled "extracted core, other blocks schematic". A corner with no
 value in the run, one that the row does not use, is printed as '-'; a row with no value at all
@@ -66,7 +67,9 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
         for entry in reader:
-            corner = entry["where"].split(",")[0].split(" sample")[0].split("_sample")[0]
+            # "tt sample 3", "tt_sample_3", "tt, 3sigma of 30 samples" and a row's own
+            # supply and temperature, "tt temp=70 vdd=1.98", all fall under tt
+            corner = entry["where"].split(",")[0].split(" ")[0].split("_sample")[0]
             try:
                 value = float(entry["value"])
             except ValueError:

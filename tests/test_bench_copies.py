@@ -62,5 +62,5 @@ def test_pf_sense_diode_is_three_load_fingers():
 
 def test_ptat_bench_loads_are_the_reference_devices():
     reference, bench = read("analog/reference.spice"), read("benches/ptat.sp")
-    for name in ("XPVT", "XNVT", "XPSD", "XNSC", "XNSD", "XNSE"):
+    for name in ("XPVT", "XNVT", "XPSD", "XNSD"):
         assert device(bench, name) == device(reference, name), name

@@ -33,6 +33,15 @@ def test_render_groups_samples_by_corner(tmp_path):
     assert "noise_10n" not in table
 
 
+def test_a_rows_own_supply_and_temperature_fall_under_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "trim_level,tt temp=70 vdd=1.98,0.93,V,schematic\n"
+                    "trim_level,ss_cold temp=70 vdd=1.98,0.87,V,schematic\n")
+    table = results_table.render([WINDOW], results_table.read_values(str(path)), "run A")
+    assert "| trim_level | 0.85 to 0.95 | V | 0.93 | 0.87 | - | schematic | run A |" in table
+
+
 def test_garbled_and_missing_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\ntrim_level,tt,0.88\n")

@@ -3,13 +3,15 @@
 Slavant is a self-calibrating photocurrent front end for an ambient-light sensor on SKY130. It
 takes a photodiode current of 10 nA to 10 uA and gives an output centred near 0.9 V for the chip's
 ADC, whose swing for 5 % optical contrast is held between 8 and 16 mV peak over that range at the
-corners with nominal devices. The trim sets the output level only, not the gain, so with device
-mismatch the swing leaves that window in some samples: below 8 mV at 10 nA at tt and ss_cold, above
-16 mV at 1 uA at tt and ff_hot, in transistor runs with each sample trimmed at 1 uA. No run that
-the project keeps measures the swing under mismatch. Gain that tracks the input's DC level comes
-from triode degeneration gated by V_R, a voltage that follows the front end's DC level. At power-up
-a successive-approximation search trims the output level with a 5-bit current DAC. The supply is
-1.62 to 1.98 V and the temperature 0 to 70 C.
+three named corners with nominal devices. At 1.98 V and 70 C with typical or slow devices it
+reaches 16.04 to 16.14 mV at 1 and 1.5 uA (contrast bench, run eaeede8; signoff/pending). The trim
+sets the output level only, not the gain, so with device mismatch the swing leaves that window in
+some samples: below 8 mV at 10 nA at tt and ss_cold, above 16 mV at 1 uA at tt and ff_hot, in
+transistor runs with each sample trimmed at 1 uA. No run that the project keeps measures the swing
+under mismatch. Gain that tracks the input's DC level comes from triode degeneration gated by V_R,
+a voltage that follows the front end's DC level. At power-up a successive-approximation search
+trims the output level with a 5-bit current DAC. The supply is 1.62 to 1.98 V and the temperature 0
+to 70 C.
 
 The circuit is hand-written SPICE at transistor level, one block a file in `analog/`, sized from
 gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps. The trim search is synthesisable
@@ -93,7 +95,11 @@ layout and are simulated as schematics, so a row whose bench has no adaptive cor
 where the row has them (10 for the trim, level and clock-start rows, 30 for the comparator, whose
 figure is the worse bound of mean +/- 3 sigma). A dash marks a corner that the row does not use or
 a run that gave no value. The model and flow rows have no bench yet and are left out. A row not met
-at some corner stands in `signoff/pending` with its reason.
+at some corner stands in `signoff/pending` with its reason. The rows amplitude_hot_hv_* came after
+this run and are not in the table: the contrast bench at tt and at ss with high resistors and
+capacitors, each at 1.98 V and 70 C, reads 11.10 / 14.27 / 16.04 / 16.08 / 14.71 mV and 10.97 /
+14.35 / 16.10 / 16.14 / 14.73 mV at 10 nA, 100 nA, 1 uA, 1.5 uA and 10 uA (extracted core, other
+blocks schematic; run eaeede8).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|---|
@@ -209,7 +215,9 @@ The test command that CI runs (unit tests, then `signoff run` on every configura
 core's GDS), runs `make test` and prints each bench's time and the open items.
 
 Each block's shortest bench at the ten crossings of supply, temperature and passives, outside
-CI, with the figures written to `doc/crossings.md`:
+CI, with the figures written to `doc/crossings.md` (now from run 983d60f, before the two crossings
+at 1.98 V and 70 C, tt_hot_hv and ss_hot_hv, were added; CI runs the contrast bench at both as the
+rows amplitude_hot_hv_*):
 
     make crossings
 

@@ -745,17 +745,30 @@ run (run 983d60f).
 
 ## 63. The amplitude above 16 mV at 1.98 V and 70 C with typical and slow devices
 
-The contrast bench at tt, 1.98 V, 70 C read 16.04 / 16.08 mV at 1 / 1.5 uA, and at ss with high
+The contrast bench at tt, 1.98 V, 70 C reads 16.04 / 16.08 mV at 1 / 1.5 uA, and at ss with high
 resistors and capacitors, 1.98 V, 70 C 16.10 / 16.14 mV (limit 16; rows amplitude_hot_hv_*, run
-eaeede8). No named corner or crossing paired heat with the high supply at typical or slow
-devices, and the four named currents miss the peak of the amplitude against current at 70 C,
-between 1 and 2 uA. Cause: the PF sense sink XNSD had V_DS = PD = VDD - V_SG, so its current rose
-6.2 % from 1.62 to 1.98 V (ss, 70 C, a scratch operating point); the PF loop carried that into
-the stage's current (load 33.1 to 36.0 uA) and the VF loop, holding the replica's degeneration
-drop at ST, lowered the degeneration with it (VF 0.85 to 0.98 V), so the stage's gain at 1 uA rose
-14.2 % (adaptive_stage at ss_cold's process and passives, 70 C, at both supplies). Fix: a cascode
-on the sink, biased from a diode stacked on the ptat block's XMA, so the sink's drain stands at
-XMA's drain at any supply, and 32 sink fingers (four times XMA) in place of 29: the stage's gain
-at 1 uA rises 6.4 % over the supply range, and the rows read 14.98 / 15.04 mV at tt and 15.11 /
-15.17 mV at ss (contrast bench, run 7297679). What is left is XMA's own PMOS mirror from PP (1.5 % in a
-scratch operating point) and the load's r_ds against its sense diode.
+eaeede8). No named corner or crossing paired heat with the high supply at typical or slow devices,
+and the four named currents miss the peak of the amplitude against current at 70 C, between 1 and
+2 uA. Cause: the PF sense sink XNSD has V_DS = PD = VDD - V_SG, so its current rises 6.2 % from
+1.62 to 1.98 V (ss, 70 C, a scratch operating point); the PF loop carries that into the stage's
+current (load 33.1 to 36.0 uA) and the VF loop, holding the replica's degeneration drop at ST,
+lowers the degeneration with it (VF 0.85 to 0.98 V), so the stage's gain at 1 uA rises 14.2 %
+(adaptive_stage at ss_cold's process and passives, 70 C, at both supplies, run eaeede8).
+
+Three attempts, each a cascode on the sink biased from a diode (XMAC) stacked on the ptat block's
+XMA, so that the sink's drain stands at XMA's drain at any supply (the stage's gain at 1 uA then
+rose 6.4 % from 1.62 to 1.98 V at ss, 70 C, run 7297679); they differ in the sink's count, which
+sets the stage's current at ss_cold:
+1. 32 fingers (four times XMA): the rows at 1.98 V, 70 C met (at most 15.17 mV), but
+   light_step_up read 351.1 mV at ss_cold (limit 350, 348 mV before; whole run of 7297679).
+2. 31 fingers: amplitude_10n 7.91 mV at ss_cold (limit 8; contrast bench on the working tree
+   between 7297679 and f9bb8ee), light_step_up 330.8 mV.
+3. 31 fingers and one at L=3 (0.85 of a finger): amplitude_10n 8.71 mV and light_step_up 348.3
+   mV at ss_cold, the rows at 1.98 V, 70 C at most 15.02 mV (run f9bb8ee), but supply_ripple_10n,
+   met before at tt (-31.0 dB) and ff_hot (-32.0 dB), read -29.66 and -29.23 dB (limit -30): at
+   10 nA the stage's own supply ripple and CO's ripple times the stage's gain partly cancel, and
+   with the supply's share of the current gone the 10 nA gain at ff_hot fell from 17.6 to 15.4.
+None is kept, since each loses a row that holds now: the circuit is as in run eaeede8, and the
+rows at 1 and 1.5 uA stand in `signoff/pending` with their figures. The window left is narrow:
+at ss_cold the 10 nA amplitude and the 10 uA level after trim leave about 2 % of the stage's
+current, and at 1.98 V the 10 nA ripple needs the gain that the 1 uA amplitude must not have.
